@@ -1,0 +1,44 @@
+# habchop build and benches
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/habchop.toml
+CORNER  ?= tt
+COSIM   := build/cosim/habchop_cosim.so
+RTL     := rtl/habchop_cosim.v rtl/habchop_ctrl.sv
+BENCHES := channel trim noise stage1_loops stage2_loops buffer_loop startup
+
+.PHONY: all cosim lint signoff test pending clean $(BENCHES)
+
+all: cosim
+
+# Verilator library for d_cosim
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module habchop_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $(COSIM) || { cat build/cosim/vlnggen.log; echo "vlnggen wrote no $(COSIM)"; exit 1; }
+
+lint:
+	verilator --lint-only -Wall --top-module habchop_cosim $(RTL)
+
+# one bench at one corner: make channel CORNER=ss_cold
+$(BENCHES): cosim
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# whole sign-off, then the open items
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# the README's test command: build, sign off, print what is open
+test: lint cosim
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

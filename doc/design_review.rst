@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was read by reviewers with no part in it, who worked concrete cases through it at the worst corner and recomputed its budgets. A second reading of the plan added four cases (S1 to S4). Each finding below is kept with its failing case, its severity, the fix that the design carries and the test or run that covers it. A finding whose test does not exist yet says so, and its part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The calibration short sat across a live detector, so the search trimmed away part of the signal (53 uV at 10 kOhm, readout 267 mV).
+     - serious
+     - A series switch opens inp while det_on is low, and short_in shorts the chip side during the search (see S1 for the node it shorts to).
+     - Channel bench with the 0.32 mV source on from t = 0 (rows readout_tt, readout, gain). The run at Rdet of 1 and 10 kOhm is not run yet.
+   * - R2
+     - The trim step followed the bias and left its 2.4 % window at the corners.
+     - serious
+     - Nominal step 4.88 uV, DAC unit current from the bandgap over res_high_po matched to the buffer's degeneration.
+     - Trim bench (trim_step_uv, trim_step_max_uv, trim_span_uv) at every corner, as project rows. The drift row is not built yet.
+   * - R3
+     - The noise budget left out flicker of the folding sinks and top sources (33 nV/rtHz at tt).
+     - serious
+     - Large sinks and top sources with gm at most 0.35 of the input device's, separate CMFB sink pair.
+     - Noise bench, row noise at every corner.
+   * - R4
+     - The search left a full LSB, and gain and offset were budgeted apart (readout 281 mV).
+     - serious
+     - Half-LSB cell on during the search; gain held to +-0.3 dB; latch offset budgeted.
+     - Rows gain, readout, offset and offset_mismatch. The logic bench case at half an LSB either side of a code boundary is not built yet.
+   * - R5
+     - A running-average demodulator left S +- O/3 ripple.
+     - moderate
+     - Two hold banks, one sampling while the other holds, swapped each period.
+     - Stretch row ripple; strobe placed outside the sample windows and bank swaps.
+   * - R6
+     - The buffer's input pair was checked at vmid only.
+     - moderate
+     - Input pair margin held from vmid - 150 mV to vmid + 160 mV; OTA and CMFB pairs are pfet_01v8_lvt.
+     - Trim bench at codes 0 and 63 at ss_cold.
+   * - R7
+     - en was the only reset, so outputs were unknown and a slow ramp ran the search at a low supply.
+     - moderate
+     - Asynchronous reset while en or bias_ok is low, every output at a known value.
+     - Startup bench with en tied to vdd. The Icarus reset test (row logic_reset) is not built yet.
+   * - R8
+     - Both stages left reset together, so stage 1's release step was stored on stage 2.
+     - moderate
+     - rst2 is released two clk periods after rst1.
+     - Channel bench prints offset_before_uv.
+   * - R9
+     - Switching the gain stranded charge on Cf2.
+     - moderate
+     - Cf2 units switch at their output plates and park at vcm. Repeating the search on a change of g60 is not built yet.
+     - Not covered yet: the gain-switch run and its logic bench case are listed as pending.
+   * - R10
+     - The longest run was not budgeted.
+     - moderate
+     - Channel bench of 1.6 ms; the model and the drift row use their own short runs.
+     - Channel run time at ss_cold recorded in the README at each landing.
+   * - R11
+     - The CMFB pairs lose linearity over stage 2's swing at ss_cold.
+     - moderate
+     - cmfb linear over vcm +- 160 mV at ss_cold.
+     - stage2_loops with the outputs held 160 mV apart.
+   * - R12
+     - The buffer and preamplifier see more than vmid +- 150 mV.
+     - moderate
+     - nfet_01v8_lvt pairs with 100 mV margin from vmid - 150 mV to vmid + 160 mV.
+     - buffer_loop and the trim bench at ss_cold.
+   * - S1
+     - Connecting the detector after calibration lifted the stage-1 input common mode by 0.25 V with inn at 0.3 V, because the chip side was shorted to vss.
+     - serious
+     - inn stays connected through an always-on matched switch, only inp opens, and short_in shorts the chip-side inp to inn, so the common mode never moves.
+     - Channel bench at ss_cold with inn at 0.3 V, as the project row readout_inn_high.
+   * - S2
+     - With en tied to vdd and a 10 ms ramp, the search ran and finished below 1.62 V and the code was kept.
+     - serious
+     - bg_ok, and so bias_ok, waits for a bandgap-referenced supply detector near 1.5 V.
+     - Startup bench prints ok_vdd_v, held by a project row. The slow-ramp channel run that checks the offset after done is not built yet.
+   * - S3
+     - Trim step and span can leave the window with every budget met, and three codes hide a large carry step.
+     - moderate
+     - The +-2.4 % window is divided between gain spread, DAC current and DNL; the trim bench steps through all 64 codes.
+     - Trim bench prints the largest adjacent step and both range ends, held by project rows.
+   * - S4
+     - The bandgap's start-up was neither tested nor part of bias_ok.
+     - serious
+     - bias_ok rises only with bg_ok, which needs the bandgap current up.
+     - Startup bench prints bg_settle_us for both ramps, held by a project row at every corner.
