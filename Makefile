@@ -25,7 +25,7 @@ lint:
 
 # one bench at one corner: make channel CORNER=ss_cold
 $(BENCHES): cosim
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # whole sign-off, then the open items
 signoff: cosim

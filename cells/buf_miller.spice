@@ -1,0 +1,32 @@
+* two-stage Miller buffer with degenerated lvt input pair and trim inputs
+.subckt buf_miller vdd vss inp inn out ib tl tr
+
+* bias from the 1 uA sink at ib
+xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 1 uA
+xpn nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 $ 4 uA
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ diode, 4 uA
+
+* split tails, so the degeneration carries no DC drop
+xnt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03 $ 6 uA
+xnt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03 $ 6 uA
+
+* degeneration, Rdeg a side
+xrd1 s1 sm vss sky130_fd_pr__res_high_po w=0.35 l=86.1 $ Rdeg, sets the trim step
+xrd2 s2 sm vss sky130_fd_pr__res_high_po w=0.35 l=86.1 $ Rdeg
+
+* input pair, wide for weak inversion and headroom at ss_cold
+xm1 tl inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=32 ad=47.85 as=47.85 pd=339.6 ps=339.6
+xm2 tr inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=32 ad=47.85 as=47.85 pd=339.6 ps=339.6
+
+* mirror load, diode on the inn side
+xp1 tl tr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xp2 tr tr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+
+* output stage, 20 uA
+xp6 out tl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ 20 uA, set by the sink
+xn7 out nb vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=20 ad=24.36 as=24.36 pd=174.1 ps=174.1 $ 20 uA sink
+
+* Miller compensation
+xrz tl z vss sky130_fd_pr__res_high_po w=0.69 l=20 $ nulling resistor
+xcc z out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ Cc 2 pF
+.ends buf_miller

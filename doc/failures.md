@@ -37,3 +37,55 @@ On the slow ramp the PMOS-input supply comparator read "ok" while starved, and t
 ## Startup bench read every bias as never started
 
 A wrong sign on the meter current sent every run down the path for a bias that never starts (1290 us, the whole window), and one figure printed as -0. The sign is corrected and the bench prints magnitudes. A final current below 0.5 uA still reports the whole window, so a dead bias can never pass.
+
+## Folded-cascode outputs collapsed to 0.25 V
+
+The cascode bias was too low, which put the fold node below the sinks' saturation voltage. The bias diode and the sinks were resized.
+
+## OTA gain was only 69 to 75 dB
+
+The pfet_01v8_lvt input pair at L = 0.5 to 1 um has 4 to 10 uS of drain conductance. The inputs are now L = 2 um, the cascodes L = 6 um, and the sinks and top sources get more drain voltage.
+
+## Summing-node DC level undefined
+
+The pfet_01v8 pseudo-resistors pass about 1e-18 A, so the junction leakage of an NMOS reset switch pulled the summing nodes to 0.26 to 0.47 V. lvt pseudo-resistors cured tt but fell to 30 MOhm at ff_hot, which moved the high-pass corner to about 53 kHz. The pseudo-resistors stay pfet_01v8, and the reset switches are now lvt PMOS with their wells tied to the stage output.
+
+## Stage 2 CMFB loop had -3 degrees of margin at 20 dB
+
+The sampling capacitor across the outputs is no common-mode load, so the CM crossover (6 MHz) sat above the pole at cmc (1.3 MHz). Each stage-2 output now has 0.6 pF of MIM to vss, which gives 52.8 degrees at the worst corner.
+
+## Hand runs disagreed with the bench runs
+
+signoff's .spiceinit sets ngbehavior=hsa. Without it, the multi-finger sink mirror read about 9 % off, and the mirror ratio was first tuned to that wrong result. Hand runs now use the same .spiceinit.
+
+## Bench expressions broke on a node name and .noise saved nothing
+
+A node named `and` is an ngspice keyword and breaks expressions, and `.noise` records nothing while a save list is active. The node was renamed and the noise bench clears the save list before `.noise`.
+
+## Largest trim step at ss_cold was 5.01 uV
+
+The trim bench first referred its steps to the input by a nominal gain of 1000. Once it used the measured gain of both stages (59.96 dB at ss_cold), the largest step at ss_cold came out at 5.010 uV. Rdeg was shortened from 86.7 to 86.1 um (0.7 %), which gives 4.981 uV there while the high end of the span at ff_hot stays at 150.4 uV. The window between the two is only about 1.6 % wide, because the top of an offset-binary range is 31 steps, not 32.
+
+## DAC bits drawn as multi-finger devices had a large carry step
+
+Bits built as nf = 2^k devices gave a binary-weighted DNL at ss_cold, with a 6.08 uV MSB carry step against a 4.94 uV mean, because the kit's corner threshold shift scales with total width. Every unit is now its own W = 1 um instance, and the DNL is 0.02 LSB.
+
+## Trim step 7 % above the hand estimate
+
+The step came out 7 % above 2 Iu (Rdeg + 1/gm), because body effect adds to the degeneration. Rdeg was set in simulation, with the same res_high_po width as the bandgap's resistors so that the step tracks over corners.
+
+## Buffer and DAC diodes sat outside the bias interface window
+
+A pfet_01v8 diode on ib sat 1.15 to 1.26 V below vdd. The ib diode, the loads and the output device are pfet_01v8_lvt. DAC units at L = 24 um had no model bin (pfet_01v8_lvt stops at 20.2 um) and are now L = 20 um.
+
+## Buffer input pair left 50 mV of tail margin at ss_cold
+
+With W = 40 um at 10 uA a side and inn at vmid - 150 mV, the tail had about 50 mV. The pair now runs 6 uA a side at W = 320 um, L = 1 um, with a larger Rdeg, which leaves 140 mV.
+
+## c1 was active during the wrong phase
+
+phasegen had three inverters between p1 and c1, so c1 was active while chop was 0. c1 is now driven from c1b through one inverter.
+
+## Trim bench control loop lost its results
+
+In the ngspice control language `<` and `>=` are redirections, and vectors made in an op plot vanish with it. The loop uses `lt` and `ge` and keeps its results in the const plot.
