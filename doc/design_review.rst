@@ -16,17 +16,17 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - The calibration short sat across a live detector, so the search trimmed away part of the signal (53 uV at 10 kOhm, readout 267 mV).
      - serious
      - A series switch opens inp while det_on is low, and short_in shorts the chip side during the search (see S1 for the node it shorts to).
-     - Channel bench with the 0.32 mV source on from t = 0 (rows readout_tt, readout, gain). The run at Rdet of 1 and 10 kOhm is not run yet.
+     - Channel bench with the 0.32 mV source on from t = 0 (rows readout_tt, readout, gain). Two channel runs at tt with the detector's channel at about 1 and 10 kOhm (vgate 1.6 and 0.68 V), outside CI, read 321.55 and 321.64 mV.
    * - R2
      - The trim step followed the bias and left its 2.4 % window at the corners.
      - serious
      - Nominal step 4.88 uV, DAC unit current from the bandgap over res_high_po matched to the buffer's degeneration.
-     - Trim bench (trim_step_uv, trim_step_max_uv, trim_span_uv) at every corner, as project rows. The drift row is not built yet.
+     - Trim bench at every corner, with the project rows trim_step (largest adjacent step) and trim_span. The drift row is not built yet.
    * - R3
      - The noise budget left out flicker of the folding sinks and top sources (33 nV/rtHz at tt).
      - serious
      - Large sinks and top sources with gm at most 0.35 of the input device's, separate CMFB sink pair.
-     - Noise bench, row noise at every corner.
+     - Noise bench, row noise at every corner. The bench also prints the sinks' and the input pair's share.
    * - R4
      - The search left a full LSB, and gain and offset were budgeted apart (readout 281 mV).
      - serious
@@ -41,12 +41,12 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - The buffer's input pair was checked at vmid only.
      - moderate
      - Input pair margin held from vmid - 150 mV to vmid + 160 mV; OTA and CMFB pairs are pfet_01v8_lvt.
-     - Trim bench at codes 0 and 63 at ss_cold.
+     - Trim bench prints the pair margin at codes 0 and 63 (141 and 276 mV at ss_cold). No row holds it yet.
    * - R7
      - en was the only reset, so outputs were unknown and a slow ramp ran the search at a low supply.
      - moderate
      - Asynchronous reset while en or bias_ok is low, every output at a known value.
-     - Startup bench with en tied to vdd. The Icarus reset test (row logic_reset) is not built yet.
+     - Startup bench with en tied to vdd, and the project row supply_ok. The Icarus reset test (row logic_reset) is not built yet.
    * - R8
      - Both stages left reset together, so stage 1's release step was stored on stage 2.
      - moderate
@@ -71,7 +71,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - The buffer and preamplifier see more than vmid +- 150 mV.
      - moderate
      - nfet_01v8_lvt pairs with 100 mV margin from vmid - 150 mV to vmid + 160 mV.
-     - buffer_loop and the trim bench at ss_cold.
+     - buffer_loop at every corner, and the trim bench's pair margin at codes 0 and 63.
    * - S1
      - Connecting the detector after calibration lifted the stage-1 input common mode by 0.25 V with inn at 0.3 V, because the chip side was shorted to vss.
      - serious
