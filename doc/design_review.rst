@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers with no part in it, who worked concrete cases through it at the worst corner and recomputed its budgets. A second reading of the plan added four cases (S1 to S4). Each finding below is kept with its failing case, its severity, the fix that the design carries and the test or run that covers it. A finding whose test does not exist yet says so, and its part is listed in ``signoff/pending``.
+The plan was read by reviewers with no part in it, who worked concrete cases through it at the worst corner and recomputed its budgets. A second reading of the plan added four cases (S1 to S4). S1 was built with its fix from the start, so its failing case was not simulated on the first plan. S2 to S4 each showed up in a block run of the first cut before its fix held (see doc/failures.md). Each finding below is kept with its failing case, its severity, the fix that the design carries and the test or run that covers it. A finding whose test does not exist yet says so, and its part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
