@@ -46,7 +46,7 @@ The trim bench refers its steps to the input by the gain of both stages at 20 kH
 
 Two further channel runs at tt (`--at vgate=1.6` and `--at vgate=0.68`, which make the detector's channel about 1 and 10 kOhm) read 321.55 and 321.64 mV with 60.00 dB and offsets of 1.53 and 1.62 uV, so the detector is fully off the input during the search.
 
-One channel run takes about 4.5 minutes of CPU at tt and 7 minutes at ss_cold (ss_cold with inn at 0.3 V took 418 s), within the 10 minutes allowed for one run. In a whole `make test` on a fresh clone, with the 14 channel runs and the other benches sharing 8 cores, each channel run took 392 to 500 s of wall time (452 s at ss_cold) and the whole of .ci/run took 915 s.
+One channel run takes about 4.5 minutes of CPU at tt and 7 minutes at ss_cold (ss_cold with inn at 0.3 V took 418 s), within the 10 minutes allowed for one run. In a whole `make test` on a fresh clone, with the 14 channel runs and the other benches sharing 8 cores, each channel run took 373 to 499 s of wall time (373 s at ss_cold) and the whole of .ci/run took 971 s, ending in SIGNOFF OPEN with every failure on the pending list.
 
 What is not built yet is listed in `signoff/pending`: the logic's self-checking bench, its reset test and flow, the model, the drift bench, the drawn first stage, the four planted faults, the datasheet, the search after a change of g60 and the slow-ramp channel run.
 
