@@ -40,42 +40,24 @@ save v.xfast.vib#branch v.xslow.vib#branch v.xfast.vit#branch v.xslow.vit#branch
 tran 0.1u 1305u 0 0.5u
 
 * settling after each ramp end, to 5% of the value at the end of the run;
-* a current that never comes up counts as not settled over the whole window
-let tf = 15u
-let ts = 1005u
+* a current that never comes up counts as not settled over the whole window.
+* The meters alternate fast and slow ramp: bias current, then bandgap current.
 let tend = 1305u
-let ibf = v.xfast.vib#branch
-let ibs = v.xslow.vib#branch
-let itf = v.xfast.vit#branch
-let its = v.xslow.vit#branch
-
-let fin = ibf[length(ibf)-1]
-let late = vecmax((abs(ibf - fin) gt 0.05*fin) * time)
-let sf = (late - tf)*((late - tf) gt 0)
-if fin lt 0.5u
-  let sf = tend - tf
+let settle = vector(4)
+let index = 0
+foreach meter v.xfast.vib#branch v.xslow.vib#branch v.xfast.vit#branch v.xslow.vit#branch
+  let current = $meter
+  let ramp_end = 15u + 990u*(index - 2*floor(index/2))
+  let fin = current[length(current)-1]
+  let late = vecmax((abs(current - fin) gt 0.05*fin) * time)
+  let settle[index] = (late - ramp_end)*((late - ramp_end) gt 0)
+  if fin lt 0.5u
+    let settle[index] = tend - ramp_end
+  end
+  let index = index + 1
 end
-let fin = ibs[length(ibs)-1]
-let late = vecmax((abs(ibs - fin) gt 0.05*fin) * time)
-let ss = (late - ts)*((late - ts) gt 0)
-if fin lt 0.5u
-  let ss = tend - ts
-end
-let settle_us = abs(1e6*(sf*(sf ge ss) + ss*(ss gt sf)))
-
-let fin = itf[length(itf)-1]
-let late = vecmax((abs(itf - fin) gt 0.05*fin) * time)
-let bf = (late - tf)*((late - tf) gt 0)
-if fin lt 0.5u
-  let bf = tend - tf
-end
-let fin = its[length(its)-1]
-let late = vecmax((abs(its - fin) gt 0.05*fin) * time)
-let bs = (late - ts)*((late - ts) gt 0)
-if fin lt 0.5u
-  let bs = tend - ts
-end
-let bg_settle_us = abs(1e6*(bf*(bf ge bs) + bs*(bs gt bf)))
+let settle_us = abs(1e6*vecmax(settle[0,1]))
+let bg_settle_us = abs(1e6*vecmax(settle[2,3]))
 
 * supply at which bias_ok rises on the slow ramp
 meas tran t_ok when v(oks)=0.9 rise=1
