@@ -7,9 +7,15 @@ COSIM   := build/cosim/habchop_cosim.so
 RTL     := rtl/habchop_cosim.v rtl/habchop_ctrl.sv
 BENCHES := channel trim noise stage1_loops stage2_loops buffer_loop startup
 
-.PHONY: all cosim lint signoff test pending clean $(BENCHES)
+.PHONY: all cells cosim lint signoff test pending clean $(BENCHES)
 
 all: cosim
+
+# cells written by their generators in cells/gen
+GENERATED := trim_dac phasegen sh_demod
+
+cells:
+	for cell in $(GENERATED); do python3 cells/gen/$$cell.py || exit 1; done
 
 # Verilator library for d_cosim
 cosim: $(COSIM)

@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+# writes cells/sh_demod.spice
+from devices import *
+L=['* two-bank sample-and-hold demodulator, each bank flipped around the buffer in turn',
+'.subckt sh_demod vdd vss inp inn xn out sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b','']
+def tg(name,a,b,gn,gp,wn,wp,comment):
+    return [mos(name+'n',a,gn,b,'vss',NL,wn,0.15,comment=comment), mos(name+'p',a,gp,b,'vdd',PL,wp,0.35)]
+for k in (0,1):
+    L.append('* bank %d hold capacitors'%k)
+    L.append('xca%d ta%d ba%d sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF'%(k,k,k))
+    L.append('xcb%d tb%d bb%d sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF'%(k,k,k))
+    L.append('')
+    L.append('* bank %d samples phase A straight and phase B crossed'%k)
+    L+=tg('sat%d'%k,'inp','ta%d'%k,'sa%d'%k,'sa%db'%k,0.42,0.42,'lvt, minimum for low injection')
+    L+=tg('sab%d'%k,'inn','ba%d'%k,'sa%d'%k,'sa%db'%k,0.42,0.42,None)
+    L+=tg('sbt%d'%k,'inn','tb%d'%k,'sb%d'%k,'sb%db'%k,0.42,0.42,None)
+    L+=tg('sbb%d'%k,'inp','bb%d'%k,'sb%d'%k,'sb%db'%k,0.42,0.42,None)
+    L.append('')
+    L.append('* bank %d hold switches'%k)
+    L+=tg('hta%d'%k,'out','ta%d'%k,'h%d'%k,'h%db'%k,1,1,'1 um, its Ron sits inside the buffer loop')
+    L+=tg('htb%d'%k,'out','tb%d'%k,'h%d'%k,'h%db'%k,1,1,None)
+    L+=tg('hba%d'%k,'xn','ba%d'%k,'h%d'%k,'h%db'%k,0.42,0.42,'xn side, minimum for low plate parasitics')
+    L+=tg('hbb%d'%k,'xn','bb%d'%k,'h%d'%k,'h%db'%k,0.42,0.42,None)
+    L.append('')
+L.append('* wire loads')
+for k in (0,1):
+    for p in ('ta','tb'):
+        L.append('cw%s%d %s%d vss 10f $ wire load, out-side plate route'%(p,k,p,k))
+    for p in ('ba','bb'):
+        L.append('cw%s%d %s%d vss 2f $ wire load, short xn-side plate route'%(p,k,p,k))
+L.append('cwxn xn vss 5f $ wire load, xn route to the buffer')
+L.append('.ends sh_demod')
+write_cell('sh_demod', L)

@@ -115,6 +115,7 @@ done rises 22 periods (1.1 ms) after the release. In ngspice the logic runs in d
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; stage1, stage2 and habchop are the levels above the leaf cells |
+| cells/gen/ | generators of the three cells with long rows of repeated devices (trim_dac, phasegen, sh_demod); `make cells` rewrites them |
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench |
 | signoff/ | the configuration, the locked rows (a copy of the lock) and the pending list |
