@@ -76,7 +76,7 @@ Any bench runs alone at one corner, for example `make trim CORNER=ss_cold`. `.ci
 
 ## Blocks
 
-Every block is a hand-written SPICE subcircuit on the PDK's devices, with its junction areas and estimated wire loads. Every logic signal enters a block through an inverter of its own, and the bridges of the co-simulation stand for the standard cells' outputs with 150 ps edges.
+Every block is a SPICE subcircuit on the PDK's devices, with its junction areas and estimated wire loads. Three of them, whose devices repeat in long rows (trim_dac, phasegen and sh_demod), are written by short generators in cells/gen, and the rest by hand. Every logic signal enters a block through an inverter of its own, and the bridges of the co-simulation stand for the standard cells' outputs with 150 ps edges.
 
 | block | design | current at tt |
 |---|---|---|
