@@ -6,6 +6,9 @@
 // shorted, release the stage resets one after the other, then run a 6-bit
 // successive-approximation search on the trim code, three chopper periods a bit,
 // with the half-LSB cell on. done then connects the detector and holds the code.
+// The search runs at 60 dB after reset. Once done, a gain select that differs
+// from the gain of the last search pulses rst2 and repeats the search at the new
+// gain, with the detector off and the input shorted again.
 
 module habchop_ctrl (
     input  logic       clk,
@@ -59,6 +62,7 @@ module habchop_ctrl (
     end
 
     // count, period and bit position
+    logic restart;
     logic [3:0] count, count_next;
     logic [4:0] period, period_next;
     logic [1:0] slot;
@@ -71,6 +75,19 @@ module habchop_ctrl (
     assign period_next = (count == 4'd15 && period != DONE_PERIOD) ? period + 5'd1 : period;
     assign searching_next = (period_next >= SEARCH_PERIOD) && (period_next < DONE_PERIOD);
 
+    // gain of the last search (set for 40 dB), and a re-search when g60 moves
+    // away from it
+    logic searched_40;
+
+    // It waits for the end of a chopper period, so the phases never glitch and the
+    // sequence from the release on is the same as after reset.
+    assign restart = run && done && (g60_sync[1] == searched_40) && (count == 4'd15);
+
+    always_ff @(posedge clk or negedge arst_n) begin
+        if (!arst_n)      searched_40 <= 1'b0;
+        else if (restart) searched_40 <= ~g60_sync[1];
+    end
+
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
             count  <= 4'd0;
@@ -78,8 +95,10 @@ module habchop_ctrl (
             slot   <= 2'd0;
         end else if (run) begin
             count  <= count_next;
-            period <= period_next;
-            if (count == 4'd15 && period >= SEARCH_PERIOD)
+            period <= restart ? RELEASE_PERIOD : period_next;
+            if (restart)
+                slot <= 2'd0;
+            else if (count == 4'd15 && period >= SEARCH_PERIOD)
                 slot <= (slot == 2'd2) ? 2'd0 : slot + 2'd1;
         end
     end
@@ -97,7 +116,7 @@ module habchop_ctrl (
     assign rst2     = ~released2;
     assign short_in = ~done;
     assign det_on   = done;
-    assign g20      = ~done | g60_sync[1];
+    assign g20      = done ? g60_sync[1] : ~searched_40;
     assign trim     = trim_q ^ MID_CODE;
 
     // decide the bit under test, then try the next one
@@ -117,6 +136,17 @@ module habchop_ctrl (
             bank      <= 1'b0;
             strobe    <= 1'b0;
             released1 <= 1'b0;
+            released2 <= 1'b0;
+            half      <= 1'b0;
+            trim_q    <= 6'd0;
+            done      <= 1'b0;
+        end else if (restart) begin
+            // stage 2 back in reset and the code at mid scale; the phases run on
+            chop      <= ~count_next[3];
+            sa        <= 1'b0;
+            sb        <= 1'b0;
+            bank      <= bank ^ (count_next == 4'd15);
+            strobe    <= 1'b0;
             released2 <= 1'b0;
             half      <= 1'b0;
             trim_q    <= 6'd0;
