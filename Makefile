@@ -58,4 +58,5 @@ clean:
 
 # layout and records, each in its own fragment
 include layout/layout.mk
+include logic/logic.mk
 include records/records.mk
