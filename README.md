@@ -119,7 +119,7 @@ rtl/habchop_ctrl.sv divides clk by 16. chop is high for counts 0 to 7, sa for co
 | 4 to 21 | six bits, MSB first, three periods a bit, half cell on; a bit is kept while the comparator finds out at or below ref |
 | 22 | done, short_in low, det_on high, half off, g20 follows g60; the code is held until the next reset |
 
-done rises 22 periods (1.1 ms) after the release. In ngspice the logic runs in d_cosim, built by `ngspice vlnggen` from rtl/habchop_cosim.v, a wrapper with one input vector {g60, comp, bias_ok, en, clk} and one output vector.
+done rises 22 periods (1.1 ms) after the release. The first search after a reset always runs at 60 dB. Once done is high, a g60 that differs from the gain of the last search starts a new one at the end of the current chopper period: done falls (so the detector is off and the input shorted again), rst2 is pulsed for two clk periods, the code goes back to 100000, and the sequence repeats from period 2 at the new gain, with g20 following g60 throughout. done rises again 20 periods (1.0 ms) after the change is seen. An enable with g60 low therefore runs the 60 dB search and then the 40 dB one. In ngspice the logic runs in d_cosim, built by `ngspice vlnggen` from rtl/habchop_cosim.v, a wrapper with one input vector {g60, comp, bias_ok, en, clk} and one output vector.
 
 ## Layout
 
