@@ -8,7 +8,7 @@ RUN_CONFIGS = status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || 
 CORNER  ?= tt
 COSIM   := build/cosim/habchop_cosim.so
 RTL     := rtl/habchop_cosim.v rtl/habchop_ctrl.sv
-BENCHES := channel trim noise stage1_loops stage2_loops buffer_loop startup
+BENCHES := channel trim noise stage1_loops stage2_loops buffer_loop startup model
 
 .PHONY: all cells cosim lint pytest signoff test pending clean $(BENCHES)
 
@@ -59,4 +59,5 @@ clean:
 # layout and records, each in its own fragment
 include layout/layout.mk
 include logic/logic.mk
+include model/model.mk
 include records/records.mk

@@ -1,0 +1,1070 @@
+#!/usr/bin/env python3
+"""Channel model against the transistors: block runs, capacitor counts, model, short path run."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import loops
+from loops import BenchError, element, flatten, is_mos, parse_netlist
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# cells the bench places next to stage1
+BENCH_CELLS = ("stage2", "ota_fc", "cmfb", "bias", "bandgap", "vref", "phasegen", "sh_demod",
+               "buf_miller", "trim_dac", "comp_pre", "strongarm")
+
+# MIM units of the two test capacitors, square, in um
+MIM_SIDES = (6.92, 22.21)
+
+# The pseudo-resistor midpoints float, so they are folded into their neighbours.
+FLOATING = ("midp", "midn")
+
+# summing node, its partner, input, output that feeds it back, switched feedback plate
+STAGE_NETS = {
+    "stage1": (("sump", "sumn", "mp", "mn", "outn", "outp", None),
+               ("sumn", "sump", "mn", "mp", "outp", "outn", None)),
+    "stage2": (("sump", "sumn", "inp", "inn", "outn", "outp", "platep"),
+               ("sumn", "sump", "inn", "inp", "outp", "outn", "platen")),
+}
+
+# voltages from the output to the summing node at which the feedback switches' current is read
+CHAIN_SWEEP = (-0.3, 0.3, 0.01)
+
+# differential outputs at which the OTA's input error is read
+SPLIT_SWEEP = (-0.5, 0.5, 0.025)
+
+# least MIM units between a summing node and each of its input and output
+MIN_UNITS = 1
+
+CHOP_HZ = 20e3
+CLK_PERIOD = 1 / (16 * CHOP_HZ)
+VSIG = 0.32e-3
+
+# block sweep and the frequencies read from it
+SWEEP = "dec 10 1 100meg"
+LOW_HZ = 1.0
+GBW_HZ = 1e6
+GATE_HZ = 1e7
+HOLD_HZ = 1e4
+OMEGA = 2 * math.pi * HOLD_HZ
+NOISE_SWEEP = "dec 10 10 10meg"
+
+# sane ranges of the parameters, (min, max)
+SANE = {
+    "mim_area_f_um2": (1.5e-15, 2.5e-15),
+    "mim_edge_um": (0.0, 0.5),
+    "ota_gain": (1e3, 1e6),
+    "ota_gbw_hz": (1e6, 1e9),
+    "ota_gate_f": (10e-15, 2e-12),
+    "buffer_gain": (100, 1e8),
+    "buffer_gbw_hz": (1e4, 1e9),
+    "trim_transresistance_ohm": (30e3, 300e3),
+    "dac_unit_a": (5e-9, 100e-9),
+    "dac_unit_gm_s": (1e-8, 1e-5),
+    "hold_c_f": (1e-12, 4e-12),
+    "hold_bottom_f": (0.0, 50e-15),
+    "hold_top_f": (0.0, 100e-15),
+    "hold_xn_f": (0.0, 2e-12),
+    "preamp_gain": (3, 100),
+    "preamp_noise_v": (1e-6, 5e-3),
+    "vcm_v": (0.4, 1.0),
+    "vmid_v": (0.5, 1.2),
+}
+
+BLOCKS_DECK = """\
+model blocks: OTA, buffer, DAC, hold bank, MIM units and preamplifier at the corner
+.include {header}
+.include {netlist}
+.include {cells}
+
+vdd vdd 0 {{vdd}}
+
+* bias and references
+ven en_s 0 {{vdd}}
+ren en_s en 1k
+xbias vdd 0 en bg_ok ib_ota ib_cm ib_tbuf ib_spare ib_buf ib_pre bias_ok bias
+xbandgap vdd 0 en itrim bg_ok bandgap
+xbandgap2 vdd 0 en itrim2 bg_ok2 bandgap
+xref vdd 0 vcm vmid vref
+rspare ib_spare vdd 1k
+
+* OTA with its CMFB, each output back to the input it inverts through 1 GOhm for
+* the DC point, so it runs open loop above a millihertz; loaded as stage 1 is
+xota vdd 0 oin_p oin_n oout_p oout_n ocmc ib_ota ota_fc
+xocm vdd 0 oout_p oout_n vcm ocmc ib_cm cmfb
+rfbp oout_n oin_p 1g
+rfbn oout_p oin_n 1g
+cacp oin_p oac_p 1
+cacn oin_n oac_n 1
+voac_p oac_p 0 dc 0 ac 0
+voac_n oac_n 0 dc 0 ac 0 180
+cl_p oout_p 0 1.015p
+cl_n oout_n 0 1.015p
+
+* buffer, open loop the same way, with the DAC at 100000 and the half cell on
+xbuf vdd 0 vmid bin bout ib_buf btl btr buf_miller
+xdac vdd 0 hi lo lo lo lo lo hi biref dtl dtr trim_dac
+vitl dtl btl dc 0
+vitr dtr btr dc 0
+rbiref itrim biref 1
+ibiref 0 biref dc 0 ac 0
+rbfb bout bin 1g
+cbac bin bac 1
+vbac bac 0 dc 0 ac 0
+cbl bout 0 10.03p
+
+* buffer in unity gain, a test current into tl
+xtbuf vdd 0 vmid tout tout ib_tbuf ttl ttr buf_miller
+xtdac vdd 0 hi lo lo lo lo lo hi itrim2 ttl ttr trim_dac
+itl 0 ttl dc 0 ac 0
+ctl tout 0 10.03p
+
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+
+* one hold bank holding, the other open, sampling switches open
+xhold vdd 0 vcm vcm hxn hout sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b sh_demod
+vhout hout_s 0 dc {{vdd/2}} ac 0
+vhxn hxn_s 0 dc {{vdd/2}} ac 0
+vhout_i hout_s hout dc 0
+vhxn_i hxn_s hxn dc 0
+vh0 h0_s 0 {{vdd}}
+vh0b h0b_s 0 0
+rh0 h0_s h0 1k
+rh0b h0b_s h0b 1k
+rsa0 lo sa0 1k
+rsb0 lo sb0 1k
+rsa1 lo sa1 1k
+rsb1 lo sb1 1k
+rh1 lo h1 1k
+rsa0b hi sa0b 1k
+rsb0b hi sb0b 1k
+rsa1b hi sa1b 1k
+rsb1b hi sb1b 1k
+rh1b hi h1b 1k
+
+* MIM units of two sizes
+vmim1 mim1 0 dc 0 ac 0
+vmim2 mim2 0 dc 0 ac 0
+xmim1 mim1 0 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
+xmim2 mim2 0 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
+
+* preamplifier on the latch's inputs
+xpre vdd 0 pin vmid cp cn ib_pre comp_pre
+xlatch vdd 0 cp cn lo comp strongarm
+rpin pin_s pin 1
+vpin pin_s vmid_copy dc 0 ac 0
+epin vmid_copy 0 vmid 0 1
+
+* switches on the summing nodes, one copy each at its operating point
+ecm_copy cm_copy 0 vcm 0 1
+{replicas}
+
+.control
+set num_threads=1
+op
+setplot const
+let vsupply = op1.v(vdd)
+let vcm_v = op1.v(vcm)
+let vmid_v = op1.v(vmid)
+let dac_tl = op1.vitl#branch
+let dac_tr = op1.vitr#branch
+echo "figure vsupply $&vsupply"
+echo "figure vcm_v $&vcm_v"
+echo "figure vmid_v $&vmid_v"
+echo "figure dac_tl_a $&dac_tl"
+echo "figure dac_tr_a $&dac_tr"
+{gm_lines}
+* OTA, MIM units and preamplifier
+alter @voac_p[acmag]=0.5
+alter @voac_n[acmag]=0.5
+alter @vmim1[acmag]=1
+alter @vmim2[acmag]=1
+alter @vpin[acmag]=1
+{replica_on}
+ac {sweep}
+alter @voac_p[acmag]=0
+alter @voac_n[acmag]=0
+alter @vmim1[acmag]=0
+alter @vmim2[acmag]=0
+alter @vpin[acmag]=0
+
+* buffer, open loop
+alter @vbac[acmag]=1
+ac {sweep}
+alter @vbac[acmag]=0
+
+* trim transresistance and the DAC reference diode
+alter @itl[acmag]=1
+alter @ibiref[acmag]=1
+ac {sweep}
+alter @itl[acmag]=0
+alter @ibiref[acmag]=0
+
+* hold bank: driven from out, then from xn
+alter @vhout[acmag]=1
+ac {sweep}
+alter @vhout[acmag]=0
+alter @vhxn[acmag]=1
+ac {sweep}
+
+* hold bank open
+alter vh0 dc = 0
+alter vh0b dc = $&vsupply
+ac {sweep}
+alter @vhxn[acmag]=0
+
+let ota_out = ac1.v(oout_p) - ac1.v(oout_n)
+let ota_in = ac1.v(oin_p) - ac1.v(oin_n)
+let ota_iin = ac1.voac_p#branch
+let mim1_i = ac1.vmim1#branch
+let mim2_i = ac1.vmim2#branch
+let pre_out = ac1.v(cp) - ac1.v(cn)
+let buf_out = ac2.v(bout)
+let buf_in = ac2.v(bin)
+let trim_out = ac3.v(tout)
+let dac_ref = ac3.v(biref)
+let hold_out_i = ac4.vhout_i#branch
+let hold_xn_i = ac4.vhxn_i#branch
+let hold_xn_self = ac5.vhxn_i#branch
+let hold_xn_open = ac6.vhxn_i#branch
+{replica_reads}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {vectors}
+
+
+* noise of the OTA, and of the preamplifier over the latch's band
+* Noise plots are numbered on from the ac plots, so they are reached relative
+* to the current plot, which is the integrated one after each noise run.
+noise v(oout_p, oout_n) voac_p {noise_sweep}
+setplot previous
+wrdata {noise_data} inoise_spectrum
+noise v(cp, cn) vpin dec 10 1k 1g
+let pre_noise = onoise_total
+echo "figure preamp_output_noise_v $&pre_noise"
+echo "figure done 1"
+.endc
+.end
+"""
+
+SWITCH_DECK = """\
+model switches: both stages' feedback switches, and the OTA with its outputs held apart
+.include {header}
+.include {netlist}
+.include {cells}
+
+vdd vdd 0 {{vdd}}
+
+* bias and references
+ven en_s 0 {{vdd}}
+ren en_s en 1k
+vbg bg_s 0 {{vdd}}
+rbg bg_s bg_ok 1k
+xbias vdd 0 en bg_ok ib_ota ib_cm ib_spare1 ib_spare2 ib_spare3 ib_spare4 bias_ok bias
+rspare1 ib_spare1 vdd 1k
+rspare2 ib_spare2 vdd 1k
+rspare3 ib_spare3 vdd 1k
+rspare4 ib_spare4 vdd 1k
+xref vdd 0 vcm vmid vref
+ecm_copy cm_copy 0 vcm 0 1
+
+* OTA with its CMFB, each output back to the input it inverts through 1 GOhm and
+* a source that sets how far apart the outputs sit
+xota vdd 0 oin_p oin_n oout_p oout_n ocmc ib_ota ota_fc
+xocm vdd 0 oout_p oout_n vcm ocmc ib_cm cmfb
+rfbp oout_n ofs_p 1g
+rfbn oout_p ofs_n 1g
+vsplit split 0 dc 0
+eofs_p ofs_p oin_p split 0 -0.5
+eofs_n ofs_n oin_n split 0 0.5
+
+* one side of each stage's feedback switches, summing node at vcm, output moved
+{chains}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chain_sweep}
+dc vsplit {split_low} {split_high} {split_step}
+let split_out = v(oout_p) - v(oout_n)
+let split_in = v(oin_p) - v(oin_n)
+wrdata {split_data} split_out split_in
+echo "figure done 1"
+.endc
+.end
+"""
+
+BLOCK_VECTORS = ("ota_out", "ota_in", "ota_iin", "mim1_i", "mim2_i", "pre_out", "buf_out", "buf_in",
+                 "trim_out", "dac_ref", "hold_out_i", "hold_xn_i", "hold_xn_self", "hold_xn_open")
+
+PATH_DECK = """\
+model path: stage 1, stage 2, phasegen, sh_demod and buf_miller, chopped, trim at mid code
+.include {header}
+.include {netlist}
+.include {cells}
+
+.param vsig = {vsig}
+.param tstart = {tstart}
+.param tflip = {tflip}
+.param tback = {tback}
+.param tclk = {tclk}
+
+vsup vdd_s 0 {{vdd}}
+rsup vdd_s vdd 1
+
+* references
+ven en_s 0 {{vdd}}
+ren en_s en 1k
+xbias vdd 0 en bg_ok ib_ota1 ib_cm1 ib_ota2 ib_cm2 ib_buf ib_pre bias_ok bias
+xbandgap vdd 0 en itrim bg_ok bandgap
+xref vdd 0 vcm ref vref
+rpre ib_pre vdd 1k
+
+* sensor: detector response behind the 5/1.2 um channel, +vsig, -vsig for two
+* periods, then +vsig again
+vinn inn_s 0 0
+rinn inn_s inn 20
+vsig det_s inn pwl(0 {{vsig}} {{tflip}} {{vsig}} {{tflip + 1u}} {{-vsig}} {{tback}} {{-vsig}} {{tback + 1u}} {{vsig}})
+xdet inp vg det_s 0 sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vgate vg_s 0 0.9
+rgate vg_s vg 10k
+
+* logic signals through 1 kOhm with 150 ps edges: resets released before the
+* chopping starts, chop high for counts 0 to 7, sa at 5 and 6, sb at 13 and 14,
+* bank toggling at count 15
+vchop chop_s 0 pulse(0 {{vdd}} {{tstart}} 150p 150p {{8*tclk - 150e-12}} {{16*tclk}})
+vsa sa_s 0 pulse(0 {{vdd}} {{tstart + 5*tclk}} 150p 150p {{2*tclk - 150e-12}} {{16*tclk}})
+vsb sb_s 0 pulse(0 {{vdd}} {{tstart + 13*tclk}} 150p 150p {{2*tclk - 150e-12}} {{16*tclk}})
+vbank bank_s 0 pulse(0 {{vdd}} {{tstart + 15*tclk}} 150p 150p {{16*tclk - 150e-12}} {{32*tclk}})
+vrst1 rst1_s 0 pwl(0 {{vdd}} 2u {{vdd}} 2.00015u 0)
+vrst2 rst2_s 0 pwl(0 {{vdd}} 4u {{vdd}} 4.00015u 0)
+vhi hi_s 0 {{vdd}}
+vlo lo_s 0 0
+rchop chop_s chop 1k
+rsa sa_s sa 1k
+rsb sb_s sb 1k
+rbank bank_s bank 1k
+rrst1 rst1_s rst1 1k
+rrst2 rst2_s rst2 1k
+rdet hi_s det_on 1k
+rshort lo_s short_in 1k
+rg20 hi_s g20 1k
+r5 hi_s t5 1k
+r4 lo_s t4 1k
+r3 lo_s t3 1k
+r2 lo_s t2 1k
+r1 lo_s t1 1k
+r0 lo_s t0 1k
+rhalf hi_s half 1k
+
+* signal path
+xstage1 vdd 0 inp inn det_on short_in c1 c1b c2 c2b rst1 vcm ib_ota1 ib_cm1 o1p o1n stage1
+xstage2 vdd 0 o1p o1n rst2 g20 vcm ib_ota2 ib_cm2 o2p o2n stage2
+xphase vdd 0 chop sa sb bank c1 c1b c2 c2b sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b phasegen
+xdemod vdd 0 o2p o2n xn out sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b sh_demod
+xbuf vdd 0 ref xn out ib_buf tl tr buf_miller
+xtrim vdd 0 t5 t4 t3 t2 t1 t0 half itrim tl tr trim_dac
+cload out 0 10p
+
+* wire loads between blocks, as in the channel
+cw_o1p o1p 0 15f
+cw_o1n o1n 0 15f
+cw_o2p o2p 0 15f
+cw_o2n o2n 0 15f
+cw_out out 0 30f
+cw_ref ref 0 40f
+cw_vcm vcm 0 40f
+cw_tl tl 0 5f
+cw_tr tr 0 5f
+cw_itrim itrim 0 20f
+
+.options klu
+
+.control
+set num_threads=1
+save v(out) v(ref)
+tran 50n {tstop} 0 250n
+let dout = v(out) - v(ref)
+{windows}
+echo "figure done 1"
+.endc
+.end
+"""
+
+# Hold windows read in the transient, (name, chopper period), each from 20 to 45 us
+# into the period, well after the bank switch at count 15 of the period before. A
+# period holds what the other bank sampled in the period before. The input runs
+# + - - + over periods 1 to 4, so both banks see both signs and a linear drift
+# after the resets cancels. Period 0 is left to the resets.
+HOLD_WINDOWS = (("hold_a_plus", 2), ("hold_b_minus", 3), ("hold_a_minus", 4), ("hold_b_plus", 5))
+PERIODS = 6
+T0 = 6e-6
+T_FLIP_PERIOD = 2
+T_BACK_PERIOD = 4
+
+
+# netlist reading
+
+def mim_value(item, area, edge, source):
+    """Capacitance of one MIM instance from its w and l."""
+    size = {}
+    for word in item.rest[1:]:
+        key, _, value = word.partition("=")
+        size[key] = value
+    try:
+        width = float(size["w"])
+        length = float(size["l"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{source}: {item.name} has no numeric w and l") from None
+    if "m" in size or "mult" in size:
+        raise BenchError(f"{source}: {item.name} carries a multiplier, which the count cannot take")
+    return area * (width + edge) * (length + edge)
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+
+
+def spice_number(text):
+    """A SPICE value such as 2.1e-15, 0.5f or 1.2meg; None if it is not one."""
+    match = SPICE_NUMBER.fullmatch(text.lower())
+    if match is None:
+        return None
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def plain_value(item, source):
+    value = spice_number(item.rest[0]) if item.rest else None
+    if value is None:
+        raise BenchError(f"{source}: {item.name} has no numeric value")
+    if not value >= 0:
+        raise BenchError(f"{source}: {item.name} has a negative value")
+    return value
+
+
+def capacitors(flat, area, edge, source):
+    """Every capacitor as (net a, net b, admittance at the hold frequency, is a MIM unit)."""
+    found = []
+    for item in flat:
+        if item.kind == "x" and item.model == MIM_MODEL:
+            value, unit = mim_value(item, area, edge, source), True
+        elif item.kind == "c":
+            value, unit = plain_value(item, source), False
+        else:
+            continue
+        found.append((item.nodes[0], item.nodes[1], 1j * OMEGA * value, unit))
+    return found
+
+
+def fold_floating(elements, floating):
+    """Star-mesh transform of each floating net into admittances between its neighbours."""
+    elements = [element for element in elements if element[0] != element[1]]
+    for net in floating:
+        star = {}
+        rest = []
+        for a, b, value, unit in elements:
+            if a == net:
+                star[b] = star.get(b, 0.0) + value
+            elif b == net:
+                star[a] = star.get(a, 0.0) + value
+            else:
+                rest.append((a, b, value, unit))
+        total = sum(star.values())
+        neighbours = sorted(star)
+        for i, first in enumerate(neighbours):
+            for second in neighbours[i + 1:]:
+                rest.append((first, second, star[first] * star[second] / total, False))
+        elements = rest
+    return elements
+
+
+def summing_node(elements, nets, source):
+    """Capacitance seen by one summing node, sorted by what the far plate connects to,
+    and the conductance across its feedback capacitor."""
+    node, partner, into, cross_in, out, cross_out, plate = nets
+    side = {"node": node, "cin_f": 0.0, "cin_units": 0, "cross_in_f": 0.0, "cf_f": 0.0, "cf_units": 0,
+            "cross_f_f": 0.0, "partner_f": 0.0, "plate_f": 0.0, "plate_units": 0, "ground_f": 0.0,
+            "cf_g_s": 0.0}
+    for a, b, admittance, unit in elements:
+        if node not in (a, b):
+            continue
+        far = b if a == node else a
+        value = admittance.imag / OMEGA
+        if far == into:
+            side["cin_f"] += value
+            side["cin_units"] += unit
+        elif far == cross_in:
+            side["cross_in_f"] += value
+        elif far == out:
+            side["cf_f"] += value
+            side["cf_units"] += unit
+            side["cf_g_s"] += admittance.real
+        elif far == cross_out:
+            side["cross_f_f"] += value
+        elif far == partner:
+            side["partner_f"] += value
+        elif plate is not None and far == plate:
+            side["plate_f"] += value
+            side["plate_units"] += unit
+        else:
+            side["ground_f"] += value
+    if side["cin_units"] < MIN_UNITS:
+        raise BenchError(f"{source}: no MIM unit between {node} and {into}")
+    if side["cf_units"] < MIN_UNITS:
+        raise BenchError(f"{source}: no MIM unit between {node} and {out}")
+    side["cf_g_s"] = max(side["cf_g_s"], 0.0)
+    return side
+
+
+# DC level of the nets that the switches on the summing nodes and the midpoints
+# touch, with the resets released: the reset gates sit at vdd, everything else at vcm
+NET_LEVEL = {"sump": "cm_copy", "sumn": "cm_copy", "outp": "cm_copy", "outn": "cm_copy",
+             "midp": "cm_copy", "midn": "cm_copy", "platep": "cm_copy", "platen": "cm_copy",
+             "rst_b": "vdd", "vdd": "vdd", "vss": "0", "0": "0"}
+TERMINALS = ("d", "g", "s", "b")
+
+
+def switches(flat, cell):
+    """MOS devices with a drain or source on a summing node or a pseudo-resistor midpoint."""
+    touched = {nets[0] for nets in STAGE_NETS[cell]} | set(FLOATING)
+    return [item for item in flat
+            if is_mos(item) and (item.nodes[0] in touched or item.nodes[2] in touched)]
+
+
+def replicas(devices, summing, prefix, source):
+    """Deck lines that copy each switch, its summing-node terminals driven, the others on DC sources.
+
+    The driven terminal is the one on a summing node, or else the one on a midpoint.
+    Returns the lines and, for each copy, its driven net and the (vector, expression,
+    net) of every other terminal.
+    """
+    lines, probes = [], []
+    for number, item in enumerate(devices):
+        ends = (item.nodes[0], item.nodes[2])
+        node = next((net for net in ends if net in summing), None) or next(net for net in ends if net in FLOATING)
+        name = f"{prefix}{number}"
+        lines.append(f"vr{name}_sum r{name}_sum cm_copy dc 0 ac 0")
+        nodes, terminals = [], []
+        for terminal, net in zip(TERMINALS, item.nodes[:4]):
+            if net == node:
+                nodes.append(f"r{name}_sum")
+                continue
+            if net not in NET_LEVEL:
+                raise BenchError(f"{source}: {item.name} touches {net}, whose level the bench does not know")
+            nodes.append(f"r{name}_{terminal}")
+            lines.append(f"vr{name}_{terminal} r{name}_{terminal} {NET_LEVEL[net]} dc 0")
+            terminals.append((f"rep_{name}_{terminal}", f"vr{name}_{terminal}#branch", net))
+        lines.append(f"xr{name} {' '.join(nodes)} {' '.join(item.rest)}")
+        probes.append((node, name, terminals))
+    return lines, probes
+
+
+def chain(devices, cell, prefix, source):
+    """Deck lines of one side's feedback switches: summing node held, output on a source, midpoint free."""
+    node, _, _, _, out, _, _ = STAGE_NETS[cell][0]
+    rename = {node: f"{prefix}_sum", out: f"{prefix}_out"}
+    rename.update({net: f"{prefix}_{net}" for net in FLOATING})
+    lines = [f"v{prefix}_sum {prefix}_sum cm_copy dc 0", f"v{prefix}_out {prefix}_out cm_copy dc 0"]
+    side = [item for item in devices
+            if {item.nodes[0], item.nodes[2]} & {node, FLOATING[0]}]
+    if not side:
+        raise BenchError(f"{source}: {cell} has no switch on {node}")
+    for number, item in enumerate(side):
+        nodes = []
+        for net in item.nodes[:4]:
+            if net in rename:
+                nodes.append(rename[net])
+            elif net in NET_LEVEL:
+                nodes.append(NET_LEVEL[net])
+            else:
+                raise BenchError(f"{source}: {item.name} touches {net}, whose level the bench does not know")
+        lines.append(f"x{prefix}_{number} {' '.join(nodes)} {' '.join(item.rest)}")
+    return lines
+
+
+def chain_sweep(prefix, data):
+    """Control lines that sweep the output of one chain and write the summing node's current."""
+    low, high, step = CHAIN_SWEEP
+    return [f"dc v{prefix}_out {low} {high} {step}", f"wrdata {data} v{prefix}_sum#branch"]
+
+
+def stage_caps(subckts, cell, area, edge, source, switch_caps=()):
+    """Both summing nodes of one stage, from its flattened netlist and its switches' capacitance."""
+    flat = flatten(subckts, cell, source)
+    caps = capacitors(flat, area, edge, source) + list(switch_caps)
+    caps = fold_floating(caps, FLOATING)
+    return [summing_node(caps, nets, source) for nets in STAGE_NETS[cell]]
+
+
+def find_device(subckts, cell, source, gate, drain=None, exclude_drain=None):
+    """Names and sizes of the MOS devices of a schematic cell with the given gate and drain nets."""
+    if cell not in subckts:
+        raise BenchError(f"{source}: no subcircuit {cell}")
+    found = []
+    for number, words in subckts[cell].body:
+        if words[0].startswith("."):
+            continue
+        item = element(words, source, number)
+        if not is_mos(item) or item.nodes[1] != gate:
+            continue
+        if drain is not None and drain not in (item.nodes[0], item.nodes[2]):
+            continue
+        if exclude_drain is not None and exclude_drain in (item.nodes[0], item.nodes[2]):
+            continue
+        sizes = dict(word.split("=", 1) for word in item.rest[1:] if "=" in word)
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError):
+            raise BenchError(f"{source}: {item.name} in {cell} has no numeric w and l") from None
+        found.append((item.name, item.model, width, length))
+    if not found:
+        where = f" and drain {drain}" if drain else ""
+        raise BenchError(f"{source}: no transistor in {cell} has its gate on {gate}{where}")
+    return found
+
+
+def single(devices, what, source):
+    if len(devices) != 1:
+        raise BenchError(f"{source}: expected one {what}, found {len(devices)}")
+    return devices[0]
+
+
+# kit data
+
+def kit_mismatch(header):
+    """Threshold matching constants (V um) of the kit, read from the model files the header includes."""
+    constants = {}
+    pattern = re.compile(r"sw_mm_vth0_(sky130_fd_pr__\w+)\s*=\s*([-+0-9.eE]+)")
+    for line in header.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".include" and words[1].endswith("models_global.spice"):
+            path = Path(words[1])
+            if not path.is_file():
+                raise BenchError(f"no kit file {path}")
+            for name, value in pattern.findall(path.read_text()):
+                constants[name] = float(value)
+    if not constants:
+        raise BenchError(f"{header}: no threshold matching constants found in the kit's global models")
+    return constants
+
+
+def matching(constants, model):
+    if model not in constants:
+        raise BenchError(f"the kit gives no threshold matching constant for {model}")
+    return constants[model]
+
+
+# data
+
+def read_sweep(path, names):
+    """Sweep values and real columns of a wrdata file of a DC sweep."""
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    rows = path.read_text().split("\n")
+    header = rows[0].split()
+    if len(header) != 1 + len(names) or header[1:] != list(names):
+        raise BenchError(f"{path.name}: unexpected columns {rows[0]}")
+    sweep, columns = [], [[] for _ in names]
+    for number, row in enumerate(rows[1:], 2):
+        if not row.strip():
+            continue
+        try:
+            values = [float(word) for word in row.split()]
+        except ValueError:
+            raise BenchError(f"{path.name}:{number}: garbled row") from None
+        if len(values) != 1 + len(names) or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path.name}:{number}: garbled row")
+        sweep.append(values[0])
+        for column, value in zip(columns, values[1:]):
+            column.append(value)
+    if len(sweep) < 4:
+        raise BenchError(f"{path.name}: only {len(sweep)} points")
+    return sweep, columns
+
+
+def read_real(path, name):
+    """Frequency and one real column of a wrdata file."""
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    rows = path.read_text().split("\n")
+    if rows[0].split() != ["frequency", name]:
+        raise BenchError(f"{path.name}: unexpected columns {rows[0]}")
+    freqs, values = [], []
+    for number, row in enumerate(rows[1:], 2):
+        if not row.strip():
+            continue
+        try:
+            freq, value = (float(word) for word in row.split())
+        except ValueError:
+            raise BenchError(f"{path.name}:{number}: garbled row") from None
+        if not (math.isfinite(freq) and math.isfinite(value)):
+            raise BenchError(f"{path.name}:{number}: not finite")
+        freqs.append(freq)
+        values.append(value)
+    if len(freqs) < 10:
+        raise BenchError(f"{path.name}: only {len(freqs)} frequencies")
+    return freqs, values
+
+
+def at(freqs, values, freq):
+    """The value at the sweep point nearest to freq, which must lie within 2% of it."""
+    k = min(range(len(freqs)), key=lambda index: abs(math.log(freqs[index] / freq)))
+    if abs(freqs[k] / freq - 1) > 0.02:
+        raise BenchError(f"the sweep has no point at {freq:g} Hz")
+    return freqs[k], values[k]
+
+
+def capacitance(freqs, currents, freq, drive=1.0):
+    point, current = at(freqs, currents, freq)
+    return abs(current.imag) / (2 * math.pi * point * drive)
+
+
+def admittance(freqs, currents, freq):
+    """Admittance from a driven terminal of 1 V to one held at DC, scaled to OMEGA.
+
+    A gate held at a rail can read a slightly negative conductance (its leakage
+    moves with the drain), so only a size beyond any switch of this design fails.
+    """
+    point, current = at(freqs, currents, freq)
+    if abs(current) > 1e-6:
+        raise BenchError(f"a switch copy reads an admittance of {abs(current):.3g} S at {point:g} Hz")
+    return complex(current.real, OMEGA * current.imag / (2 * math.pi * point))
+
+
+def sane(name, value):
+    low, high = SANE[name]
+    if not math.isfinite(value) or not low <= value <= high:
+        raise BenchError(f"{name} = {value:.4g} is outside its sane range {low:g} to {high:g}")
+    return value
+
+
+def noise_fit(freqs, density):
+    """White floor and 1/f corner of an input noise density in V/rtHz."""
+    _, floor = at(freqs, density, 1e5)
+    _, low = at(freqs, density, 100.0)
+    white = floor ** 2
+    corner = 100.0 * (low ** 2 - white) / white
+    if not (white > 0 and corner > 0):
+        raise BenchError("the OTA's noise shows no 1/f part at 100 Hz")
+    return white, corner
+
+
+# the bench
+
+def cell_text(subckts, names):
+    return "\n".join("\n".join(subckts[name].text) for name in names) + "\n"
+
+
+def blocks(header, netlist, folder, subckts, extra, constants, stage_switches):
+    """Runs the block deck; returns the measured parameters and the switches' capacitors by stage."""
+    source = str(netlist)
+    everything = dict(subckts)
+    everything.update(extra)
+
+    # devices whose operating point the mismatch needs, found by their nets
+    pair = single(find_device(everything, "buf_miller", source, "inp"), "buffer input device", source)
+    load = single(find_device(everything, "buf_miller", source, "tr", drain="tl"), "buffer mirror device", source)
+    tail = single(find_device(everything, "buf_miller", source, "nb", drain="s1"), "buffer tail", source)
+    pre = single(find_device(everything, "comp_pre", source, "inp"), "preamplifier input device", source)
+    latch = single(find_device(everything, "strongarm", source, "inp"), "latch input device", source)
+    diodes = find_device(everything, "trim_dac", source, "iref", drain="iref")
+    units = find_device(everything, "trim_dac", source, "iref", exclude_drain="iref")
+    unit = units[0]
+    if any((model, width, length) != unit[1:] for _, model, width, length in units):
+        raise BenchError(f"{source}: the DAC's units are not all alike")
+
+    gm_lines = []
+    for label, (name, model, _, _) in (("buffer_load", load), ("buffer_tail", tail), ("buffer_pair", pair)):
+        gm_lines.append(f"let {label}_gm = @m.xbuf.{name}.m{model}[gm]")
+        gm_lines.append(f'echo "figure {label}_gm_s $&{label}_gm"')
+
+    replica_lines, probes = [], {}
+    for stage, devices in stage_switches.items():
+        summing = {nets[0] for nets in STAGE_NETS[stage]}
+        lines, probes[stage] = replicas(devices, summing, f"{stage[-1]}_", source)
+        replica_lines += lines
+    chain_lines, sweep_lines, chain_data = [], [], {}
+    for stage, devices in stage_switches.items():
+        prefix = f"c{stage[-1]}"
+        chain_data[stage] = folder / f"model_{prefix}.txt"
+        chain_lines += chain(devices, stage, prefix, source)
+        sweep_lines += chain_sweep(prefix, chain_data[stage].name)
+    split_data = folder / "model_split.txt"
+    replica_on = [f"alter @vr{name}_sum[acmag]=1" for stage in probes for _, name, _ in probes[stage]]
+    replica_reads = [(vector, expression) for stage in probes for _, _, terminals in probes[stage]
+                     for vector, expression, _ in terminals]
+    vector_names = BLOCK_VECTORS + tuple(vector for vector, _ in replica_reads)
+
+    cells = folder / "model_blocks_cells.spice"
+    cells.write_text(cell_text(extra, sorted(extra)))
+    data = folder / "model_blocks.txt"
+    noise_data = folder / "model_noise.txt"
+    deck = folder / "model_blocks.sp"
+    deck.write_text(BLOCKS_DECK.format(header=header, netlist=netlist, cells=cells, sweep=SWEEP,
+                                       noise_sweep=NOISE_SWEEP, side1=MIM_SIDES[0], side2=MIM_SIDES[1],
+                                       gm_lines="\n".join(gm_lines), data=data.name,
+                                       noise_data=noise_data.name, vectors=" ".join(vector_names),
+                                       replicas="\n".join(replica_lines), replica_on="\n".join(replica_on),
+
+                                       replica_reads="\n".join(f"let {vector} = ac1.{expression}"
+                                                                for vector, expression in replica_reads)))
+    for path in (data, noise_data, split_data, *chain_data.values()):
+        if path.exists():
+            path.unlink()
+
+    switch_deck = folder / "model_switches.sp"
+    switch_deck.write_text(SWITCH_DECK.format(header=header, netlist=netlist, cells=cells,
+                                              chains="\n".join(chain_lines), chain_sweep="\n".join(sweep_lines),
+                                              split_data=split_data.name, split_low=SPLIT_SWEEP[0],
+                                              split_high=SPLIT_SWEEP[1], split_step=SPLIT_SWEEP[2]))
+
+    figures = loops.simulate(deck, folder, "model_blocks")
+    loops.simulate(switch_deck, folder, "model_switches")
+    freqs, vectors = loops.read_data(data, vector_names)
+    noise_freqs, noise = read_real(noise_data, "inoise_spectrum")
+
+    def ratio(top, bottom, freq):
+        point, value = at(freqs, [t / b for t, b in zip(vectors[top], vectors[bottom])], freq)
+        return abs(value), point
+
+    out = {}
+
+    # MIM area and edge from the two squares
+    small = capacitance(freqs, vectors["mim1_i"], HOLD_HZ)
+    large = capacitance(freqs, vectors["mim2_i"], HOLD_HZ)
+    root_area = (math.sqrt(large) - math.sqrt(small)) / (MIM_SIDES[1] - MIM_SIDES[0])
+    out["mim_area_f_um2"] = sane("mim_area_f_um2", root_area ** 2)
+    out["mim_edge_um"] = sane("mim_edge_um", math.sqrt(small) / root_area - MIM_SIDES[0])
+
+    # OTA
+    gain, _ = ratio("ota_out", "ota_in", LOW_HZ)
+    out["ota_gain"] = sane("ota_gain", gain)
+    gain_high, point = ratio("ota_out", "ota_in", GBW_HZ)
+    out["ota_gbw_hz"] = sane("ota_gbw_hz", gain_high * point)
+    out["ota_gate_f"] = sane("ota_gate_f", capacitance(freqs, vectors["ota_iin"], GATE_HZ, 0.5))
+    white, corner = noise_fit(noise_freqs, noise)
+    out["ota_white_v2_hz"] = white
+    out["ota_corner_hz"] = corner
+
+    # buffer and DAC
+    gain, _ = ratio("buf_out", "buf_in", LOW_HZ)
+    out["buffer_gain"] = sane("buffer_gain", gain)
+    gain_high, point = ratio("buf_out", "buf_in", 1e5)
+    out["buffer_gbw_hz"] = sane("buffer_gbw_hz", gain_high * point)
+    _, trim = at(freqs, vectors["trim_out"], LOW_HZ)
+    out["trim_transresistance_ohm"] = sane("trim_transresistance_ohm", abs(trim))
+    steered = abs(loops.figure(figures, "dac_tl_a")) + abs(loops.figure(figures, "dac_tr_a"))
+    out["dac_unit_a"] = sane("dac_unit_a", steered / len(units))
+    _, reference = at(freqs, vectors["dac_ref"], LOW_HZ)
+    out["dac_unit_gm_s"] = sane("dac_unit_gm_s", 1 / (len(diodes) * abs(reference)))
+    out["dac_units"] = len(units)
+
+    # hold bank
+    bank = capacitance(freqs, vectors["hold_xn_i"], HOLD_HZ)
+    out_total = capacitance(freqs, vectors["hold_out_i"], HOLD_HZ)
+    xn_closed = capacitance(freqs, vectors["hold_xn_self"], HOLD_HZ)
+    xn_open = capacitance(freqs, vectors["hold_xn_open"], HOLD_HZ)
+    out["hold_c_f"] = sane("hold_c_f", bank)
+    out["hold_top_f"] = sane("hold_top_f", out_total - bank)
+    out["hold_bottom_f"] = sane("hold_bottom_f", xn_closed - bank - xn_open)
+    out["hold_xn_f"] = sane("hold_xn_f", xn_open)
+
+    # comparator
+    _, pre_out = at(freqs, vectors["pre_out"], 1e4)
+    out["preamp_gain"] = sane("preamp_gain", abs(pre_out))
+    output_noise = loops.figure(figures, "preamp_output_noise_v")
+    out["preamp_noise_v"] = sane("preamp_noise_v", output_noise / out["preamp_gain"])
+
+    # operating point
+    out["vdd_v"] = loops.figure(figures, "vsupply")
+    out["vcm_v"] = sane("vcm_v", loops.figure(figures, "vcm_v"))
+    out["vmid_v"] = sane("vmid_v", loops.figure(figures, "vmid_v"))
+    for label in ("buffer_load", "buffer_tail", "buffer_pair"):
+        value = loops.figure(figures, f"{label}_gm_s")
+        if not value > 0:
+            raise BenchError(f"{label}_gm_s = {value:g} is not positive")
+        out[f"{label}_gm_s"] = value
+
+    # kit matching, sigma of one device's threshold
+    def sigma_vt(device):
+        _, model, width, length = device
+        return matching(constants, model) / math.sqrt(width * length)
+
+    out["sigma_vt_buffer_pair_v"] = sigma_vt(pair)
+    out["sigma_vt_buffer_load_v"] = sigma_vt(load)
+    out["sigma_vt_buffer_tail_v"] = sigma_vt(tail)
+    out["sigma_vt_preamp_v"] = sigma_vt(pre)
+    out["sigma_vt_latch_v"] = sigma_vt(latch)
+    out["sigma_vt_dac_unit_v"] = sigma_vt(unit)
+
+    switch_caps = {stage: [(node, net, admittance(freqs, vectors[vector], HOLD_HZ), False)
+                           for node, _, terminals in probes[stage] for vector, _, net in terminals]
+                   for stage in probes}
+
+    # current from the output into the summing node's source
+    for stage, path in chain_data.items():
+        volts, columns = read_sweep(path, (f"vc{stage[-1]}_sum#branch",))
+        rows = [(value, amp) for value, amp in zip(volts, columns[0]) if abs(value) > 1e-9]
+        if any(amp * value <= 0 for value, amp in rows):
+            raise BenchError(f"{stage}: the feedback switches carry current against the voltage across them")
+        out[f"{stage}_chain_v"] = [value for value, _ in rows]
+        out[f"{stage}_chain_a"] = [amp for _, amp in rows]
+
+    _, (split_out, split_in) = read_sweep(split_data, ("split_out", "split_in"))
+    if max(split_out) < SPLIT_SWEEP[1] - 0.02 or min(split_out) > SPLIT_SWEEP[0] + 0.02:
+        raise BenchError(f"the OTA's outputs reach only {min(split_out):.3g} to {max(split_out):.3g} V apart")
+    out["ota_split_out_v"] = split_out
+    out["ota_split_in_v"] = split_in
+    return out, switch_caps
+
+
+def path_run(header, netlist, folder, extra):
+    """Runs the short chopped transient; returns the hold readings in volts."""
+    period = 1 / CHOP_HZ
+    windows = []
+    for name, number in HOLD_WINDOWS:
+        start = T0 + number * period + 20e-6
+        stop = T0 + number * period + 45e-6
+        windows.append(f"meas tran {name} avg dout from={start:.6e} to={stop:.6e}")
+        windows.append(f'echo "figure {name} $&{name}"')
+    cells = folder / "model_path_cells.spice"
+    cells.write_text(cell_text(extra, sorted(extra)))
+    deck = folder / "model_path.sp"
+    tstop = T0 + PERIODS * period
+    deck.write_text(PATH_DECK.format(header=header, netlist=netlist, cells=cells, vsig=VSIG,
+                                     tstart=f"{T0:.6e}", tflip=f"{T0 + T_FLIP_PERIOD * period:.6e}",
+                                     tback=f"{T0 + T_BACK_PERIOD * period:.6e}",
+                                     tclk=f"{CLK_PERIOD:.6e}", tstop=f"{tstop:.6e}",
+                                     windows="\n".join(windows)))
+    figures = loops.simulate(deck, folder, "model_path")
+    return {name: loops.figure(figures, name) for name, _ in HOLD_WINDOWS}
+
+
+def run_model(parameters):
+    """Runs the model on the parameter file; returns its printed figures."""
+    script = Path(__file__).resolve().parents[1] / "model" / "habchop_model.py"
+    result = subprocess.run([sys.executable, str(script), str(parameters)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"the model refused {parameters}: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if "model_gain_db" not in figures:
+        raise BenchError("the model printed no model_gain_db")
+    return figures
+
+
+def transistor_gain(holds):
+    """Gain from all four holds, and the two banks' gains apart, in dB."""
+    plus = holds["hold_a_plus"] + holds["hold_b_plus"]
+    minus = holds["hold_a_minus"] + holds["hold_b_minus"]
+    gains = ((plus - minus) / (4 * VSIG),
+             (holds["hold_a_plus"] - holds["hold_a_minus"]) / (2 * VSIG),
+             (holds["hold_b_plus"] - holds["hold_b_minus"]) / (2 * VSIG))
+    for gain in gains:
+        if not gain > 0:
+            raise BenchError(f"the path run gives a gain of {gain:.4g}, so the path is broken or inverted")
+    return tuple(20 * math.log10(gain) for gain in gains)
+
+
+def parameters(header, netlist, folder):
+    """Reads the netlists and runs the block deck; returns the parameter dictionary and the bench cells."""
+    source = str(netlist)
+    subckts = parse_netlist(netlist.read_text(), source)
+    if "stage1" not in subckts:
+        raise BenchError(f"{source}: no subcircuit stage1")
+    # stage 2 comes from its own file, which the netlist does not carry
+    extra = loops.missing_cells(subckts, Path.cwd() / "cells", BENCH_CELLS)
+    everything = dict(subckts)
+    everything.update(extra)
+    constants = kit_mismatch(header)
+    stage_switches = {cell: switches(flatten(everything, cell, source), cell) for cell in STAGE_NETS}
+
+    measured, switch_caps = blocks(header, netlist, folder, subckts, extra, constants, stage_switches)
+    area, edge = measured["mim_area_f_um2"], measured["mim_edge_um"]
+    temp = os.environ.get("SIGNOFF_TEMP")
+    corner = {"name": os.environ.get("SIGNOFF_CORNER", ""), "vdd_v": measured["vdd_v"],
+              "temp_c": float(temp) if temp else None}
+    params = {
+        "corner": corner,
+        "chopper": {"frequency_hz": CHOP_HZ, "clock_hz": 1 / CLK_PERIOD, "input_v": VSIG},
+        "stage1": {"sides": stage_caps(everything, "stage1", area, edge, source, switch_caps["stage1"]),
+                   "ota_gain": measured["ota_gain"], "ota_gbw_hz": measured["ota_gbw_hz"],
+                   "gate_f": measured["ota_gate_f"], "plates_in_loop": False,
+                   "switch_volts": measured["stage1_chain_v"], "switch_amps": measured["stage1_chain_a"],
+                   "ota_out_v": measured["ota_split_out_v"], "ota_in_v": measured["ota_split_in_v"]},
+        "stage2": {"sides": stage_caps(everything, "stage2", area, edge, source, switch_caps["stage2"]),
+                   "ota_gain": measured["ota_gain"], "ota_gbw_hz": measured["ota_gbw_hz"],
+                   "gate_f": measured["ota_gate_f"], "plates_in_loop": False,
+                   "switch_volts": measured["stage2_chain_v"], "switch_amps": measured["stage2_chain_a"],
+                   "ota_out_v": measured["ota_split_out_v"], "ota_in_v": measured["ota_split_in_v"]},
+        "hold": {"bank_f": measured["hold_c_f"], "bottom_f": measured["hold_bottom_f"],
+                 "top_f": measured["hold_top_f"], "xn_f": measured["hold_xn_f"],
+                 "load_f": 10.03e-12, "vcm_v": measured["vcm_v"], "ref_v": measured["vmid_v"]},
+        "buffer": {"gain": measured["buffer_gain"], "gbw_hz": measured["buffer_gbw_hz"],
+                   "trim_transresistance_ohm": measured["trim_transresistance_ohm"],
+                   "load_gm_s": measured["buffer_load_gm_s"], "tail_gm_s": measured["buffer_tail_gm_s"]},
+        "trim": {"bits": 6, "unit_a": measured["dac_unit_a"], "units": measured["dac_units"],
+                 "unit_gm_s": measured["dac_unit_gm_s"]},
+        "comparator": {"preamp_gain": measured["preamp_gain"], "preamp_noise_v": measured["preamp_noise_v"]},
+        "noise": {"ota_white_v2_hz": measured["ota_white_v2_hz"], "ota_corner_hz": measured["ota_corner_hz"]},
+        "mismatch": {name[len("sigma_vt_"):]: value for name, value in measured.items()
+                     if name.startswith("sigma_vt_")},
+        "mim": {"area_f_um2": area, "edge_um": edge},
+    }
+    return params, extra
+
+
+def fewest(sides, key):
+    """The smaller unit count of a stage's two summing nodes."""
+    return min(side[key] for side in sides)
+
+
+def run():
+    header, netlist, folder = loops.signoff_files()
+    params, extra = parameters(header, netlist, folder)
+    parameter_file = folder / "model_parameters.json"
+    try:
+        parameter_file.write_text(json.dumps(params, indent=1, allow_nan=False) + "\n")
+    except ValueError:
+        raise BenchError("a parameter is not finite, so no parameter file is written") from None
+
+    model = run_model(parameter_file)
+    holds = path_run(header, netlist, folder, extra)
+    gain_db, bank_a_db, bank_b_db = transistor_gain(holds)
+
+    out = {
+        "gain_error_db": abs(model["model_gain_db"] - gain_db),
+        "model_gain_db": model["model_gain_db"],
+        "transistor_gain_db": gain_db,
+        "transistor_bank_a_db": bank_a_db,
+        "transistor_bank_b_db": bank_b_db,
+        "transistor_offset_uv": 1e6 * sum(holds.values()) / 4 / 10 ** (gain_db / 20),
+        "cin1_units": fewest(params["stage1"]["sides"], "cin_units"),
+        "cf1_units": fewest(params["stage1"]["sides"], "cf_units"),
+        "cin2_units": fewest(params["stage2"]["sides"], "cin_units"),
+        "cf2_units": fewest(params["stage2"]["sides"], "cf_units"),
+    }
+    for name in ("stage1_gain_db", "stage2_gain_db", "hold_gain_db", "trim_step_uv", "trim_span_uv",
+                 "offset_sigma_uv", "comparator_offset_sigma_uv", "decision_noise_uv", "ripple_mv",
+                 "corner_hz", "noise_nv_rthz", "injection_offset_uv"):
+        if name in model:
+            out[name] = model[name]
+    loops.print_figures(out)
+
+
+def main():
+    return loops.main("model", run)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

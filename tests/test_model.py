@@ -1,0 +1,325 @@
+import copy
+import json
+import math
+import subprocess
+import sys
+
+import pytest
+
+from bench_support import CASES, ROOT, load_bench
+
+sys.path.insert(0, str(ROOT / "model"))
+
+import calibration  # noqa: E402
+import habchop_model as model  # noqa: E402
+
+bench = load_bench("model")
+
+MODEL = ROOT / "model" / "habchop_model.py"
+UNIT_F = 2e-15 * (6.92 + 0.15) ** 2
+
+
+def params():
+    return json.loads((CASES / "model_params.json").read_text())
+
+
+def gain_db(table):
+    return model.evaluate(table)["model_gain_db"]
+
+
+def linear_ota(table, stage, gain):
+    table[stage]["ota_gain"] = gain
+    table[stage]["ota_in_v"] = [out / gain for out in table[stage]["ota_out_v"]]
+
+
+# gain
+
+def test_ideal_ratios_give_60_db():
+    assert gain_db(params()) == pytest.approx(60.0, abs=1e-6)
+
+
+def test_doubled_feedback_capacitor_is_caught():
+    table = params()
+    for side in table["stage2"]["sides"]:
+        side["cf_f"] *= 2
+    assert gain_db(table) == pytest.approx(60.0 - 20 * math.log10(2), abs=1e-6)
+
+
+def test_finite_loop_gain_known_answer():
+    table = params()
+    linear_ota(table, "stage1", 1000.0)
+    figures = model.evaluate(table)
+    # beta = 100 / 10100, so the stage loses 1 + 101 / 1000
+    assert figures["stage1_gain_db"] == pytest.approx(20 * math.log10(100 / 1.101), abs=1e-6)
+
+
+def test_cross_and_partner_capacitors():
+    table = params()
+    for side in table["stage1"]["sides"]:
+        side["cross_in_f"] = 100e-15
+        side["cross_f_f"] = 1e-15
+        side["partner_f"] = 50e-15
+    linear_ota(table, "stage1", 1000.0)
+    total = 10000 + 100 + 100 + 1 + 2 * 50
+    expected = (9900 / 99) / (1 + total / (99 * 1000))
+    assert model.evaluate(table)["stage1_gain_db"] == pytest.approx(20 * math.log10(expected), abs=1e-6)
+
+
+def test_large_signal_gain_takes_the_chord():
+    table = params()
+    table["stage2"]["ota_gain"] = 1e4
+    table["stage2"]["ota_in_v"] = [-5e-4, -2e-5, 0.0, 2e-5, 5e-4]
+    # stage 2 swings 3.2 mV differentially, on the 5000 V/V chord
+    assert model.large_signal_gain(table["stage2"], 0.032) == pytest.approx(5000)
+    table["stage2"]["ota_in_v"] = [-5e-4, -2e-5, 0.0, 1e-5, 5e-4]
+    # either way round is averaged, whichever side is the softer
+    assert model.large_signal_gain(table["stage2"], 0.1) == pytest.approx(0.1 / 1.5e-5)
+
+
+def test_feedback_leak_tilts_the_gain():
+    table = params()
+    table["stage1"]["switch_amps"] = [-3e-12, -1e-12, 1e-12, 3e-12]
+    figures = model.evaluate(table)
+    # 10 pS across 100 fF, sampled 9.375 us past the middle of the half period
+    assert figures["stage1_gain_db"] == pytest.approx(40 + 20 * math.log10(1 - 1e-11 * 9.375e-6 / 1e-13), abs=1e-6)
+
+
+def test_hold_charge_sharing_known_answer():
+    table = params()
+    table["hold"]["bottom_f"] = 10e-15
+    assert model.evaluate(table)["hold_gain_db"] == pytest.approx(20 * math.log10(1 + 10 / 4000), abs=1e-9)
+
+
+def test_sides_in_either_order_with_unequal_counts():
+    table = params()
+    table["stage1"]["sides"][1]["cin_f"] = 103 * 1e-13
+    table["stage1"]["sides"][1]["cin_units"] = 103
+    swapped = copy.deepcopy(table)
+    swapped["stage1"]["sides"].reverse()
+    first, second = model.evaluate(table), model.evaluate(swapped)
+    assert first["model_gain_db"] == pytest.approx(second["model_gain_db"], abs=1e-12)
+    assert first["stage1_side_mismatch_pct"] == pytest.approx(second["stage1_side_mismatch_pct"])
+    assert first["stage1_side_mismatch_pct"] == pytest.approx(100 * 3 / 103)
+
+
+# trim and offsets
+
+def test_trim_step_and_span():
+    figures = model.evaluate(params())
+    # two 25 nA units through 100 kOhm, over 1000
+    assert figures["trim_step_uv"] == pytest.approx(5.0)
+    assert figures["trim_span_uv"] == pytest.approx(157.5)
+
+
+def test_injection_offset_sign():
+    table = params()
+    table["hold"]["bottom_f"] = 10e-15
+    expected = 0.18 * 10e-15 / 2e-12 / (1000 * (1 + 10 / 4000)) * 1e6
+    assert model.evaluate(table)["injection_offset_uv"] == pytest.approx(expected)
+    table["hold"]["ref_v"], table["hold"]["vcm_v"] = table["hold"]["vcm_v"], table["hold"]["ref_v"]
+    assert model.evaluate(table)["injection_offset_uv"] == pytest.approx(-expected)
+
+
+def test_steered_current_known_answer():
+    units = [1.0] * 64
+    assert calibration.steered(units, 32, True) == 0
+    assert calibration.steered(units, 32, False) == 1
+    assert calibration.steered(units, 0, False) == -63
+    assert calibration.steered(units, 63, False) == 63
+    # a heavier half cell moves only the codes that use it
+    units[-1] = 1.5
+    assert calibration.steered(units, 32, True) == -0.5
+    assert calibration.steered(units, 32, False) == 1
+
+
+def trimmed(offset_out, comparator=0.0):
+    """Code and residual at out for an offset at out, 2.5 mV a unit."""
+    units = [2.5e-3] * 64
+
+    def out(code, half):
+        return offset_out + calibration.steered(units, code, half)
+
+    code = calibration.search(lambda trial, bit: out(trial, True) + comparator)
+    return code, out(code, False)
+
+
+@pytest.mark.parametrize("offset, code, residual", [(49e-3, 22, 1.5e-3), (-49e-3, 41, -1.5e-3)])
+def test_search_moves_against_the_offset(offset, code, residual):
+    found, left = trimmed(offset)
+    assert found == code
+    assert left == pytest.approx(residual)
+
+
+def test_comparator_offset_sign():
+    # the comparator sees out 3 mV high, so it stops one code early and leaves out low
+    code, left = trimmed(49e-3, comparator=3e-3)
+    assert code == 21
+    assert left == pytest.approx(-3.5e-3)
+
+
+def test_worst_in_either_order():
+    assert calibration.worst([3.0, -7.0]) == 7.0
+    assert calibration.worst([-7.0, 3.0]) == 7.0
+    with pytest.raises(model.ModelError):
+        calibration.worst([])
+
+
+def test_quiet_calibration_stays_within_half_a_step():
+    before, after, codes = calibration.run(params(), draws=50, noisy=False)
+    step = model.evaluate(params())["trim_step_uv"]
+    # unit mismatch of a few percent widens the half step a little
+    assert calibration.worst(after) < 0.6 * step + 3 * model.evaluate(params())["comparator_offset_sigma_uv"]
+    assert calibration.worst(before) > calibration.worst(after)
+
+
+# parameter file
+
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(model.ModelError, match="no parameter file"):
+        model.load(tmp_path / "none.json")
+
+
+def test_garbled_parameter_file():
+    with pytest.raises(model.ModelError, match="not valid JSON"):
+        model.load(CASES / "model_garbled.json")
+
+
+def test_incomplete_parameter_file():
+    with pytest.raises(model.ModelError, match="hold.bank_f"):
+        model.load(CASES / "model_incomplete.json")
+
+
+@pytest.mark.parametrize("case", ["model_garbled.json", "model_incomplete.json", "model_none.json"])
+def test_model_command_exits_nonzero(case):
+    result = subprocess.run([sys.executable, str(MODEL), str(CASES / case)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "habchop_model:" in result.stderr
+
+
+def test_model_command_prints_figures():
+    result = subprocess.run([sys.executable, str(MODEL), str(CASES / "model_params.json")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "model_gain_db = 60\n" in result.stdout
+
+
+def test_bad_values_refused():
+    table = params()
+    table["stage1"]["sides"][0]["cf_units"] = 0
+    with pytest.raises(model.ModelError, match="no MIM unit"):
+        model.check(table)
+    table = params()
+    table["trim"]["unit_a"] = "25n"
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.check(table)
+    table = params()
+    table["stage2"]["switch_volts"] = [0.1, 0.2, 0.3, 0.4]
+    with pytest.raises(model.ModelError, match="both signs"):
+        model.check(table)
+
+
+def test_swing_beyond_table_refused():
+    table = params()
+    table["stage2"]["ota_out_v"] = [-0.1, -0.01, 0.0, 0.01, 0.1]
+    with pytest.raises(model.ModelError, match="outside a table"):
+        model.evaluate(table)
+
+
+# netlist reading
+
+def read(case):
+    path = CASES / case
+    return bench.parse_netlist(path.read_text(), str(path)), str(path)
+
+
+def test_capacitors_by_nets():
+    subckts, source = read("model_flat.spice")
+    sump, sumn = bench.stage_caps(subckts, "stage1", 2e-15, 0.15, source)
+    assert sump["cin_units"] == 4 and sumn["cin_units"] == 3
+    assert sump["cf_units"] == 1 and sumn["cf_units"] == 1
+    assert sump["cin_f"] == pytest.approx(4 * UNIT_F)
+    assert sump["cross_in_f"] == pytest.approx(3e-15)
+    # the midpoint folds 2 fF x 6 fF / 10 fF across the feedback and 2 x 2 / 10 to ground
+    assert sump["cf_f"] == pytest.approx(UNIT_F + 2e-15 + 1.2e-15)
+    assert sump["cross_f_f"] == pytest.approx(1e-15)
+    assert sump["partner_f"] == pytest.approx(5e-15)
+    assert sump["ground_f"] == pytest.approx(10e-15 + 0.4e-15)
+    assert sumn["ground_f"] == pytest.approx(4e-15)
+    assert sumn["partner_f"] == pytest.approx(5e-15)
+
+
+def test_fewest_units_in_either_order():
+    subckts, source = read("model_flat.spice")
+    sides = bench.stage_caps(subckts, "stage1", 2e-15, 0.15, source)
+    assert bench.fewest(sides, "cin_units") == 3
+    assert bench.fewest(list(reversed(sides)), "cin_units") == 3
+
+
+def test_netlist_without_feedback_units_fails():
+    subckts, source = read("model_no_feedback_mim.spice")
+    with pytest.raises(bench.BenchError, match="no MIM unit between sump and outn"):
+        bench.stage_caps(subckts, "stage1", 2e-15, 0.15, source)
+
+
+def test_garbled_capacitor_value_fails():
+    path = CASES / "model_flat.spice"
+    text = path.read_text().replace("Cw4 sump vss 10f", "Cw4 sump vss ten")
+    with pytest.raises(bench.BenchError, match="cw4 has no numeric value"):
+        bench.stage_caps(bench.parse_netlist(text, "garbled"), "stage1", 2e-15, 0.15, "garbled")
+
+
+def test_switches_by_nets():
+    subckts, source = read("model_flat.spice")
+    flat = bench.flatten(subckts, "stage1", source)
+    # the reset switch and both pseudo-resistor halves; the input device has only its gate there
+    assert sorted(item.name for item in bench.switches(flat, "stage1")) == ["x10", "x11", "x12"]
+
+
+def test_fold_keeps_the_series_value():
+    elements = [("a", "m", 2j, False), ("m", "b", 2j, False)]
+    folded = bench.fold_floating(elements, ("m",))
+    assert folded == [("a", "b", 1j, False)]
+
+
+@pytest.mark.parametrize("text, value", [("0.5f", 0.5e-15), ("2.1e-15", 2.1e-15), ("1.2meg", 1.2e6),
+                                         ("10p", 10e-12), ("4.7k", 4.7e3), ("abc", None)])
+def test_spice_numbers(text, value):
+    assert bench.spice_number(text) == (pytest.approx(value) if value is not None else None)
+
+
+def test_kit_matching_constants(tmp_path):
+    # the bench finds the kit's file by its name among the header's includes
+    header = tmp_path / "header.spice"
+    kit = tmp_path / "models_global.spice"
+    kit.write_text((CASES / "model_global.spice").read_text())
+    header.write_text(f".include {kit}\n")
+    constants = bench.kit_mismatch(header)
+    assert constants["sky130_fd_pr__pfet_01v8_lvt"] == pytest.approx(1.089e-2)
+    with pytest.raises(bench.BenchError, match="nfet_01v8_lvt"):
+        bench.matching(constants, "sky130_fd_pr__nfet_01v8_lvt")
+    header.write_text("* no kit\n")
+    with pytest.raises(bench.BenchError, match="no threshold matching constants"):
+        bench.kit_mismatch(header)
+
+
+# the transistor run
+
+def test_transistor_gain_from_four_holds():
+    holds = {"hold_a_plus": 0.33, "hold_b_plus": 0.31, "hold_a_minus": -0.31, "hold_b_minus": -0.33}
+    total, bank_a, bank_b = bench.transistor_gain(holds)
+    assert total == pytest.approx(20 * math.log10(1.28 / (4 * 0.32e-3)))
+    assert bank_a == pytest.approx(20 * math.log10(0.64 / 0.64e-3))
+    assert bank_b == pytest.approx(bank_a)
+
+
+def test_inverted_path_fails():
+    holds = {"hold_a_plus": -0.3, "hold_b_plus": -0.3, "hold_a_minus": 0.3, "hold_b_minus": 0.3}
+    with pytest.raises(bench.BenchError, match="broken or inverted"):
+        bench.transistor_gain(holds)
+
+
+def test_bench_outside_signoff_exits_nonzero(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1

@@ -145,3 +145,11 @@ The slow-ramp bench first read the supply at done at a time that the control lan
 ## Noise above 30 nV/rtHz at ff, 85 C with res and cap high
 
 The wide folding sinks that keep stage 2's cascodes saturated carry more gm, and with res and cap high the constant-gm bias runs lower, so the input pair's gm drops too. The noise estimate reads 30.16 nV/rtHz at that passives crossing (sinks 25.0, input pair 15.5 nV/rtHz), against 26.6 at tt and 26.9 at ff_hot. A row cannot hold a passives crossing, so the figure is listed in doc/crossings.md and on the pending list.
+
+## The model read stage 1's gain 0.15 dB high
+
+The first model counted the MIM units and Magic's wiring capacitors on each summing node and missed the junction and overlap capacitance of the reset switch and the pseudo-resistors, about 1 fF across each Cf1 of 6.6 fF. The model bench now finds those devices by their nets and measures a copy of each at its operating point, together with their leakage, which tilts each held half period. The model then lands within 0.1 dB of its transistor run at every corner (doc/model.md).
+
+## Comparator decisions see about 10 uV of noise
+
+The model's calibration over 1,000 draws ends outside 20 uV in 11 draws (yield 98.9 %, model at tt) once the noise of the held output is counted, against none without it. Each bit is decided from a single strobe, and each held value carries the first stage's noise folded from its 328 kHz noise bandwidth into the 20 kHz sample rate, 9.8 uV at the input. Devices are silent in transient, so the channel bench and its mismatch run cannot show this. A decision taken by the majority of one strobe in each of the bit's three periods would cut the tail, but the specification has the latch decide once every few chopper periods, so the logic keeps one strobe a bit. The figure stands on the pending list and in the datasheet.

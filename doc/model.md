@@ -1,0 +1,123 @@
+# Channel model
+
+model/habchop_model.py writes the channel as a handful of equations: the gain of both stages from their capacitors and loop gains, the demodulator's hold, the trim step and span, the offsets that the calibration sees, the ripple and the noise. It reads its parameters from a JSON file that the command bench `model` (benches/model.py) writes at one corner, from block runs through the PDK header and the netlists that `signoff` supplies. The bench then runs its own short transistor run of the signal path and prints `gain_error_db`, the distance between the two gains, which the specification holds to 0.3 dB at every corner.
+
+The model refuses a parameter file that is missing, is not JSON, lacks a key or holds a value that is not a number, with a message and exit code 1. The bench stops the same way when a simulation, a measure or a netlist read fails, or when a parameter leaves its sane range.
+
+## Gain
+
+Each summing node is a half circuit. We sort every capacitor on it by what its far plate connects to. A capacitor to the opposite side's input or output works against the signal, and one to the other summing node loads the node twice, because that node moves the other way:
+
+    Cin  = C(sum, in) - C(sum, in')
+    Cf   = C(sum, out) - C(sum, out')
+    Ctot = C(sum, in) + C(sum, in') + C(sum, out) + C(sum, out') + 2 C(sum, sum') + C(sum, ground) + Cgate
+    beta = Cf / Ctot
+    G    = (Cin / Cf) (1 - Gleak t / Cf) / (1 + 1 / (A beta))
+
+A stage's gain is the mean of its two half circuits. At 20 dB the nine switched units of Cf2 are parked at vcm, so they count as ground. The pseudo-resistors and reset switches across Cf make a high-pass, and since the demodulator samples each chopped half period t = 9.4 us past its middle, the tilt costs Gleak t / Cf. Gleak is the large-signal conductance of those switches at the stage's output swing, and A is the OTA's gain over that swing.
+
+The demodulator's bottom plates sampled the negative output, half a signal below the common mode, and are dragged to the buffer's virtual ground at xn. Their charge adds to the held value, and the buffer closes the loop through the bank:
+
+    Ghold = (1 + Cbottom / (2 Cbank)) / (1 + 1 / (Abuf Cbank / (Cbank + Cbottom + Cxn)))
+
+The channel's gain is G1 G2 Ghold. For the extracted first stage at tt this is 40.21 dB, 19.87 dB and +0.01 dB. The capacitor ratio of stage 1 is 103.3 rather than 104. On each side Magic finds 573 fF of wiring alongside the 104 units of Cin1 and 6.6 fF across Cf1, and the reset switch and pseudo-resistors add about 1 fF more across Cf1. The two sides' ratios differ by 0.8 %, from the cross capacitors of the array. The loop gain of 42 dB costs another 0.07 dB.
+
+## Trim, offset, ripple and noise
+
+A code step moves two DAC units from one side of the buffer's input pair to the other. The bench measures the unit current (the DAC's steered current over its unit count) and the transresistance from tl to out in unity gain, so the step at the input is 2 Iunit Rtrim / G, and each range end is 31.5 steps.
+
+The offsets are referred to the input by G:
+
+| term | equation | source |
+|---|---|---|
+| injection offset | Cbottom (vref - vcm) / Cbank | the bank's bottom-plate charge, the same in both banks |
+| buffer offset, sigma | sqrt(2 sVpair^2 + Rtrim^2 (2 gmload^2 sVload^2 + 2 gmtail^2 sVtail^2)) | mirror and split tails act as currents through the degeneration |
+| comparator offset, sigma | sqrt(2 sVpre^2 + 2 sVlatch^2 / Apre^2) | preamplifier pair, and the latch pair behind its gain |
+| DAC unit, sigma | gm / I sVunit | each unit of W/L 1/20 on its own |
+
+Each sV is the kit's threshold matching constant over the root of the device's area, read from the PDK's global model file that the header includes. The devices are found by their nets in the cells' schematics, and their gm comes from the block run's operating point.
+
+The ripple is the step at out when a bank's top plates, which left stage 2's positive output at vcm plus half the signal, meet out at vref plus the whole signal, before the buffer recovers: Ctop |vref - vcm + u/2| / (Cload + Ctop). It recurs once a period and decays with the buffer's closed-loop time constant, which sets its lines.
+
+The noise at the input is the OTA's own noise times the first stage's noise gain Ctot / Cin. Its white floor and 1/f corner come from a .noise run of ota_fc (the density at 100 kHz, and the excess at 100 Hz). A held value is half the difference of two samples half a period apart, each carrying the first stage's noise over pi/2 times its closed-loop bandwidth. The white part adds in power, and the 1/f part passes the difference as sin^2(pi f T / 2). This is the noise that every comparator decision sees. Devices are silent in the transient, so the channel bench cannot show it.
+
+## Parameters
+
+| parameter | source |
+|---|---|
+| MIM area capacitance and edge | .ac of two single MIM units (6.92 and 22.21 um) at the corner |
+| Cin, Cf, cross, partner and ground capacitance of each summing node | MIM devices and wiring capacitors counted by their nets in the netlist that `signoff` supplies (stage 1 extracted and flat, stage 2 its schematic), the pseudo-resistor midpoints folded into their neighbours |
+| junction and overlap capacitance of the switches on the summing nodes | .ac of a copy of each such device, found by its nets, at its operating point |
+| large-signal conductance of the feedback switches | DC sweep of one side's switches from -0.3 to 0.3 V |
+| OTA gain, gain-bandwidth, gate capacitance | .ac of ota_fc with cmfb in open loop (held by 1 GOhm), loaded by 1.015 pF a side |
+| OTA gain over the output swing | DC sweep of the same OTA with its outputs held up to 0.5 V apart |
+| OTA white noise and 1/f corner | .noise of the same OTA |
+| bank capacitance, bottom-plate, top-plate and xn capacitance | .ac of sh_demod with bank 0 in hold, driven from out, then from xn, then with the bank open |
+| buffer gain and gain-bandwidth | .ac of buf_miller in open loop with 10 pF |
+| trim transresistance | .ac of buf_miller in unity gain with a test current into tl, DAC at 100000 with the half cell on |
+| DAC unit current and gm | .op and .ac of trim_dac (steered current, and the reference diode's conductance) |
+| preamplifier gain and noise | .ac and .noise of comp_pre on the latch's inputs |
+| threshold matching constants | the kit's global model file |
+
+## Gain against the transistors
+
+The bench's transistor run holds stage 1 (extracted), stage 2, phasegen, sh_demod, buf_miller, trim_dac at 100000 with the half cell on, and the references, with every logic signal from a bench source through 1 kOhm. The 0.32 mV detector response reaches the input through the 5/1.2 um channel as in the channel bench. The resets are released before the chopping starts, and the input runs +, -, -, + over chopper periods 1 to 4, so each bank holds both signs and a drift after the resets cancels. The gain is the mean held step over the four holds.
+
+The figures are from `signoff sim CONFIG model --corner X --samples 0` on 2026-12-22, where CONFIG adds the bench and the row model_gain_predicted to signoff/habchop.toml, so stage 1 is its extracted netlist:
+
+| corner | model (dB) | transistors (dB) | gain_error_db | run time (CPU) |
+|---|---|---|---|---|
+| tt | 60.089 | 60.076 | 0.013 | 96 s |
+| ss_cold | 60.090 | 60.056 | 0.033 | 96 s |
+| ff_hot | 60.053 | 59.959 | 0.094 | 75 s |
+
+The two banks agree within 0.03 dB at every corner. At ff_hot the transistor run reads about 0.09 dB below the channel bench (60.05 dB after 1.6 ms in the clean-clone CI run of commit a0b8978, which also gives the channel and trim figures below). At 85 C the feedback switches leak enough that stage 2's differential output is still drifting by about 20 mV a period in the first six periods, and the tilt within each half period is larger than in the steady state. The model, which takes the steady state, reads 60.05 dB there.
+
+The same holds give the offset at code 100000 with the half cell on: -3.4, -3.0 and -0.9 uV at tt, ss_cold and ff_hot, where the channel bench reads -3.48, -2.62 and -6.21 uV before trim. The model's static term accounts for +0.8 uV of it. The rest is not in the model, and the search removes it with everything else in its range.
+
+The same runs print the trim step and span (4.87 and 153.3 uV at tt, 4.92 and 154.9 uV at ss_cold, 4.81 and 151.4 uV at ff_hot), which the trim bench measures as 4.91, 4.98 and 4.82 uV for the largest step and 154.1, 156.3 and 151.1 uV for the smaller range end. The model's ripple is 1.20, 1.04 and 1.25 mV, against 0.92, 1.09 and 0.92 mV in the channel bench, because the model leaves out how far the buffer recovers within the peak.
+
+## Output spectra
+
+`make model-spectra` reads the parameter file of a model bench run at tt (by default `signoff sim signoff/habchop.toml model --corner tt --samples 0 --out build/model/tt`, made when it is missing) and draws doc/model_spectra.png. The figures below are from the run of 2026-12-22 above (model, parameters from the extracted first stage at tt).
+
+![output spectra](model_spectra.png)
+
+| figure | value |
+|---|---|
+| white noise at the input, OTA times the noise gain | 23.8 nV/rtHz |
+| 1/f corner | 3.2 kHz |
+| noise bandwidth of the first stage | 328 kHz |
+| without chopping, at out, 10 Hz and 100 Hz | 433 and 139 uV/rtHz |
+| held output, at out, below 1 kHz | 99 uV/rtHz |
+| ripple lines at 20 kHz to 180 kHz, at out | 10 uV peak each |
+
+Chopping removes the 1/f rise, which would reach 433 uV/rtHz at out at 10 Hz. The held output is flat at 99 uV/rtHz, about four times the white floor, because the sample-and-hold folds the first stage's 328 kHz of noise into its 20 kHz of sample rate. The ripple's step of 1.2 mV lasts only the buffer's time constant of 0.21 us, so its lines are small and flat.
+
+## Calibration over mismatch draws
+
+`make model-mc` reads the same parameter file and runs the power-up calibration over 1,000 draws with seeds 1 to 1000. Each draw takes the offset before trim from the injection offset and a buffer offset, every one of the 64 DAC units from its own mismatch, and a comparator offset, all with the sigmas above. The search is the logic's: six bits MSB first with the half cell on, a bit kept while out is at or below ref, and the half cell off after the last bit. It runs once with the decision noise and once without it, as the transient sees it.
+
+![offset after trim](model_offset_after_trim.png)
+
+| figure (input-referred, model at tt) | with decision noise | without |
+|---|---|---|
+| offset before trim, sigma and worst | 15.0 and 50.0 uV | 15.0 and 50.0 uV |
+| codes found | 21 to 43 | 22 to 42 |
+| offset after trim, sigma | 8.0 uV | 1.9 uV |
+| offset after trim, worst | 34.0 uV | 6.5 uV |
+| yield against the specification's 20 uV | 98.9 % | 100 % |
+
+Without noise, the model agrees with the channel bench's mismatch run (offset before trim between -17.1 and +25.9 uV, after trim at most 4.6 uV over 10 seeds, clean-clone CI run of commit a0b8978). With the 9.8 uV of noise that each decision sees, 11 of the 1,000 draws end outside 20 uV. The search decides every bit from a single strobe, so the noise of one held value goes straight into the code.
+
+## Planted fault
+
+tests/faults/cf2_unit_doubled.patch draws the fixed Cf2 unit of stage 2 at twice its area (9.79 um on a side). Stage 2 is simulated from its schematic, so the patch reaches every bench. `signoff run CONFIG --only faults` on 2026-12-22, where CONFIG holds only the corners, the model bench, the project row model_gain_predicted (59 to 61 dB) and the fault, ran the row on a clean copy (60.05 to 60.09 dB) and on the patched one:
+
+| corner | model (dB) | transistors (dB) | gain_error_db |
+|---|---|---|---|
+| tt | 54.24 | 54.23 | 0.007 |
+| ss_cold | 54.30 | 54.28 | 0.015 |
+| ff_hot | 54.15 | 54.14 | 0.016 |
+
+The model's gain leaves 60 +-1 dB at every corner, so the row catches the slip, while gain_error_db stays small because the transistors fall with it.
