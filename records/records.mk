@@ -44,3 +44,62 @@ $(BLOCK_RUNS) $(CHANNEL_RUNS) $(RAMP_RUNS):
 	  --samples 0 $(RECORDS_NETLIST) -j 1 --out $(RECORDS_OUT)/$@ > $(RECORDS_OUT)/$@.log 2>&1 || status=$$?; \
 	cat $(RECORDS_OUT)/$@.log $(RECORDS_OUT)/$@.time; \
 	exit $$status
+
+# channel records on the extracted first stage: the gain change and the detector
+# gate sweep (doc/detector.md)
+CHANNEL_RECORDS_CONFIG := records/channel_records.toml
+DETECTOR_VGATES        := 0.9 0.6 0.5 0.45 0.42 0.4
+DETECTOR_RUNS          := $(addprefix detector.vgate_,$(DETECTOR_VGATES))
+
+.PHONY: gain_switch detector_sweep noise_spectrum plots $(DETECTOR_RUNS)
+
+# one signoff sim at tt: configuration, bench, out folder, extra arguments
+define tt_record
+	@mkdir -p $(RECORDS_OUT)
+	@echo "== $(2) $(4)"
+	@status=0; \
+	/usr/bin/time -f "cpu_s = %U user + %S system, wall_s = %e" -o $(RECORDS_OUT)/$(3).time \
+	  $(SIGNOFF) sim $(1) $(2) --corner tt --samples 0 $(4) \
+	  -j 1 --out $(RECORDS_OUT)/$(3) > $(RECORDS_OUT)/$(3).log 2>&1 || status=$$?; \
+	cat $(RECORDS_OUT)/$(3).log $(RECORDS_OUT)/$(3).time; \
+	exit $$status
+endef
+
+gain_switch: cosim
+	$(call tt_record,$(CHANNEL_RECORDS_CONFIG),gain_switch,gain_switch,)
+
+detector_sweep: cosim
+	$(MAKE) --no-print-directory -k -j $(RECORDS_JOBS) $(DETECTOR_RUNS)
+
+$(DETECTOR_RUNS): detector.vgate_%:
+	$(call tt_record,$(CHANNEL_RECORDS_CONFIG),detector_channel,$@,--at vgate=$*)
+
+# The spectrum is the noise bench swept from 100 Hz to 10 MHz and written out by
+# ngspice. Its deck is made from benches/noise.sp, so its circuit is always the
+# noise bench's. The greps stop the target once that deck loses a line replaced here.
+NOISE_SPECTRUM_DECK := build/noise_spectrum/noise_spectrum.sp
+
+$(NOISE_SPECTRUM_DECK): benches/noise.sp
+	@mkdir -p $(dir $@)
+	sed -e '1s/.*/stage 1 input-referred noise spectrum, chopper held in phase c1/' \
+	    -e 's/^noise v(o1p,o1n) vsig lin 1 20k 20k 1$$/noise v(o1p,o1n) vsig dec 20 100 10meg/' \
+	    -e '/^let vn_nv = /d' -e '/^echo "vn_nv = /d' \
+	    -e 's/^setplot noise1$$/setplot noise1\nset wr_singlescale\nset wr_vecnames\nwrdata noise_spectrum.txt inoise_spectrum/' \
+	    $< > $@.tmp
+	@grep -q '^noise v(o1p,o1n) vsig dec 20 100 10meg$$' $@.tmp && grep -q '^wrdata noise_spectrum.txt' $@.tmp \
+	  || { echo "benches/noise.sp no longer has the lines the spectrum deck replaces"; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+noise_spectrum: $(NOISE_SPECTRUM_DECK)
+	$(call tt_record,records/noise_spectrum.toml,noise_spectrum,noise_spectrum,)
+
+# datasheet plots, each from the run named on its line
+PLOTS_OUT       ?= doc
+PLOTS_TRANSIENT ?= $(RECORDS_OUT)/gain_switch/spec/gain_switch/tt/gain_switch_wave.txt
+PLOTS_NOISE     ?= $(RECORDS_OUT)/noise_spectrum/spec/noise_spectrum/tt/noise_spectrum.txt
+PLOTS_VALUES    ?= build/signoff/habchop/spec/values.csv
+
+plots:
+	python3 doc/plots.py transient "$(PLOTS_TRANSIENT)" $(PLOTS_OUT)/channel_transient.png
+	python3 doc/plots.py noise "$(PLOTS_NOISE)" $(PLOTS_OUT)/noise_spectrum.png
+	python3 doc/plots.py corners "$(PLOTS_VALUES)" $(PLOTS_OUT)/gain_corners.png

@@ -1,0 +1,101 @@
+habchop channel with the detector's channel resistance read from a replica
+* The channel bench, with the 1.6 ms windows and 0.2 pF on clk that it had when
+* this record was made, and its detector gate at vgate above inn (--at vgate=...).
+* A replica of the detector, on sources of its own so that its current never
+* reaches inn, carries 0.32 mV between the same gate and source levels.
+
+.include $ROOT/cells/stage1.spice
+.include $ROOT/cells/stage2.spice
+.include $ROOT/cells/habchop.spice
+
+.param vinn = 0
+.param vgate = 0.9
+.param vsig = 0.32m
+.param ten = 20u
+.param tstep = 1.40m
+
+* supply
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 1
+
+* sensor: detector response behind the 5/1.2 um channel, gate on a bench pin
+vinn inn_s 0 {vinn}
+rinn inn_s inn 20
+vsig det_s inn pwl(0 {vsig} {tstep} {vsig} {tstep + 1u} 0)
+xdet inp vg det_s vss_b sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vvss_b vss_b 0 0
+vgate vg_s 0 {vgate + vinn}
+rgate vg_s vg 10k
+
+* detector replica for R = V/I
+vrep_s rep_s 0 {vinn}
+vrep_d rep_d 0 {vinn + vsig}
+xrep rep_d vg rep_s vss_b sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* clock, enable and gain pins through their source resistance and pad load
+vclk clk_s 0 pulse(0 {vdd} 0.5u 2n 2n 1.5605u 3.125u)
+rclk clk_s clk 1k
+cclk clk 0 0.2p
+ven en_s 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd})
+ren en_s en 1k
+cen en 0 0.2p
+vg60 g60_s 0 {vdd}
+rg60 g60_s g60 1k
+
+* channel and its 10 pF load
+xtop vdd 0 inp inn clk en g60 out ref done habchop
+cload out 0 10p
+
+* KLU cuts the run time by about a quarter with the extracted first stage
+.options klu
+
+.control
+set num_threads=1
+save v(out) v(ref) v(done) i(vsup) i(vrep_d) v(xtop.rst1) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
+tran 50n 1.6m 0 250n
+
+let dout = v(out) - v(ref)
+let code = 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.8) + 4*(v(xtop.t2) gt 0.8) + 2*(v(xtop.t1) gt 0.8) + (v(xtop.t0) gt 0.8)
+
+* calibration time and code
+meas tran t_done when v(done)=0.8 rise=1
+meas tran t_release when v(xtop.rst1)=0.8 fall=1
+let cal_ms = (t_done - 20u) * 1e3
+meas tran code_end find code at=1.55m
+
+* offset before the search, late in the second period of the first bit, where the
+* code is 100000 with the half cell on and the DAC is balanced
+let t_before = t_release + 195u
+meas tran v_before find dout at=$&t_before
+
+* readout, then offset with the source at 0
+meas tran v_read avg dout from=1.25m to=1.35m
+meas tran v_max max dout from=1.25m to=1.35m
+meas tran v_min min dout from=1.25m to=1.35m
+meas tran v_zero avg dout from=1.50m to=1.60m
+meas tran i_avg avg i(vsup) from=1.25m to=1.35m
+meas tran i_rep avg i(vrep_d) from=1.25m to=1.35m
+
+let gain_lin = (v_read - v_zero) / 0.32m
+let readout_mv = v_read * 1e3
+let gain_db = 20 * log10(gain_lin)
+let offset_uv = abs(v_zero) / gain_lin * 1e6
+let offset_before_uv = v_before / gain_lin * 1e6
+let idd_ua = -i_avg * 1e6
+let ripple_up = v_max - v_read
+let ripple_down = v_read - v_min
+let ripple_mv = 1e3 * (ripple_up + ripple_down + abs(ripple_up - ripple_down)) / 2
+let trim_code = code_end
+let r_det_kohm = 0.32m / abs(i_rep) / 1e3
+
+echo "r_det_kohm = $&r_det_kohm"
+echo "readout_mv = $&readout_mv"
+echo "gain_db = $&gain_db"
+echo "offset_uv = $&offset_uv"
+echo "offset_before_uv = $&offset_before_uv"
+echo "trim_code = $&trim_code"
+echo "cal_ms = $&cal_ms"
+echo "idd_ua = $&idd_ua"
+echo "ripple_mv = $&ripple_mv"
+.endc
+.end
