@@ -11,7 +11,7 @@ habchop channel: detector to readout, calibration through the logic
 .param vgate = 0.9
 .param vsig = 0.32m
 .param ten = 20u
-.param tstep = 1.23m
+.param tstep = 1.28m
 
 * supply
 vsup vdd_s 0 {vdd}
@@ -47,7 +47,7 @@ cload out 0 10p
 .control
 set num_threads=1
 save v(out) v(ref) v(done) i(vsup) v(xtop.rst1) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
-tran 50n 1.335m 0 250n
+tran 50n 1.43m 0 250n
 
 let dout = v(out) - v(ref)
 let code = 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.8) + 4*(v(xtop.t2) gt 0.8) + 2*(v(xtop.t1) gt 0.8) + (v(xtop.t0) gt 0.8)
@@ -56,7 +56,7 @@ let code = 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.
 meas tran t_done when v(done)=0.8 rise=1
 meas tran t_release when v(xtop.rst1)=0.8 fall=1
 let cal_ms = (t_done - 20u) * 1e3
-meas tran code_end find code at=1.33m
+meas tran code_end find code at=1.42m
 
 * offset before the search, late in the second period of the first bit, where the
 * code is 100000 with the half cell on and the DAC is balanced
@@ -64,14 +64,15 @@ let t_before = t_release + 195u
 meas tran v_before find dout at=$&t_before
 
 * The output shows each chopper period's samples from the next bank swap on,
-* 46.9 us into the following period (done at 1.1255 ms, periods of 50 us). The
-* readout window holds periods 22 and 23, all with the detector on; the source
-* steps to 0 before the first sample of period 24, whose output is the offset.
-meas tran v_read avg dout from=1.20m to=1.25m
-meas tran v_max max dout from=1.20m to=1.25m
-meas tran v_min min dout from=1.20m to=1.25m
-meas tran v_zero avg dout from=1.285m to=1.335m
-meas tran i_avg avg i(vsup) from=1.20m to=1.25m
+* 46.9 us into the following period (done at 1.1255 ms, periods of 50 us). Each
+* window spans two periods, so it holds one swap of each bank, whose ripple
+* differs. The readout window holds periods 22 to 24, all with the detector on;
+* the source steps to 0 before the first sample of period 25.
+meas tran v_read avg dout from=1.20m to=1.30m
+meas tran v_max max dout from=1.20m to=1.30m
+meas tran v_min min dout from=1.20m to=1.30m
+meas tran v_zero avg dout from=1.33m to=1.43m
+meas tran i_avg avg i(vsup) from=1.20m to=1.30m
 
 let gain_lin = (v_read - v_zero) / 0.32m
 let readout_mv = v_read * 1e3

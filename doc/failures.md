@@ -153,3 +153,11 @@ The first model counted the MIM units and Magic's wiring capacitors on each summ
 ## Comparator decisions see about 10 uV of noise
 
 The model's calibration over 1,000 draws ends outside 20 uV in 11 draws (yield 98.9 %, model at tt) once the noise of the held output is counted, against none without it. Each bit is decided from a single strobe, and each held value carries the first stage's noise folded from its 328 kHz noise bandwidth into the 20 kHz sample rate, 9.8 uV at the input. Devices are silent in transient, so the channel bench and its mismatch run cannot show this. A decision taken by the majority of one strobe in each of the bit's three periods would cut the tail, but the specification has the latch decide once every few chopper periods, so the logic keeps one strobe a bit. The figure stands on the pending list and in the datasheet.
+
+## Channel runs too long for the CI budget
+
+With the extracted first stage, each of the 15 channel runs took 798 to 874 s in CI, and the clean-clone run of commit a0b8978 took 1819 s and 219 minutes of CPU, over the 30 minutes and 190 minutes of the budget. A profile of the first 0.4 ms at tt showed that the device load took 94 of the 128 s and that almost all time steps sat at the clock's edges, about 20 of them after every edge of clk, falling edges included, because the 0.2 pF pad load on clk behind its 1 kOhm source left an RC tail that the time-step control followed down to 17 ps. Gear integration (57 % slower), a 1 us step limit (6 % fewer iterations) and a smooth clock without breakpoints (18 % more iterations) did not help. Without the pad capacitance the iterations fell by 23 %, and the logic's input sees the same edge. The bench also stopped reading 100 us past the settling it needs, which ends the run at 1.43 ms in place of 1.6 ms.
+
+## A one-period readout window missed half of the ripple
+
+When the readout and offset windows were cut to one chopper period each, the ripple fell from 0.92 to 0.81 mV at tt and the stretch row ripple read as met at every corner. The two hold banks swap in turn, and their steps at out differ (0.80, 0.90 and 0.84 mV at three successive swaps in the gain-change record at tt), so a window of one period sees only one bank's swap. Both windows now span two periods, one swap of each bank.
