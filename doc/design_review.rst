@@ -21,7 +21,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - The trim step followed the bias and left its 2.4 % window at the corners.
      - serious
      - Nominal step 4.88 uV, DAC unit current from the bandgap over res_high_po matched to the buffer's degeneration.
-     - Trim bench at every corner, with the project rows trim_step (largest adjacent step) and trim_span. The drift row is not built yet.
+     - Trim bench at every corner, with the project rows trim_step (largest adjacent step) and trim_span, and the drift bench at tt (stretch row drift).
    * - R3
      - The noise budget left out flicker of the folding sinks and top sources (33 nV/rtHz at tt).
      - serious
@@ -31,7 +31,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - The search left a full LSB, and gain and offset were budgeted apart (readout 281 mV).
      - serious
      - Half-LSB cell on during the search; gain held to +-0.3 dB; latch offset budgeted.
-     - Rows gain, readout, offset and offset_mismatch. The logic bench case at half an LSB either side of a code boundary is not built yet.
+     - Rows gain, readout, offset and offset_mismatch, and the logic bench (row logic_bench), which checks the code and the residual at offsets half an LSB either side of ten code boundaries and at both range ends.
    * - R5
      - A running-average demodulator left S +- O/3 ripple.
      - moderate
@@ -46,7 +46,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - en was the only reset, so outputs were unknown and a slow ramp ran the search at a low supply.
      - moderate
      - Asynchronous reset while en or bias_ok is low, every output at a known value.
-     - Startup bench with en tied to vdd, and the project row supply_ok. The Icarus reset test (row logic_reset) is not built yet.
+     - Startup bench with en tied to vdd, the project row supply_ok, the Icarus reset test (row logic_reset) at power-up and in mid-search, and the logic bench, which drops en and bias_ok at every clk period of the sequence.
    * - R8
      - Both stages left reset together, so stage 1's release step was stored on stage 2.
      - moderate
@@ -55,12 +55,12 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
    * - R9
      - Switching the gain stranded charge on Cf2.
      - moderate
-     - Cf2 units switch at their output plates and park at vcm. Repeating the search on a change of g60 is not built yet.
-     - Not covered yet: the gain-switch run and its logic bench case are listed as pending.
+     - Cf2 units switch at their output plates and park at vcm. A change of g60 after done pulses rst2 and repeats the search at the new gain.
+     - Logic bench cases with g60 changed at 18 clk counts after done, during a search and at enable. The gain-change channel run at tt (``make gain_switch``, recorded in the README) reads 40.20 dB and 9.09 uV after the second search.
    * - R10
      - The longest run was not budgeted.
      - moderate
-     - Channel bench of 1.6 ms; the model and the drift row use their own short runs.
+     - Channel bench of 1.335 ms, which reads the output and the offset in one chopper period each; the model and the drift bench use their own short runs.
      - Channel run time at ss_cold recorded in the README at each landing.
    * - R11
      - The CMFB pairs lose linearity over stage 2's swing at ss_cold.
@@ -125,8 +125,8 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
    * - R19
      - The supply current row leaves out the logic, because the d_cosim bridges draw nothing from the supply.
      - moderate
-     - The README says so beside the row.
-     - Not covered yet: the flow's power estimate of the logic comes with the logic flow, which is not built.
+     - The README says so beside the row, and adds the flow's estimate of the logic's power.
+     - The flow bench prints logic_power_uw from OpenSTA on the routed netlist with activity from its own simulation (1.05 uW at 320 kHz, typical corner).
    * - R20
      - Stage 2 lost its loop gain at ff, 1.62 V and 85 C (59.13 dB), because the output cascodes left saturation on the low swing.
      - serious

@@ -51,6 +51,15 @@ The trim bench refers its steps to the input by the gain of both stages at 20 kH
 
 ## Records outside CI
 
+The runs too long for CI are make targets, each written down with the run that made it, misses included. All of them ran on 2026-12-22.
+
+| record | run | result |
+|---|---|---|
+| gain change at tt | `make gain_switch`, commit 477b049 with the deck, extracted first stage | the 60 dB search, then g60 falls at 1.6 ms: 40.20 dB (40 +-1), readout 31.82 mV, offset after the second search 9.09 uV (-33.31 uV before it, code 32); done fell 25.5 us after g60 and rose again 1.026 ms after it, with a 6.25 us rst2 pulse. 60 dB before the change: 60.08 dB, 0.91 uV |
+| detector resistance at tt | `make detector_sweep`, same commit, extracted first stage (doc/detector.md) | gain and offset rows hold up to 1.14 MOhm (59.02 dB, 17.96 uV) and both miss at 1.89 MOhm (57.01 dB, 38.81 uV); the input capacitance settling through the detector limits it |
+| model spectra and calibration over 1,000 draws | `make model-spectra`, `make model-mc`, model with parameters from the model bench at tt (doc/model.md) | white noise 23.8 nV/rtHz with a 3.2 kHz 1/f corner; after trim 100 % of draws within 20 uV without decision noise and 98.9 % with it |
+| crossings and slow ramp | `make crossings`, `make slow_ramp`, schematic of the first stage before it was drawn (doc/crossings.md) | see below |
+
 doc/crossings.md keeps each block's shortest bench and the channel at four crossings of the supply, temperature and passives ranges, and the channel on a slow supply ramp with en tied to vdd, all on the schematic of the first stage before it was drawn. The channel holds its rows at every crossing, and the ramp runs read 2.69 uV (tt) and 2.38 uV (ss_cold) after done with the first trim bit decided near 1.56 V. The noise estimate reads 30.16 nV/rtHz at ff, 1.98 V and 85 C with res and cap high, a passives crossing that no row can hold, so it is listed there and on the pending list. The trim range missed at ff and 1.62 V by 0.09 uV, as it did at ff_hot before the DAC's range was made symmetric about zero. The crossings were not rerun after that change.
 
 ## CI run time
@@ -61,14 +70,19 @@ What is not built yet, and every row still missed, is listed in `signoff/pending
 
 ## Using it
 
-The project needs ngspice 45 with Verilator for d_cosim, the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which judges every row against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
+The project needs ngspice 45 with Verilator for d_cosim, Icarus Verilog, Yosys and OpenROAD with the stock flow under `FLOW_HOME`, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, matplotlib and pytest from PyPI, and the sign-off command `signoff`, which judges every row against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`. The specification names scipy too, but nothing in the project imports it, so it is not installed.
 
 | command | what it does |
 |---|---|
 | `make channel` | builds the logic library and runs the whole channel at tt, with the calibration in the transient |
 | `make test` | the tests: lints the logic, runs the measurement tests (pytest), draws the first stage, then runs `signoff run` whole on signoff/habchop.toml and signoff/stage1.toml and prints `signoff/pending` |
+| `make logic`, `make reset`, `make flow` | the logic's self-checking Verilator testbench, its Icarus reset test, and the stock OpenROAD flow on sky130hd, outside signoff |
+| `make model` | the model bench at tt: block runs, the model and its short transistor run |
+| `make model-spectra`, `make model-mc` | the model's output spectra and its calibration over 1,000 mismatch draws (doc/model.md) |
 | `make layout` | draws the first stage in Magic into build/layout/stage1.gds; `make layout-png` redraws doc/stage1_layout.png |
-| `make crossings`, `make slow_ramp` | the records outside CI: each block's shortest bench and the channel at the crossings of the supply, temperature and passives ranges, and the channel on a slow supply ramp with en tied to vdd (doc/crossings.md) |
+| `make gain_switch`, `make detector_sweep` | the records of the channel at tt after a change of g60, and over the detector's gate bias (doc/detector.md) |
+| `make noise_spectrum`, `make plots` | the noise spectrum of the first stage at tt, and the datasheet's plots from the runs that made them |
+| `make crossings`, `make slow_ramp` | the records at the crossings of the supply, temperature and passives ranges, and on a slow supply ramp with en tied to vdd (doc/crossings.md) |
 
 Any bench runs alone at one corner, for example `make trim CORNER=ss_cold`. `.ci/run` installs what the run needs and calls `make test`.
 
@@ -138,9 +152,12 @@ Every size is an entry of the table at the top of the script, so a schematic cha
 | cells/ | one SPICE subcircuit a block; stage1, stage2 and habchop are the levels above the leaf cells |
 | cells/gen/ | generators of the three cells with long rows of repeated devices (trim_dac, phasegen, sh_demod); `make cells` rewrites them |
 | rtl/ | the calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, and the command benches that splice loop probes into the stage netlists (stage1_loops.py, stage2_loops.py, with loops.py) |
+| benches/ | ngspice decks, one a bench, and the command benches (loop splices, model, drift, flow); benches/logic holds the logic's testbench, its behavioural channel and the reset test |
+| model/ | the channel model, its spectra and its calibration over mismatch draws |
+| flow/ | the stock flow's design configuration, constraints, timing script and activity testbench of the logic |
 | layout/ | the Magic script that draws the first stage, and the script of its picture |
 | signoff/ | the two configurations (habchop.toml of kind models, stage1.toml of kind analog), the locked rows (a copy of the lock) and the pending list |
-| records/ | the configuration of the crossings and the slow-ramp run, outside sign-off |
+| records/ | the configurations and make targets of the records outside sign-off |
+| logic/ | the make targets of the logic's benches and flow |
 | tests/ | pytest cases of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults) |
-| doc/ | design review table, design failures, the crossings record and the layout picture |
+| doc/ | datasheet, model, detector and crossings records, design review table, design failures, and the plots with their script (doc/plots.py) |
