@@ -116,7 +116,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - The CI budget did not close once the drawn stage, its configuration and the faults were added.
      - serious
      - Both configurations run from ``make test``, and the run time of .ci/run is printed and recorded in the README.
-     - The clean-clone CI run of commit a0b8978, recorded in the README: 1819 s and 219 minutes of CPU on 8 cores, both over the budget of 30 and 190 minutes, and listed in ``signoff/pending``.
+     - The clean-clone CI run of commit ecf2ab0, recorded in the README: 1502 s and 162 minutes of CPU on 8 cores, within the budget of 30 and 190 minutes, after the channel run was shortened (doc/failures.md).
    * - R18
      - A passives crossing cannot become a row, because ``at`` cannot change res or cap.
      - moderate

@@ -14,40 +14,7 @@ habchop is a self-calibrating chopper readout channel for a CMOS terahertz imagi
 
 ## Results
 
-The first stage is drawn (see Layout), and every figure below simulates its extracted netlist, with the wiring capacitance that Magic finds. The other blocks are schematics with junction areas and estimated wire loads. All runs are ngspice 45 on the PDK's corner models, and every figure was printed by the clean-clone CI run of 2026-12-22 (`bash .ci/run` with an empty HOME, commit a0b8978 of this tree, `signoff run` on both configurations). The channel figures come from one transient each, with the calibration run by the logic in d_cosim. The mismatch column is the same bench at tt over the 10 fixed seeds that `signoff` draws for the row offset_mismatch.
-
-| row | limit | tt | ss_cold | ff_hot | tt, 10 mismatch seeds |
-|---|---|---|---|---|---|
-| readout (mV) | 285.2 to 359.0 | 322.1 | 323.1 | 323.1 | 318.0 to 325.4 |
-| gain (dB) | 59 to 61 | 60.08 | 60.08 | 60.05 | 60.07 to 60.10 |
-| offset after trim (uV) | at most 20 | 0.91 | 0.09 | 1.18 | 0.07 to 4.60 |
-| calibration time (ms) | at most 2 | 1.106 | 1.106 | 1.106 | 1.106 |
-| supply current (uA), analog supply only | at most 300, tt | 156.4 | 111.8 | 218.4 | 141.5 to 166.1 |
-| ripple (mV, stretch) | below 1 | 0.916 | **1.091, miss** | 0.916 | 0.860 to 0.973 |
-| noise at 20 kHz (nV/rtHz), estimate from .noise | at most 30 | 27.0 | 25.6 | 27.4 | |
-| stage 1 phase margin, differential / CMFB (deg) | at least 50 | 101.6 / 69.4 | 101.1 / 71.4 | 102.2 / 67.1 | |
-| stage 2 phase margin, differential / CMFB (deg) | at least 50 | 66.5 / 65.4 | 69.7 / 68.2 | 66.3 / 62.3 | |
-| buffer phase margin in hold, 10 pF (deg) | at least 50 | 73.8 | 73.9 | 71.1 | |
-| bias settling after the ramp (us) | at most 100 | 0 | 0 | 0 | |
-
-The supply current is that of the analog supply alone. The logic runs in d_cosim, whose bridges draw nothing from the channel's supply, so the logic's own current at 320 kHz is not in the figure.
-
-The stage-2 figures are of its schematic (stage 2 is not drawn). The phase margins come from double-injection probes spliced into the stage netlists that signoff supplies, at the input pair's gates and the CMFB sink gates, so the stage-1 figures are of the extracted layout itself. signoff/stage1.toml repeats them on the extracted block alone (same figures) and holds its DRC, LVS and planted layout fault.
-
-The channel bench also prints what the search saw. The offset before trim, read while the first bit is tried with the DAC balanced, was -3.48 uV at tt, -2.62 uV at ss_cold and -6.21 uV at ff_hot, and between -17.1 and +25.9 uV over the mismatch seeds, where the search found codes 26 to 35 (32 at tt). Calibration takes 22 chopper periods from the release of the reset, so it does not move with the corner. The ripple, a stretch row that gates nothing, is 9 % over its bar at ss_cold.
-
-Rows of the project's own, from the reviews of the plan:
-
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| readout with inn at 0.3 V (mV) | 285.2 to 359.0, ss_cold | | 323.1 | |
-| gain at 1.62 V (dB), a supply crossing | 59 to 61, ff_hot | | | 60.03 |
-| supply at which bias_ok rises, 1 ms ramp (V) | 1.45 to 1.62 | 1.499 | 1.514 | 1.478 |
-| bandgap settling after the ramp (us) | at most 100 | 0 | 0 | 0 |
-| largest trim step, referred to the input (uV) | at most 5.0 | 4.909 | 4.980 | 4.819 |
-| smaller trim range end (uV) | at least 150 | 154.1 | 156.3 | 151.1 |
-
-The trim bench refers its steps to the input by the gain of both stages at 20 kHz from an .ac of the signal path (60.01 dB at tt), and measures both range ends from the balanced DAC (code 100000 with the half cell on).
+The full table of rows, with each figure's corner and source, is in the datasheet, [doc/datasheet.md](doc/datasheet.md). Every figure there was printed by the clean-clone CI run of 2026-12-22 of commit ecf2ab0, which ended in SIGNOFF PASS on signoff/habchop.toml (27 of 27 rows, 3 of 3 planted faults) and on signoff/stage1.toml (DRC, LVS, extraction, both phase margins and the planted layout fault). In short, with the first stage extracted and the other blocks as schematics: readout 322.0 / 322.8 / 323.1 mV, gain 60.08 / 60.07 / 60.05 dB, offset after trim 0.90 / 0.27 / 1.12 uV at tt / ss_cold / ff_hot and at most 4.58 uV over the 10 mismatch seeds, calibration 1.106 ms, noise at most 27.4 nV/rtHz, every phase margin at least 62 degrees, the model within 0.094 dB of its transistor run, no logic bench failure, no unknown output after reset, no routing violation, setup and hold slack of 22.1 and 0.126 ns, and drift 0.020 uV/C. The supply current is 156.4 uA of analog supply at tt, and the flow's estimate of the logic at 320 kHz (1.05 uW, about 0.6 uA) brings it to about 157.0 uA. The ripple, a stretch row, reads 0.87 to 0.94 mV.
 
 ## Records outside CI
 
@@ -64,9 +31,9 @@ doc/crossings.md keeps each block's shortest bench and the channel at four cross
 
 ## CI run time
 
-The clean-clone CI run above took 1819 s of wall time and 13134 s (219 minutes) of CPU on this 8-core machine, against a budget of 30 minutes and 190 minutes of CPU, so both are over budget (an earlier clean-clone run of commit d6ca1aa took 1706 s and 201 minutes). signoff runs the 15 channel runs (three corners, ten mismatch seeds and the two project rows at ss_cold and ff_hot) in two rounds on 8 worker slots, and each took 798 to 874 s of wall time. The extracted first stage has about 100 more transistors than its schematic (the generators' fingers are separate devices) and 355 wiring capacitors, which made a channel run about 1.7 times as long, and the KLU solver brought a quarter of that back. The second round leaves one slot free, and the other jobs are short: the block benches took 2 to 130 s each, and signoff/stage1.toml (DRC, LVS, extraction, loop runs and its planted fault) about a minute and a half. On a 2-core machine the same run would take about 110 minutes.
+The clean-clone CI run of commit ecf2ab0 took 1502 s of wall time and 9740 s (162 minutes) of CPU on this 8-core machine, within the budget of 30 minutes and 190 minutes (the run before it, of commit a9f12a6, took 1600 s and 162 minutes). The 15 channel runs took 450 to 570 s each, in two rounds on 8 worker slots, and the model, drift, logic and flow jobs and the faults fit in the slots that the second round leaves free (doc/failures.md says how the channel run was shortened). On a 2-core machine the run would take about 85 minutes.
 
-What is not built yet, and every row still missed, is listed in `signoff/pending`: the logic's self-checking bench, its reset test and flow, the model with its planted fault, the logic's planted fault, the drift bench, the datasheet, the search after a change of g60, the noise at the passives crossing with res and cap high, the ripple at ss_cold (a stretch row) and the run time of CI.
+What is still open is listed in `signoff/pending`: the noise at the passives crossing with res and cap high, and the share of calibrations that the model puts outside 20 uV once the comparator's decision noise is counted.
 
 ## Using it
 

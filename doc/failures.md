@@ -161,3 +161,7 @@ With the extracted first stage, each of the 15 channel runs took 798 to 874 s in
 ## A one-period readout window missed half of the ripple
 
 When the readout and offset windows were cut to one chopper period each, the ripple fell from 0.92 to 0.81 mV at tt and the stretch row ripple read as met at every corner. The two hold banks swap in turn, and their steps at out differ (0.80, 0.90 and 0.84 mV at three successive swaps in the gain-change record at tt), so a window of one period sees only one bank's swap. Both windows now span two periods, one swap of each bank.
+
+## Ripple at ss_cold moved with the readout window
+
+The stretch row ripple read 1.091 mV at ss_cold in the CI run of commit a0b8978 (window 1.25 to 1.35 ms) and 0.903 mV in that of commit ecf2ab0 (window 1.20 to 1.30 ms, no pad capacitance on clk). The step at each bank swap differs by about 0.1 mV from swap to swap, so the figure depends on which swaps the window holds. The cause of the spread between swaps was not isolated, and the row, which gates nothing, is now met with 7 % to spare at ff_hot.
