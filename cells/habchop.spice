@@ -22,8 +22,8 @@ xvref vdd vss vcm ref vref
 * signal path
 xstage1 vdd vss inp inn det_on short_in c1 c1b c2 c2b rst1 vcm ib_ota1 ib_cm1 o1p o1n stage1
 xstage2 vdd vss o1p o1n rst2 g20 vcm ib_ota2 ib_cm2 o2p o2n stage2
-xphase vdd vss chop sa sb bank c1 c1b c2 c2b sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b phasegen
-xdemod vdd vss o2p o2n xn out sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b sh_demod
+xphase vdd vss chop sa sb bank track c1 c1b c2 c2b sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b tk tkb phasegen
+xdemod vdd vss o2p o2n xn out sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b tk tkb sh_demod
 xbuf vdd vss ref xn out ib_buf tl tr buf_miller
 xtrim vdd vss t5 t4 t3 t2 t1 t0 half itrim tl tr trim_dac
 

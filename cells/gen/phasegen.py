@@ -2,7 +2,7 @@
 # writes cells/phasegen.spice
 from devices import *
 L=['* non-overlapping chopper phases and demodulator switch controls',
-'.subckt phasegen vdd vss chop sa sb bank c1 c1b c2 c2b sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b','']
+'.subckt phasegen vdd vss chop sa sb bank track c1 c1b c2 c2b sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b tk tkb','']
 L.append('* input inverters, minimum size')
 L+=inverter('ich','chop','chopn')
 L+=inverter('ich2','chopn','chopd')
@@ -12,6 +12,8 @@ L+=inverter('isb','sb','sbn')
 L+=inverter('isb2','sbn','sbd')
 L+=inverter('ibk','bank','bankn')
 L+=inverter('ibk2','bankn','bankd')
+L+=inverter('itk','track','tkb')
+L+=inverter('itk2','tkb','tk')
 L.append('')
 L.append('* chopper phases, minimum NOR gates: each phase waits for the other one delayed')
 L+=nor2('np1','chopn','q2','p1')
