@@ -45,7 +45,6 @@ cg60 g60 0 0.2p
 xtop vdd 0 inp inn clk en g60 out ref done habchop
 cload out 0 10p
 
-.options klu
 .csparam ten = {ten}
 .csparam tswitch = {tswitch}
 .csparam tstop = {tstop}

@@ -46,9 +46,6 @@ rg60 g60_s g60 1k
 xtop vdd 0 inp inn clk en g60 out ref done habchop
 cload out 0 10p
 
-* KLU cuts the run time by about a quarter with the extracted first stage
-.options klu
-
 .control
 set num_threads=1
 save v(out) v(ref) v(done) i(vsup) i(vrep_d) v(xtop.rst1) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)

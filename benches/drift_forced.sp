@@ -60,7 +60,6 @@ vt0 t0 0 @t0@
 xtop vdd 0 inp inn clk en g60 out ref done @forced_ports@ habchop_forced
 cload out 0 10p
 
-.options klu
 .csparam tread = {tread}
 .csparam tstop = {tstop}
 

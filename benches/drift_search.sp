@@ -33,7 +33,6 @@ rg60 g60_s g60 1k
 xtop vdd 0 inp inn clk en g60 out ref done habchop
 cload out 0 10p
 
-.options klu
 .csparam tstop = {tstop}
 
 .control

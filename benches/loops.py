@@ -456,8 +456,14 @@ def readings(first, prefix="", kinds=LOOPS):
 # ngspice
 
 # ngspice reports these and still exits 0 in batch mode
-FAILURES = re.compile(r"\berror\b|aborted|singular matrix|no convergence|timestep too small|"
-                      r"could not find|unknown subckt|no such vector", re.IGNORECASE)
+FAILURES = re.compile(r"\berror\b|aborted|singular matrix|no convergence|non-convergence|"
+                      r"without convergence|timestep too small|could not find|unknown subckt|"
+                      r"no such vector", re.IGNORECASE)
+
+
+def failures(log):
+    """Lines of an ngspice log that report a failure."""
+    return [line.strip() for line in log.splitlines() if FAILURES.search(line)]
 
 
 def simulate(deck, folder, name):
@@ -468,7 +474,12 @@ def simulate(deck, folder, name):
     log_path.write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}; see {log_path}")
-    failed = [line.strip() for line in log.splitlines() if FAILURES.search(line)]
+    return log_figures(log)
+
+
+def log_figures(log):
+    """The 'figure NAME VALUE' lines of a finished ngspice log, which must report no failure."""
+    failed = failures(log)
     if failed:
         raise BenchError("ngspice reported: " + " | ".join(failed[:5]))
     figures = dict(re.findall(r"^figure (\w+) (\S+)$", log, re.MULTILINE))

@@ -385,7 +385,6 @@ cw_tl tl 0 5f
 cw_tr tr 0 5f
 cw_itrim itrim 0 20f
 
-.options klu
 
 .control
 set num_threads=1
