@@ -13,15 +13,14 @@ import habchop_model as model
 # the specification's limit on the offset after trim, in uV
 LIMIT_UV = 20.0
 DRAWS = 1000
-BITS = 6
 
 
-def unit_groups(bits=BITS):
+def unit_groups(bits):
     """Units of each code bit, LSB first, then the half cell."""
     return [2 ** bit for bit in range(bits)] + [1]
 
 
-def steered(currents, code, half, bits=BITS):
+def steered(currents, code, half, bits):
     """Current the DAC sends to tr less the current it sends to tl.
 
     A bit at 1 sends its units to tr and at 0 to tl; the half cell goes to tl
@@ -38,7 +37,7 @@ def steered(currents, code, half, bits=BITS):
     return total
 
 
-def search(level, bits=BITS):
+def search(level, bits):
     """Successive approximation, MSB first: a bit is kept while the comparator finds out at or below ref.
 
     level(code, bit) is what the comparator sees when it decides that bit,
@@ -56,18 +55,19 @@ def draw(figures, seed):
     """One mismatch draw; returns the offset before and after trim in V at the input, and the code."""
     rng = np.random.default_rng(seed)
     gain = figures["gain"]
-    units = sum(unit_groups())
+    bits = figures["bits"]
+    units = sum(unit_groups(bits))
     currents = figures["unit_a"] * (1 + figures["unit_sigma"] * rng.standard_normal(units))
     before_out = figures["injection_out_v"] + figures["buffer_sigma_out_v"] * rng.standard_normal()
     comparator = figures["comparator_sigma_out_v"] * rng.standard_normal()
-    noise = figures["decision_sigma_out_v"] * rng.standard_normal(BITS)
+    noise = figures["decision_sigma_out_v"] * rng.standard_normal(bits)
     transresistance = figures["transresistance_ohm"]
 
     def out(code, half):
-        return before_out + transresistance * steered(currents, code, half)
+        return before_out + transresistance * steered(currents, code, half, bits)
 
-    code = search(lambda trial, bit: out(trial, True) + comparator + noise[bit])
-    balanced = out(1 << (BITS - 1), True)
+    code = search(lambda trial, bit: out(trial, True) + comparator + noise[bit], bits)
+    balanced = out(1 << (bits - 1), True)
     return balanced / gain, out(code, False) / gain, code
 
 
@@ -83,11 +83,15 @@ def inputs(params, noisy=True):
     found = model.gain(params)
     gain = found["total"]
     offset = model.offsets(params, gain)
-    density = model.noise(params, found["stage1"])
+    density = model.noise(params, found["stage1"], found["stage2"])
     comparator_noise = params["comparator"]["preamp_noise_v"]
     decision = math.sqrt((gain * density["held_v"]) ** 2 + comparator_noise ** 2) if noisy else 0.0
+    bits = params["trim"]["bits"]
+    if bits != int(bits) or not 1 <= bits <= 12:
+        raise model.ModelError(f"trim.bits = {bits!r} is not a bit count")
     return {
         "gain": gain,
+        "bits": int(bits),
         "unit_a": params["trim"]["unit_a"],
         "unit_sigma": offset["dac_unit_sigma"],
         "transresistance_ohm": params["buffer"]["trim_transresistance_ohm"],

@@ -6,6 +6,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # what the parameter file must hold, section by section
 REQUIRED = {
     "corner": ("vdd_v",),
@@ -19,6 +21,7 @@ REQUIRED = {
     "trim": ("bits", "unit_a", "units", "unit_gm_s"),
     "comparator": ("preamp_gain", "preamp_noise_v"),
     "noise": ("ota_white_v2_hz", "ota_corner_hz"),
+    "demod": ("window_s", "tau_s"),
     "mismatch": ("buffer_pair_v", "buffer_load_v", "buffer_tail_v", "preamp_v", "latch_v", "dac_unit_v"),
 }
 SIDE_KEYS = ("cin_f", "cin_units", "cross_in_f", "cf_f", "cf_units", "cross_f_f", "partner_f",
@@ -26,6 +29,14 @@ SIDE_KEYS = ("cin_f", "cin_units", "cross_in_f", "cf_f", "cf_units", "cross_f_f"
 
 # the sample window of each phase ends at count 7 of the 16 in a chopper half period
 SAMPLE_END_COUNTS = 7
+
+# frequency grid of the held-output noise, fine enough for the 10 kHz ripple of the
+# two-period bank memory and wide enough for the stages' tails
+NOISE_STEP_HZ = 25.0
+NOISE_TOP_HZ = 40e6
+
+# a held value within 0.1 % of an input step
+SETTLED = 1e-3
 
 
 class ModelError(Exception):
@@ -267,39 +278,52 @@ def offsets(params, total_gain):
 
 # noise and ripple
 
-def noise(params, stage1):
-    """Input-referred noise of the first stage and what one held value carries.
+def noise(params, stage1, stage2):
+    """Input-referred noise of the first stage and what the held output carries.
 
     The OTA's noise reaches the input multiplied by the stage's noise gain,
-    total over input capacitance. A held value is half the difference of two
-    samples half a chopper period apart, each with the first stage's noise
-    over its closed-loop bandwidth. The white part adds in power and halves;
-    the 1/f part is filtered by the difference, sin^2(pi f T / 2).
+    total over input capacitance. Each hold capacitor averages its phase through
+    the window's RC, starting from what it held two periods before, so a sample
+    is beta times the old value plus the new phase weighted by the window kernel
+    K(f), after both stages' band limits H(f). A held value is half the
+    difference of the A and B samples half a period apart (the chopper's own
+    cancellation, sin^2(pi f T / 2)), and the bank memory adds 1 / |1 - beta
+    e^(-j 4 pi f T)|^2. The white density that the held output carries at low
+    frequency is sqrt(T var_new) / (1 - beta), where var_new is the fresh
+    white noise of one sample; we give it over the first stage's white floor.
     """
     gain_ratio = 1 / (stage1["beta"] * stage1["ratio"])
     white = params["noise"]["ota_white_v2_hz"] * gain_ratio ** 2
     corner = params["noise"]["ota_corner_hz"]
     chop = params["chopper"]["frequency_hz"]
-    bandwidth = math.pi / 2 * stage1["bandwidth_hz"]
-    half_period = 1 / (2 * chop)
+    period = 1 / chop
+    window = params["demod"]["window_s"]
+    tau = params["demod"]["tau_s"]
+    if not (window > 0 and tau > 0):
+        raise ModelError("the demodulator's window and RC must be positive")
+    beta = math.exp(-window / tau)
 
-    # flicker through the difference filter, on a log grid up to the noise bandwidth
-    points = 4000
-    low = chop * 1e-4
-    flicker = 0.0
-    for k in range(points):
-        start = low * (bandwidth / low) ** (k / points)
-        stop = low * (bandwidth / low) ** ((k + 1) / points)
-        middle = math.sqrt(start * stop)
-        flicker += white * corner / middle * math.sin(math.pi * middle * half_period) ** 2 * (stop - start)
-    held = white * bandwidth / 2 + flicker
+    freqs = np.arange(NOISE_STEP_HZ / 2, NOISE_TOP_HZ, NOISE_STEP_HZ)
+    stages = 1 / (1 + (freqs / stage1["bandwidth_hz"]) ** 2) / (1 + (freqs / stage2["bandwidth_hz"]) ** 2)
+    kernel = (np.abs(1 - beta * np.exp(2j * np.pi * freqs * window)) ** 2
+              / (1 + (2 * np.pi * freqs * tau) ** 2))
+    memory = 1 / np.abs(1 - beta * np.exp(-4j * np.pi * freqs * period)) ** 2
+    difference = np.sin(np.pi * freqs * period / 2) ** 2
+    fresh = float(np.sum(white * stages * kernel)) * NOISE_STEP_HZ
+    shape = stages * kernel * memory * difference
+    held_white = float(np.sum(white * shape)) * NOISE_STEP_HZ
+    held_flicker = float(np.sum(white * corner / freqs * shape)) * NOISE_STEP_HZ
+    held_density = math.sqrt(period * fresh) / (1 - beta)
     return {
         "white_v2_hz": white,
         "corner_hz": corner,
         "density_at_chop": math.sqrt(white * (1 + corner / chop)),
-        "bandwidth_hz": bandwidth,
-        "held_v": math.sqrt(held),
-        "held_flicker_v": math.sqrt(flicker),
+        "beta": beta,
+        "held_density": held_density,
+        "held_ratio": held_density / math.sqrt(white),
+        "held_v": math.sqrt(held_white + held_flicker),
+        "held_flicker_v": math.sqrt(held_flicker),
+        "step_periods": 2 * math.ceil(math.log(SETTLED) / math.log(beta)) if beta > 0 else 2,
     }
 
 
@@ -333,7 +357,7 @@ def evaluate(params):
     total = found["total"]
     steps = trim(params, total)
     offset = offsets(params, total)
-    density = noise(params, found["stage1"])
+    density = noise(params, found["stage1"], found["stage2"])
     comparator_noise = params["comparator"]["preamp_noise_v"] / total
     decision = math.sqrt(density["held_v"] ** 2 + comparator_noise ** 2)
     return {
@@ -356,7 +380,11 @@ def evaluate(params):
         "decision_noise_uv": 1e6 * decision,
         "noise_nv_rthz": 1e9 * density["density_at_chop"],
         "white_nv_rthz": 1e9 * math.sqrt(density["white_v2_hz"]),
+        "held_noise_ratio": density["held_ratio"],
+        "held_density_nv_rthz": 1e9 * density["held_density"],
         "held_flicker_uv": 1e6 * density["held_flicker_v"],
+        "hold_beta": density["beta"],
+        "step_periods": density["step_periods"],
         "corner_hz": density["corner_hz"],
         "ripple_mv": 1e3 * ripple(params, total),
     }

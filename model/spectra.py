@@ -18,16 +18,16 @@ def densities(params, freqs):
 
     Without chopping, the input noise is white with its 1/f rise below the
     corner. The held output is a new sample pair once a period, held for the
-    period, so its density is flat at 2 T var below the chopper frequency and
-    falls as sinc^2 above it.
+    period, so its density is flat at the model's held density well below the
+    chopper frequency and falls as sinc^2 above it. The bank memory's gentle
+    roll-off between the two is left out.
     """
     found = model.gain(params)
     total = found["total"]
-    density = model.noise(params, found["stage1"])
+    density = model.noise(params, found["stage1"], found["stage2"])
     period = 1 / params["chopper"]["frequency_hz"]
     unchopped = total * np.sqrt(density["white_v2_hz"] * (1 + density["corner_hz"] / freqs))
-    variance = (total * density["held_v"]) ** 2
-    held = np.sqrt(2 * period * variance) * np.abs(np.sinc(freqs * period))
+    held = total * density["held_density"] * np.abs(np.sinc(freqs * period))
     return unchopped, held, density, total
 
 

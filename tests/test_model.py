@@ -122,14 +122,21 @@ def test_injection_offset_sign():
 
 def test_steered_current_known_answer():
     units = [1.0] * 64
-    assert calibration.steered(units, 32, True) == 0
-    assert calibration.steered(units, 32, False) == 1
-    assert calibration.steered(units, 0, False) == -63
-    assert calibration.steered(units, 63, False) == 63
+    assert calibration.steered(units, 32, True, 6) == 0
+    assert calibration.steered(units, 32, False, 6) == 1
+    assert calibration.steered(units, 0, False, 6) == -63
+    assert calibration.steered(units, 63, False, 6) == 63
     # a heavier half cell moves only the codes that use it
     units[-1] = 1.5
-    assert calibration.steered(units, 32, True) == -0.5
-    assert calibration.steered(units, 32, False) == 1
+    assert calibration.steered(units, 32, True, 6) == -0.5
+    assert calibration.steered(units, 32, False, 6) == 1
+
+
+def test_steered_current_seven_bits():
+    units = [1.0] * 128
+    assert calibration.steered(units, 64, True, 7) == 0
+    assert calibration.steered(units, 0, False, 7) == -127
+    assert calibration.steered(units, 127, False, 7) == 127
 
 
 def trimmed(offset_out, comparator=0.0):
@@ -137,9 +144,9 @@ def trimmed(offset_out, comparator=0.0):
     units = [2.5e-3] * 64
 
     def out(code, half):
-        return offset_out + calibration.steered(units, code, half)
+        return offset_out + calibration.steered(units, code, half, 6)
 
-    code = calibration.search(lambda trial, bit: out(trial, True) + comparator)
+    code = calibration.search(lambda trial, bit: out(trial, True) + comparator, 6)
     return code, out(code, False)
 
 
@@ -170,6 +177,58 @@ def test_quiet_calibration_stays_within_half_a_step():
     # unit mismatch of a few percent widens the half step a little
     assert calibration.worst(after) < 0.6 * step + 3 * model.evaluate(params())["comparator_offset_sigma_uv"]
     assert calibration.worst(before) > calibration.worst(after)
+
+
+# held-output noise
+
+def wide_stages(table):
+    for stage in ("stage1", "stage2"):
+        table[stage]["ota_gbw_hz"] = 1e12
+
+
+def test_point_sample_folds_the_stage_bandwidth():
+    table = params()
+    wide_stages(table)
+    table["stage1"]["ota_gbw_hz"] = 1e7
+    table["demod"]["tau_s"] = 1e-9
+    found = model.gain(table)
+    density = model.noise(table, found["stage1"], found["stage2"])
+    # one pole: noise bandwidth pi/2 f, folded into one held value a period
+    folded = math.sqrt(math.pi / 2 * found["stage1"]["bandwidth_hz"] / 20e3)
+    assert density["held_ratio"] == pytest.approx(folded, rel=0.01)
+
+
+def test_window_average_known_answer():
+    table = params()
+    wide_stages(table)
+    tau, window, period = 8e-6, 15.625e-6, 50e-6
+    table["demod"] = {"window_s": window, "tau_s": tau}
+    table["noise"]["ota_corner_hz"] = 0.0
+    found = model.gain(table)
+    density = model.noise(table, found["stage1"], found["stage2"])
+    beta = math.exp(-window / tau)
+    assert density["beta"] == pytest.approx(beta)
+    assert density["held_ratio"] == pytest.approx(math.sqrt(period * (1 + beta) / (4 * tau * (1 - beta))), rel=0.01)
+    # each decision sees half of one capacitor's variance, white / (4 tau) over two
+    assert density["held_v"] == pytest.approx(math.sqrt(density["white_v2_hz"] / (8 * tau)), rel=0.01)
+    assert density["held_flicker_v"] == 0
+
+
+def test_longer_rc_lowers_the_ratio_and_slows_the_step():
+    short, long = params(), params()
+    long["demod"]["tau_s"] = 2 * short["demod"]["tau_s"]
+    first, second = model.evaluate(short), model.evaluate(long)
+    assert second["held_noise_ratio"] < first["held_noise_ratio"]
+    assert second["step_periods"] > first["step_periods"]
+    # beta = exp(-15.625 / 8) = 0.142, so four samples of a bank reach 0.1 %
+    assert first["step_periods"] == 8
+
+
+def test_demod_window_must_be_positive():
+    table = params()
+    table["demod"]["tau_s"] = 0.0
+    with pytest.raises(model.ModelError, match="window and RC"):
+        model.evaluate(table)
 
 
 # parameter file
