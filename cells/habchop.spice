@@ -1,5 +1,5 @@
 * habchop top level: channel, references and calibration logic
-.subckt habchop vdd vss inp inn clk en g60 out ref done
+.subckt habchop vdd vss inp inn clk en g60 out ref done trim_end
 
 * calibration logic in d_cosim; bridges stand for the hd cells' pins
 .model habchop_ctrl d_cosim simulation="$ROOT/build/cosim/habchop_cosim.so"
@@ -8,10 +8,10 @@
 
 ain [g60 comp bias_ok en clk] [d_g60 d_comp d_ok d_en d_clk] pad_in
 actrl [d_g60 d_comp d_ok d_en d_clk]
-+ [d_done d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_g20 d_det d_short d_rst2 d_rst1 d_strobe d_bank d_sb d_sa d_chop]
++ [d_trim_end d_track d_done d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_g20 d_det d_short d_rst2 d_rst1 d_strobe d_bank d_sb d_sa d_chop]
 + habchop_ctrl
-aout [d_done d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_g20 d_det d_short d_rst2 d_rst1 d_strobe d_bank d_sb d_sa d_chop]
-+ [done t5 t4 t3 t2 t1 t0 half g20 det_on short_in rst2 rst1 strobe bank sb sa chop]
+aout [d_trim_end d_track d_done d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_g20 d_det d_short d_rst2 d_rst1 d_strobe d_bank d_sb d_sa d_chop]
++ [trim_end track done t6 t5 t4 t3 t2 t1 t0 half g20 det_on short_in rst2 rst1 strobe bank sb sa chop]
 + cell_out
 
 * references; vmid is the ref pin itself
@@ -25,7 +25,7 @@ xstage2 vdd vss o1p o1n rst2 g20 vcm ib_ota2 ib_cm2 o2p o2n stage2
 xphase vdd vss chop sa sb bank c1 c1b c2 c2b sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b phasegen
 xdemod vdd vss o2p o2n xn out sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b sh_demod
 xbuf vdd vss ref xn out ib_buf tl tr buf_miller
-xtrim vdd vss t5 t4 t3 t2 t1 t0 half itrim tl tr trim_dac
+xtrim vdd vss t6 t5 t4 t3 t2 t1 t0 half itrim tl tr trim_dac
 
 * comparator
 xpre vdd vss out ref cp cn ib_pre comp_pre

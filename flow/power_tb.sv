@@ -11,19 +11,19 @@ module power_tb;
     logic       bias_ok = 1'b0;
     logic       g60 = 1'b1;
     logic       comp;
-    logic       chop, sa, sb, bank, strobe, rst1, rst2, short_in, det_on, g20, half, done;
-    logic [5:0] trim;
+    logic       chop, sa, sb, bank, strobe, rst1, rst2, short_in, det_on, g20, half, done, track, trim_end;
+    logic [6:0] trim;
 
     always #(CLK_PERIOD / 2) clk = ~clk;
 
     habchop_ctrl dut (
         .clk, .en, .bias_ok, .comp, .g60,
-        .chop, .sa, .sb, .bank, .strobe, .rst1, .rst2, .short_in, .det_on, .g20, .half, .trim, .done
+        .chop, .sa, .sb, .bank, .strobe, .rst1, .rst2, .short_in, .det_on, .g20, .half, .trim, .done, .track, .trim_end
     );
 
     channel_model model (.strobe, .trim, .half, .g20, .offset_nv(64'sd23700), .comp);
 
-    // the window holds the search (22 periods) and as long again reading out
+    // the window holds the search (18 periods) and 26 periods of readout
     initial begin
         #(2.3 * CLK_PERIOD);
         en      = 1'b1;

@@ -2,11 +2,11 @@
 
 module habchop_cosim (
     input  wire [4:0]  din,
-    output wire [17:0] dout
+    output wire [20:0] dout
 );
 
-    wire       chop, sa, sb, bank, strobe, rst1, rst2, short_in, det_on, g20, half, done;
-    wire [5:0] trim;
+    wire       chop, sa, sb, bank, strobe, rst1, rst2, short_in, det_on, g20, half, done, track, trim_end;
+    wire [6:0] trim;
 
     habchop_ctrl ctrl (
         .clk      (din[0]),
@@ -26,9 +26,11 @@ module habchop_cosim (
         .g20      (g20),
         .half     (half),
         .trim     (trim),
-        .done     (done)
+        .done     (done),
+        .track    (track),
+        .trim_end (trim_end)
     );
 
-    assign dout = {done, trim, half, g20, det_on, short_in, rst2, rst1, strobe, bank, sb, sa, chop};
+    assign dout = {trim_end, track, done, trim, half, g20, det_on, short_in, rst2, rst1, strobe, bank, sb, sa, chop};
 
 endmodule

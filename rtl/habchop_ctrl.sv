@@ -3,12 +3,13 @@
 // A free-running count of clk divides it by 16 into the chopper phase, the two
 // sample windows of the demodulator, the bank bit and the comparator strobe.
 // After each reset (en or bias_ok low) we hold the detector off and the input
-// shorted, release the stage resets one after the other, then run a 6-bit
-// successive-approximation search on the trim code, three chopper periods a bit,
-// with the half-LSB cell on. done then connects the detector and holds the code.
-// The search runs at 60 dB after reset. Once done, a gain select that differs
-// from the gain of the last search pulses rst2 and repeats the search at the new
-// gain, with the detector off and the input shorted again.
+// shorted, release the stage resets one after the other, let the demodulator
+// track fully for two periods, then run a 7-bit successive-approximation search
+// on the trim code, two chopper periods a bit, with the half-LSB cell on.
+// A search that ends with g60 away from its own gain starts again at the new
+// gain instead of raising done, so with g60 low at enable the 60 dB search is
+// followed at once by the 40 dB one and done rises once. A change of g60 after
+// done drops done and repeats the search the same way.
 
 module habchop_ctrl (
     input  logic       clk,
@@ -27,17 +28,24 @@ module habchop_ctrl (
     output logic       det_on,
     output logic       g20,
     output logic       half,
-    output logic [5:0] trim,
-    output logic       done
+    output logic [6:0] trim,
+    output logic       done,
+    output logic       track,
+    output logic       trim_end
 );
 
     localparam logic [4:0] RELEASE_PERIOD = 5'd2;
     localparam logic [3:0] RST2_DELAY     = 4'd2;
     localparam logic [4:0] SEARCH_PERIOD  = 5'd4;
-    localparam logic [4:0] DONE_PERIOD    = 5'd22;
-    localparam logic [3:0] STROBE_COUNT   = 4'd10;
-    localparam logic [3:0] DECIDE_COUNT   = 4'd12;
-    localparam logic [5:0] MID_CODE       = 6'b100000;
+    localparam logic [4:0] LAST_PERIOD    = 5'd17;
+    localparam logic [4:0] DONE_PERIOD    = 5'd18;
+    localparam logic [3:0] SA_FIRST       = 4'd2;
+    localparam logic [3:0] SA_LAST        = 4'd6;
+    localparam logic [3:0] SB_FIRST       = 4'd10;
+    localparam logic [3:0] SB_LAST        = 4'd14;
+    localparam logic [3:0] STROBE_COUNT   = 4'd9;
+    localparam logic [3:0] DECIDE_COUNT   = 4'd11;
+    localparam logic [6:0] MID_CODE       = 7'b1000000;
 
     // reset synchroniser, asserted at once, released on clk
     logic arst_n;
@@ -62,61 +70,62 @@ module habchop_ctrl (
     end
 
     // count, period and bit position
-    logic restart;
+    logic       restart;
+    logic       search_40;
     logic [3:0] count, count_next;
     logic [4:0] period, period_next;
-    logic [1:0] slot;
     logic [2:0] bit_index;
-    logic searching, searching_next;
+    logic       searching, searching_next;
+    logic       deciding;
 
-    assign searching = (period >= SEARCH_PERIOD) && (period < DONE_PERIOD);
+    // A restart waits for the end of a chopper period, so the phases never
+    // glitch. At the end of a search it is decided in the same clk period that
+    // would otherwise raise done.
+    assign restart = run && count == 4'd15 && (g60_sync[1] == search_40) &&
+                     (done || period == LAST_PERIOD);
 
     assign count_next  = count + 4'd1;
-    assign period_next = (count == 4'd15 && period != DONE_PERIOD) ? period + 5'd1 : period;
-    assign searching_next = (period_next >= SEARCH_PERIOD) && (period_next < DONE_PERIOD);
+    assign period_next = restart                                 ? RELEASE_PERIOD :
+                         (count == 4'd15 && period != DONE_PERIOD) ? period + 5'd1  : period;
 
-    // gain of the last search (set for 40 dB), and a re-search when g60 moves
-    // away from it
-    logic searched_40;
+    assign searching      = (period >= SEARCH_PERIOD) && (period <= LAST_PERIOD);
+    assign searching_next = (period_next >= SEARCH_PERIOD) && (period_next <= LAST_PERIOD);
+    assign bit_index      = 3'd6 - 3'((period - SEARCH_PERIOD) >> 1);
 
-    // It waits for the end of a chopper period, so the phases never glitch and the
-    // sequence from the release on is the same as after reset.
-    assign restart = run && done && (g60_sync[1] == searched_40) && (count == 4'd15);
-
-    always_ff @(posedge clk or negedge arst_n) begin
-        if (!arst_n)      searched_40 <= 1'b0;
-        else if (restart) searched_40 <= ~g60_sync[1];
-    end
+    // the bit is decided in the second period of its pair
+    assign deciding = searching && period[0] && count == DECIDE_COUNT;
 
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
-            count  <= 4'd0;
-            period <= 5'd0;
-            slot   <= 2'd0;
+            count     <= 4'd0;
+            period    <= 5'd0;
+            search_40 <= 1'b0;
         end else if (run) begin
             count  <= count_next;
-            period <= restart ? RELEASE_PERIOD : period_next;
+            period <= period_next;
             if (restart)
-                slot <= 2'd0;
-            else if (count == 4'd15 && period >= SEARCH_PERIOD)
-                slot <= (slot == 2'd2) ? 2'd0 : slot + 2'd1;
+                search_40 <= ~g60_sync[1];
         end
     end
-
-    assign bit_index = 3'd5 - 3'((period - SEARCH_PERIOD) / 5'd3);
 
     // sequencer registers. Every register clears to zero, so the logic is in its
     // reset state from power-up even where the reset input never had an edge;
     // outputs that rest high are taken inverted.
+    logic       sa_off, sb_off;
     logic       released1, released2;
-    logic [5:0] trim_q;
-    logic [5:0] trim_next;
+    logic       settled;
+    logic       end_seen;
+    logic [6:0] trim_q;
+    logic [6:0] trim_next;
 
+    assign sa       = ~sa_off;
+    assign sb       = ~sb_off;
     assign rst1     = ~released1;
     assign rst2     = ~released2;
+    assign track    = ~settled;
     assign short_in = ~done;
     assign det_on   = done;
-    assign g20      = done ? g60_sync[1] : ~searched_40;
+    assign g20      = done ? g60_sync[1] : ~search_40;
     assign trim     = trim_q ^ MID_CODE;
 
     // decide the bit under test, then try the next one
@@ -131,45 +140,46 @@ module habchop_ctrl (
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
             chop      <= 1'b0;
-            sa        <= 1'b0;
-            sb        <= 1'b0;
+            sa_off    <= 1'b0;
+            sb_off    <= 1'b0;
             bank      <= 1'b0;
             strobe    <= 1'b0;
             released1 <= 1'b0;
             released2 <= 1'b0;
+            settled   <= 1'b0;
             half      <= 1'b0;
-            trim_q    <= 6'd0;
+            trim_q    <= 7'd0;
+            end_seen  <= 1'b0;
             done      <= 1'b0;
-        end else if (restart) begin
-            // stage 2 back in reset and the code at mid scale; the phases run on
-            chop      <= ~count_next[3];
-            sa        <= 1'b0;
-            sb        <= 1'b0;
-            bank      <= bank ^ (count_next == 4'd15);
-            strobe    <= 1'b0;
-            released2 <= 1'b0;
-            half      <= 1'b0;
-            trim_q    <= 6'd0;
-            done      <= 1'b0;
+            trim_end  <= 1'b0;
         end else if (run) begin
+            // phases, which run on through a restart
             chop   <= ~count_next[3];
-            sa     <= (count_next == 4'd5)  || (count_next == 4'd6);
-            sb     <= (count_next == 4'd13) || (count_next == 4'd14);
+            sa_off <= !(count_next >= SA_FIRST && count_next <= SA_LAST);
+            sb_off <= !(count_next >= SB_FIRST && count_next <= SB_LAST);
             bank   <= bank ^ (count_next == 4'd15);
-            strobe <= searching && (slot == 2'd2) && (count_next == STROBE_COUNT);
-            half   <= searching_next;
+            strobe <= searching && period[0] && count_next == STROBE_COUNT;
 
-            if (period_next >= RELEASE_PERIOD)
-                released1 <= 1'b1;
-            if (period_next > RELEASE_PERIOD ||
-                (period_next == RELEASE_PERIOD && count_next >= RST2_DELAY))
-                released2 <= 1'b1;
+            // stage releases and full tracking, from period 2 after a reset or a restart
+            released1 <= period_next >= RELEASE_PERIOD;
+            released2 <= period_next > RELEASE_PERIOD ||
+                         (period_next == RELEASE_PERIOD && count_next >= RST2_DELAY);
+            settled   <= period_next >= SEARCH_PERIOD;
+            half      <= searching_next;
 
-            if (searching && slot == 2'd2 && count == DECIDE_COUNT)
+            // search
+            if (restart)
+                trim_q <= 7'd0;
+            else if (deciding)
                 trim_q <= trim_next ^ MID_CODE;
 
-            if (period_next == DONE_PERIOD)
-                done <= 1'b1;
+            // all seven decisions the same way leave the code at a range end
+            if (deciding && bit_index == 3'd0 && (trim_next == 7'd0 || trim_next == 7'h7f))
+                end_seen <= 1'b1;
+
+            done <= period_next == DONE_PERIOD;
+            if (period_next == DONE_PERIOD && end_seen)
+                trim_end <= 1'b1;
         end
     end
 

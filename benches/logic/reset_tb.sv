@@ -11,7 +11,7 @@ module reset_tb;
     logic        bias_ok;
     logic        comp;
     logic        g60;
-    wire  [17:0] dout;
+    wire  [20:0] dout;
     int          unknown_outputs = 0;
 
     always #(CLK_PERIOD / 2) clk = ~clk;
@@ -21,11 +21,11 @@ module reset_tb;
     task automatic count_unknown(string moment);
         int bits = 0;
 
-        for (int index = 0; index < 18; index++)
+        for (int index = 0; index < 21; index++)
             if ($isunknown(dout[index]))
                 bits++;
         unknown_outputs += bits;
-        $display("%s: %0d of 18 output bits unknown (%b)", moment, bits, dout);
+        $display("%s: %0d of 21 output bits unknown (%b)", moment, bits, dout);
     endtask
 
     initial begin
