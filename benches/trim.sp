@@ -36,12 +36,13 @@ xcs o2p o2n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * buffer, DAC and a closed hold switch from out to xn
 xbuf vdd 0 vmid xn out ib_buf tl tr buf_miller
-xdac vdd 0 t5 t4 t3 t2 t1 t0 half itrim tl tr trim_dac
+xdac vdd 0 t6 t5 t4 t3 t2 t1 t0 half itrim tl tr trim_dac
 xholdn out vdd xn 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdp out 0 xn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cload out 0 10p
 
 * code and half, from the logic through 1 kOhm
+v6 t6_src 0 0
 v5 t5_src 0 0
 v4 t4_src 0 0
 v3 t3_src 0 0
@@ -49,6 +50,7 @@ v2 t2_src 0 0
 v1 t1_src 0 0
 v0 t0_src 0 0
 vh half_src 0 0
+r6 t6_src t6 1k
 r5 t5_src t5 1k
 r4 t4_src t4 1k
 r3 t3_src t3 1k
@@ -70,14 +72,16 @@ destroy ac1
 op
 setplot const
 let vsupply = op1.v(vdd)
-let vo = vector(64)
-let margin = vector(64)
+let vo = vector(128)
+let margin = vector(128)
 let vhalf = 0
 let code = 0
 
-* all 64 codes
-while code lt 64
+* all 128 codes
+while code lt 128
   let rest = code
+  alter v6 dc = vsupply*floor(rest/64)
+  let rest = rest - 64*floor(rest/64)
   alter v5 dc = vsupply*floor(rest/32)
   let rest = rest - 32*floor(rest/32)
   alter v4 dc = vsupply*floor(rest/16)
@@ -104,7 +108,8 @@ while code lt 64
 end
 
 * half at mid code
-alter v5 dc = vsupply
+alter v6 dc = vsupply
+alter v5 dc = 0
 alter v4 dc = 0
 alter v3 dc = 0
 alter v2 dc = 0
@@ -116,19 +121,19 @@ let vhalf[0] = v(out)
 destroy $curplot
 setplot const
 
-let steps = vo[1,63] - vo[0,62]
+let steps = vo[1,127] - vo[0,126]
 let scale = 1e6/path_gain
 let path_gain_db = 20*log10(path_gain)
-let trim_step_uv = scale*(vo[63] - vo[0])/63
+let trim_step_uv = scale*(vo[127] - vo[0])/127
 let trim_step_max_uv = scale*maximum(steps)
 let trim_step_min_uv = scale*minimum(steps)
-* range ends from the balanced DAC, which is code 100000 with the half cell on
+* range ends from the balanced DAC, which is code 1000000 with the half cell on
 let trim_low_uv = scale*abs(vo[0] - vhalf)
-let trim_high_uv = scale*abs(vo[63] - vhalf)
+let trim_high_uv = scale*abs(vo[127] - vhalf)
 let trim_span_uv = trim_low_uv*(trim_low_uv lt trim_high_uv) + trim_high_uv*(trim_low_uv ge trim_high_uv)
-let trim_half_uv = scale*abs(vhalf - vo[32])
+let trim_half_uv = scale*abs(vhalf - vo[64])
 let pair_margin_code0_mv = 1000*margin[0]
-let pair_margin_code63_mv = 1000*margin[63]
+let pair_margin_code127_mv = 1000*margin[127]
 echo "path_gain_db = $&path_gain_db"
 echo "trim_step_uv = $&trim_step_uv"
 echo "trim_step_max_uv = $&trim_step_max_uv"
@@ -138,6 +143,6 @@ echo "trim_high_uv = $&trim_high_uv"
 echo "trim_span_uv = $&trim_span_uv"
 echo "trim_half_uv = $&trim_half_uv"
 echo "pair_margin_code0_mv = $&pair_margin_code0_mv"
-echo "pair_margin_code63_mv = $&pair_margin_code63_mv"
+echo "pair_margin_code127_mv = $&pair_margin_code127_mv"
 .endc
 .end
