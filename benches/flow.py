@@ -49,6 +49,51 @@ def route_violations(route_log):
                       "count of routing violations")
 
 
+# entries of the detailed router's DRC report: type, sources, an optional comment, box and layer
+REPORT_TYPE = re.compile(r"\s*violation type: \S.*")
+REPORT_SOURCES = re.compile(r"\s*srcs:.*")
+REPORT_COMMENT = re.compile(r"\s*(comment|congestion information): .*")
+REPORT_COORDINATE = r"\s*(-?\d+(?:\.\d+)?)\s*"
+REPORT_BOX = re.compile(rf"\s*bbox = \({REPORT_COORDINATE},{REPORT_COORDINATE}\)\s*-\s*"
+                        rf"\({REPORT_COORDINATE},{REPORT_COORDINATE}\) on Layer \S+\s*")
+
+
+def report_violations(report):
+    """Violations listed in 5_route_drc.rpt, which the router leaves empty when there are none."""
+    lines = [(number, line) for number, line in enumerate(report.splitlines(), 1) if line.strip()]
+    count = 0
+    index = 0
+
+    def expect(pattern, what):
+        nonlocal index
+        if index >= len(lines):
+            raise FlowError(f"the DRC report ends inside violation {count + 1}, before its {what}")
+        number, line = lines[index]
+        if not pattern.fullmatch(line):
+            raise FlowError(f"line {number} of the DRC report is not a {what}: {line.strip()!r}")
+        index += 1
+
+    while index < len(lines):
+        expect(REPORT_TYPE, "violation type")
+        expect(REPORT_SOURCES, "list of sources")
+        if index < len(lines) and REPORT_COMMENT.fullmatch(lines[index][1]):
+            index += 1
+        expect(REPORT_BOX, "box and layer")
+        count += 1
+    return count
+
+
+def checked_route_violations(route_log, report):
+    """Violations of the last detailed routing, where its log and its DRC report agree."""
+    logged = route_violations(route_log)
+    listed = report_violations(report)
+    if listed != logged:
+        if listed == 0:
+            raise FlowError(f"the DRC report is empty, but the routing log ends with {logged} violations")
+        raise FlowError(f"the DRC report lists {listed} violations, the routing log ends with {logged}")
+    return listed
+
+
 def antenna_violations(route_log):
     """Nets that break the antenna rule in the last check after detailed routing."""
     _, after = finished_routing(route_log)
@@ -161,9 +206,9 @@ def main():
     run(make_command(flow_home, "finish"), WORK / "flow.log", "the flow")
     odb = required(RESULTS / "6_final.odb")
     required(RESULTS / "6_final.spef")
-    required(REPORTS / "5_route_drc.rpt")
+    drc_report = required(REPORTS / "5_route_drc.rpt").read_text()
     route_log = required(LOGS / "5_2_route.log").read_text()
-    routing = route_violations(route_log)
+    routing = checked_route_violations(route_log, drc_report)
     antenna = antenna_violations(route_log)
 
     # The routed netlist must end the search where the RTL does, which also
@@ -201,6 +246,7 @@ def main():
     hold_worst, hold_corner = worst(hold)
     print(f"routed state of the activity run: {routed_state}")
     print(f"activity from the routed netlist's VCD on {annotated} pins, {unannotated} without")
+    print(f"routing violations in 5_route_drc.rpt and the routing log: {routing}")
     print(f"routing_drc = {routing}")
     print(f"antenna_nets = {antenna}")
     print(f"violations = {routing + antenna}")

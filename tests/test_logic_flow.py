@@ -40,6 +40,55 @@ def test_route_without_antenna_check_fails():
         flow.antenna_violations(text)
 
 
+# the detailed router's DRC report against its log
+
+def test_clean_report():
+    assert flow.report_violations(case("flow_route_drc_clean.rpt")) == 0
+    assert flow.checked_route_violations(case("flow_route_clean.log"), case("flow_route_drc_clean.rpt")) == 0
+
+
+def test_report_with_violations_left():
+    # three entries, the last with a comment line
+    assert flow.report_violations(case("flow_route_drc_left.rpt")) == 3
+    assert flow.checked_route_violations(case("flow_route_left.log"), case("flow_route_drc_left.rpt")) == 3
+
+
+def test_empty_report_after_violations_fails():
+    with pytest.raises(flow.FlowError, match="report is empty, but the routing log ends with 3"):
+        flow.checked_route_violations(case("flow_route_left.log"), case("flow_route_drc_clean.rpt"))
+
+
+def test_report_that_disagrees_with_the_log_fails():
+    report = case("flow_route_drc_left.rpt")
+    with pytest.raises(flow.FlowError, match="lists 3 violations, the routing log ends with 0"):
+        flow.checked_route_violations(case("flow_route_clean.log"), report)
+
+    # the first two of the three entries
+    two = "".join(report.splitlines(keepends=True)[:6])
+    with pytest.raises(flow.FlowError, match="lists 2 violations, the routing log ends with 3"):
+        flow.checked_route_violations(case("flow_route_left.log"), two)
+
+
+def test_garbled_report_fails():
+    with pytest.raises(flow.FlowError, match="line 6 of the DRC report is not a box and layer"):
+        flow.report_violations(case("flow_route_drc_garbled.rpt"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\tsrcs: net:_077_ \n", "", "line 8 of the DRC report is not a list of sources"),
+    ("violation type: Short\n", "violation type:\n", "line 1 of the DRC report is not a violation type"),
+    ("on Layer met2", "on Layer", "line 6 of the DRC report is not a box and layer"),
+    ("( 52.9, 47.47 )", "( 52.9 47.47 )", "line 6 of the DRC report is not a box and layer"),
+    ("on Layer li1\n", "on Layer li1\nviolation type: Short\n", "ends inside violation 4, before its list of sources"),
+    ("\tbbox = ( 28.06, 61.885 ) - ( 28.2, 62.055 ) on Layer li1\n", "", "ends inside violation 3, before its box"),
+])
+def test_altered_report_fails(old, new, message):
+    text = case("flow_route_drc_left.rpt")
+    assert old in text
+    with pytest.raises(flow.FlowError, match=message):
+        flow.report_violations(text.replace(old, new))
+
+
 # slack and power
 
 def test_corner_slacks():
@@ -108,3 +157,5 @@ def test_power_without_activity_fails():
 def test_missing_report_fails():
     with pytest.raises(flow.FlowError, match="is missing"):
         flow.required(CASES / "flow_route_missing.log")
+    with pytest.raises(flow.FlowError, match="is missing"):
+        flow.required(CASES / "flow_route_drc_missing.rpt")
