@@ -8,7 +8,7 @@ export VERILOG_FILES      = rtl/habchop_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = flow/habchop_ctrl.sdc
 
-# the placed logic fills about 46% of this core
+# the placed logic fills about 49% of this core
 export DIE_AREA      = 0 0 90 90
 export CORE_AREA     = 10 10 80 80
 export PLACE_DENSITY = 0.5
