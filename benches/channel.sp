@@ -1,7 +1,8 @@
 habchop channel: detector to readout, calibration through the logic
-* The 0.32 mV source is on from t = 0; en rises at 20 us; the search runs in
-* the transient; after done we read the output, then step the source to 0 and
-* read the offset.
+* The 0.32 mV source is on from t = 0 and en rises at 20 us, so the search runs
+* with a live detector behind the open series switch. The source steps to 0 as
+* done connects the detector, we read the offset, then step it back to 0.32 mV
+* and read the output.
 
 .include $ROOT/cells/stage1.spice
 .include $ROOT/cells/stage2.spice
@@ -11,7 +12,10 @@ habchop channel: detector to readout, calibration through the logic
 .param vgate = 0.9
 .param vsig = 0.32m
 .param ten = 20u
-.param tstep = 1.28m
+.param tzero = 0.9255m
+.param tsignal = 1.2255m
+.param tstop = 1.6255m
+.csparam tstop = {tstop}
 
 * supply
 vsup vdd_s 0 {vdd}
@@ -20,7 +24,7 @@ rsup vdd_s vdd 1
 * sensor: detector response behind the 5/1.2 um channel, gate on a bench pin
 vinn inn_s 0 {vinn}
 rinn inn_s inn 20
-vsig det_s inn pwl(0 {vsig} {tstep} {vsig} {tstep + 1u} 0)
+vsig det_s inn pwl(0 {vsig} {tzero} {vsig} {tzero + 1u} 0 {tsignal} 0 {tsignal + 1u} {vsig})
 xdet inp vg det_s vss_b sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vvss_b vss_b 0 0
 vgate vg_s 0 {vgate + vinn}
@@ -38,38 +42,42 @@ vg60 g60_s 0 {vdd}
 rg60 g60_s g60 1k
 
 * channel and its 10 pF load
-xtop vdd 0 inp inn clk en g60 out ref done habchop
+xtop vdd 0 inp inn clk en g60 out ref done trim_end habchop
 cload out 0 10p
 
 .control
 set num_threads=1
-save v(out) v(ref) v(done) i(vsup) v(xtop.rst1) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
-tran 50n 1.43m 0 250n
+save v(out) v(ref) v(done) i(vsup) v(xtop.rst1) v(trim_end) v(xtop.t6) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
+tran 50n $&tstop 0 250n
 
 let dout = v(out) - v(ref)
-let code = 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.8) + 4*(v(xtop.t2) gt 0.8) + 2*(v(xtop.t1) gt 0.8) + (v(xtop.t0) gt 0.8)
+let code = 64*(v(xtop.t6) gt 0.8) + 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.8) + 4*(v(xtop.t2) gt 0.8) + 2*(v(xtop.t1) gt 0.8) + (v(xtop.t0) gt 0.8)
 
 * calibration time and code
 meas tran t_done when v(done)=0.8 rise=1
 meas tran t_release when v(xtop.rst1)=0.8 fall=1
 let cal_ms = (t_done - 20u) * 1e3
-meas tran code_end find code at=1.42m
+meas tran code_end find code at=1.62m
+meas tran range_end find v(trim_end) at=1.62m
 
-* offset before the search, late in the second period of the first bit, where the
-* code is 100000 with the half cell on and the DAC is balanced
-let t_before = t_release + 195u
+* offset before the search, in the second period of the first bit before its
+* decision, where the code is 1000000 with the half cell on and the DAC is balanced
+let t_before = t_release + 170u
 meas tran v_before find dout at=$&t_before
 
 * The output shows each chopper period's samples from the next bank swap on,
-* 46.9 us into the following period (done at 1.1255 ms, periods of 50 us). Each
-* window spans two periods, so it holds one swap of each bank, whose ripple
-* differs. The readout window holds periods 22 to 24, all with the detector on;
-* the source steps to 0 before the first sample of period 25.
-meas tran v_read avg dout from=1.20m to=1.30m
-meas tran v_max max dout from=1.20m to=1.30m
-meas tran v_min min dout from=1.20m to=1.30m
-meas tran v_zero avg dout from=1.33m to=1.43m
-meas tran i_avg avg i(vsup) from=1.20m to=1.30m
+* 46.9 us into the following period (done at 0.9255 ms, periods of 50 us), and
+* each capacitor keeps a share beta of its old value at every sample. Each window
+* spans two periods, so it holds one swap of each bank. The offset window holds
+* periods 22 and 23, the fifth and sixth after the detector is connected at 0 V,
+* and the readout window periods 30 and 31, the seventh and eighth after the
+* source steps to 0.32 mV, where the held output is within (beta^3 + beta^4) / 2
+* of its final value (0.3 % at ss_cold).
+meas tran v_zero avg dout from=1.1255m to=1.2255m
+meas tran v_read avg dout from=1.5255m to=1.6255m
+meas tran v_max max dout from=1.5255m to=1.6255m
+meas tran v_min min dout from=1.5255m to=1.6255m
+meas tran i_avg avg i(vsup) from=1.5255m to=1.6255m
 
 let gain_lin = (v_read - v_zero) / 0.32m
 let readout_mv = v_read * 1e3
@@ -81,12 +89,14 @@ let ripple_up = v_max - v_read
 let ripple_down = v_read - v_min
 let ripple_mv = 1e3 * (ripple_up + ripple_down + abs(ripple_up - ripple_down)) / 2
 let trim_code = code_end
+let trim_end = range_end gt 0.8
 
 echo "readout_mv = $&readout_mv"
 echo "gain_db = $&gain_db"
 echo "offset_uv = $&offset_uv"
 echo "offset_before_uv = $&offset_before_uv"
 echo "trim_code = $&trim_code"
+echo "trim_end = $&trim_end"
 echo "cal_ms = $&cal_ms"
 echo "idd_ua = $&idd_ua"
 echo "ripple_mv = $&ripple_mv"

@@ -23,10 +23,12 @@ GAIN = 1000.0
 # cells placed around the extracted first stage
 CHANNEL_CELLS = ("stage2", "bias", "bandgap", "vref", "phasegen", "sh_demod",
                  "buf_miller", "trim_dac", "comp_pre", "strongarm")
-TRIM_NETS = ("t5", "t4", "t3", "t2", "t1", "t0")
-TOP_PORTS = ["vdd", "vss", "inp", "inn", "clk", "en", "g60", "out", "ref", "done"]
+TRIM_NETS = ("t6", "t5", "t4", "t3", "t2", "t1", "t0")
+TOP_CODES = 2 ** len(TRIM_NETS)
+TOP_PORTS = ["vdd", "vss", "inp", "inn", "clk", "en", "g60", "out", "ref", "done", "trim_end"]
 # logic outputs that drift_forced.sp drives from bench sources
-FORCED_NETS = TRIM_NETS + ("half", "g20", "det_on", "short_in", "rst2", "rst1", "strobe", "bank", "sb", "sa", "chop")
+FORCED_NETS = TRIM_NETS + ("track", "half", "g20", "det_on", "short_in", "rst2", "rst1", "strobe", "bank", "sb",
+                           "sa", "chop")
 
 MARKER = re.compile(r"@\w+@")
 
@@ -103,9 +105,10 @@ def forced_top(text, source="habchop.spice"):
 
 
 def trim_levels(code):
-    if not isinstance(code, int) or not 0 <= code <= 63:
-        raise BenchError(f"trim code {code} is not a 6-bit code")
-    return {net: "{vdd}" if code >> (5 - k) & 1 else "0" for k, net in enumerate(TRIM_NETS)}
+    if not isinstance(code, int) or not 0 <= code < TOP_CODES:
+        raise BenchError(f"trim code {code} is not a {len(TRIM_NETS)}-bit code")
+    top = len(TRIM_NETS) - 1
+    return {net: "{vdd}" if code >> (top - k) & 1 else "0" for k, net in enumerate(TRIM_NETS)}
 
 
 def read_code(figures):
@@ -113,8 +116,8 @@ def read_code(figures):
     for name in ("code", "code_last"):
         value = loops.figure(figures, name)
         code = round(value)
-        if abs(value - code) > 1e-6 or not 0 <= code <= 63:
-            raise BenchError(f"{name} read as {value}, not a 6-bit code")
+        if abs(value - code) > 1e-6 or not 0 <= code < TOP_CODES:
+            raise BenchError(f"{name} read as {value}, not a {len(TRIM_NETS)}-bit code")
         codes.append(code)
     if codes[0] != codes[1]:
         raise BenchError(f"the code moved from {codes[0]} to {codes[1]} after done")

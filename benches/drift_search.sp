@@ -7,7 +7,7 @@ drift bench: trim search at 27 C through the logic, detector with no response
 .param vinn = 0
 .param vgate = 0.9
 .param ten = 20u
-.param tstop = 1.14m
+.param tstop = 0.94m
 
 * supply
 vsup vdd_s 0 {vdd}
@@ -30,18 +30,18 @@ cen en 0 0.2p
 vg60 g60_s 0 {vdd}
 rg60 g60_s g60 1k
 
-xtop vdd 0 inp inn clk en g60 out ref done habchop
+xtop vdd 0 inp inn clk en g60 out ref done trim_end habchop
 cload out 0 10p
 
 .csparam tstop = {tstop}
 
 .control
 set num_threads=1
-save v(done) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
+save v(done) v(xtop.t6) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
 tran 50n $&tstop 0 250n
 
 * code one clk period after done and again at the end
-let code = 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.8) + 4*(v(xtop.t2) gt 0.8) + 2*(v(xtop.t1) gt 0.8) + (v(xtop.t0) gt 0.8)
+let code = 64*(v(xtop.t6) gt 0.8) + 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.8) + 4*(v(xtop.t2) gt 0.8) + 2*(v(xtop.t1) gt 0.8) + (v(xtop.t0) gt 0.8)
 meas tran t_done when v(done)=0.8 rise=1
 let t_code = t_done + 3.125u
 let t_end = tstop - 1u

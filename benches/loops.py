@@ -466,9 +466,14 @@ def failures(log):
     return [line.strip() for line in log.splitlines() if FAILURES.search(line)]
 
 
-def simulate(deck, folder, name):
-    """Runs one deck in batch mode; returns the 'figure NAME VALUE' lines it echoed."""
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+def simulate(deck, folder, name, env=None):
+    """Runs one deck in batch mode; returns the 'figure NAME VALUE' lines it echoed.
+
+    env adds variables to the environment, for decks that include files by them.
+    """
+    environ = dict(os.environ, **env) if env else None
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                            env=environ)
     log = result.stdout + result.stderr
     log_path = folder / f"{name}.log"
     log_path.write_text(log)

@@ -18,8 +18,11 @@ MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 BENCH_CELLS = ("stage2", "ota_fc", "cmfb", "bias", "bandgap", "vref", "phasegen", "sh_demod",
                "buf_miller", "trim_dac", "comp_pre", "strongarm")
 
-# MIM units of the two test capacitors, square, in um
-MIM_SIDES = (6.92, 22.21)
+# the block, switch and path decks
+DECKS = Path(__file__).resolve().parent / "model"
+
+# the calibration logic, whose counts set the demodulator's window
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "habchop_ctrl.sv"
 
 # The pseudo-resistor midpoints float, so they are folded into their neighbours.
 FLOATING = ("midp", "midn")
@@ -35,24 +38,21 @@ STAGE_NETS = {
 # voltages from the output to the summing node at which the feedback switches' current is read
 CHAIN_SWEEP = (-0.3, 0.3, 0.01)
 
-# differential outputs at which the OTA's input error is read
-SPLIT_SWEEP = (-0.5, 0.5, 0.025)
+# how far apart the OTA's outputs must reach in the split sweep of the switch deck
+SPLIT_REACH_V = 0.5
 
 # least MIM units between a summing node and each of its input and output
 MIN_UNITS = 1
 
 CHOP_HZ = 20e3
 CLK_PERIOD = 1 / (16 * CHOP_HZ)
-VSIG = 0.32e-3
 
-# block sweep and the frequencies read from it
-SWEEP = "dec 10 1 100meg"
+# frequencies read from the block sweeps
 LOW_HZ = 1.0
 GBW_HZ = 1e6
 GATE_HZ = 1e7
 HOLD_HZ = 1e4
 OMEGA = 2 * math.pi * HOLD_HZ
-NOISE_SWEEP = "dec 10 10 10meg"
 
 # sane ranges of the parameters, (min, max)
 SANE = {
@@ -74,339 +74,20 @@ SANE = {
     "preamp_noise_v": (1e-6, 5e-3),
     "vcm_v": (0.4, 1.0),
     "vmid_v": (0.5, 1.2),
+    "window_rc_s": (1e-6, 50e-6),
+    "window_s": (1e-6, 25e-6),
 }
 
-BLOCKS_DECK = """\
-model blocks: OTA, buffer, DAC, hold bank, MIM units and preamplifier at the corner
-.include {header}
-.include {netlist}
-.include {cells}
-
-vdd vdd 0 {{vdd}}
-
-* bias and references
-ven en_s 0 {{vdd}}
-ren en_s en 1k
-xbias vdd 0 en bg_ok ib_ota ib_cm ib_tbuf ib_spare ib_buf ib_pre bias_ok bias
-xbandgap vdd 0 en itrim bg_ok bandgap
-xbandgap2 vdd 0 en itrim2 bg_ok2 bandgap
-xref vdd 0 vcm vmid vref
-rspare ib_spare vdd 1k
-
-* OTA with its CMFB, each output back to the input it inverts through 1 GOhm for
-* the DC point, so it runs open loop above a millihertz; loaded as stage 1 is
-xota vdd 0 oin_p oin_n oout_p oout_n ocmc ib_ota ota_fc
-xocm vdd 0 oout_p oout_n vcm ocmc ib_cm cmfb
-rfbp oout_n oin_p 1g
-rfbn oout_p oin_n 1g
-cacp oin_p oac_p 1
-cacn oin_n oac_n 1
-voac_p oac_p 0 dc 0 ac 0
-voac_n oac_n 0 dc 0 ac 0 180
-cl_p oout_p 0 1.015p
-cl_n oout_n 0 1.015p
-
-* buffer, open loop the same way, with the DAC at 100000 and the half cell on
-xbuf vdd 0 vmid bin bout ib_buf btl btr buf_miller
-xdac vdd 0 hi lo lo lo lo lo hi biref dtl dtr trim_dac
-vitl dtl btl dc 0
-vitr dtr btr dc 0
-rbiref itrim biref 1
-ibiref 0 biref dc 0 ac 0
-rbfb bout bin 1g
-cbac bin bac 1
-vbac bac 0 dc 0 ac 0
-cbl bout 0 10.03p
-
-* buffer in unity gain, a test current into tl
-xtbuf vdd 0 vmid tout tout ib_tbuf ttl ttr buf_miller
-xtdac vdd 0 hi lo lo lo lo lo hi itrim2 ttl ttr trim_dac
-itl 0 ttl dc 0 ac 0
-ctl tout 0 10.03p
-
-vhi hi 0 {{vdd}}
-vlo lo 0 0
-
-* one hold bank holding, the other open, sampling switches open
-xhold vdd 0 vcm vcm hxn hout sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b sh_demod
-vhout hout_s 0 dc {{vdd/2}} ac 0
-vhxn hxn_s 0 dc {{vdd/2}} ac 0
-vhout_i hout_s hout dc 0
-vhxn_i hxn_s hxn dc 0
-vh0 h0_s 0 {{vdd}}
-vh0b h0b_s 0 0
-rh0 h0_s h0 1k
-rh0b h0b_s h0b 1k
-rsa0 lo sa0 1k
-rsb0 lo sb0 1k
-rsa1 lo sa1 1k
-rsb1 lo sb1 1k
-rh1 lo h1 1k
-rsa0b hi sa0b 1k
-rsb0b hi sb0b 1k
-rsa1b hi sa1b 1k
-rsb1b hi sb1b 1k
-rh1b hi h1b 1k
-
-* MIM units of two sizes
-vmim1 mim1 0 dc 0 ac 0
-vmim2 mim2 0 dc 0 ac 0
-xmim1 mim1 0 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
-xmim2 mim2 0 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
-
-* preamplifier on the latch's inputs
-xpre vdd 0 pin vmid cp cn ib_pre comp_pre
-xlatch vdd 0 cp cn lo comp strongarm
-rpin pin_s pin 1
-vpin pin_s vmid_copy dc 0 ac 0
-epin vmid_copy 0 vmid 0 1
-
-* switches on the summing nodes, one copy each at its operating point
-ecm_copy cm_copy 0 vcm 0 1
-{replicas}
-
-.control
-set num_threads=1
-op
-setplot const
-let vsupply = op1.v(vdd)
-let vcm_v = op1.v(vcm)
-let vmid_v = op1.v(vmid)
-let dac_tl = op1.vitl#branch
-let dac_tr = op1.vitr#branch
-echo "figure vsupply $&vsupply"
-echo "figure vcm_v $&vcm_v"
-echo "figure vmid_v $&vmid_v"
-echo "figure dac_tl_a $&dac_tl"
-echo "figure dac_tr_a $&dac_tr"
-{gm_lines}
-* OTA, MIM units and preamplifier
-alter @voac_p[acmag]=0.5
-alter @voac_n[acmag]=0.5
-alter @vmim1[acmag]=1
-alter @vmim2[acmag]=1
-alter @vpin[acmag]=1
-{replica_on}
-ac {sweep}
-alter @voac_p[acmag]=0
-alter @voac_n[acmag]=0
-alter @vmim1[acmag]=0
-alter @vmim2[acmag]=0
-alter @vpin[acmag]=0
-
-* buffer, open loop
-alter @vbac[acmag]=1
-ac {sweep}
-alter @vbac[acmag]=0
-
-* trim transresistance and the DAC reference diode
-alter @itl[acmag]=1
-alter @ibiref[acmag]=1
-ac {sweep}
-alter @itl[acmag]=0
-alter @ibiref[acmag]=0
-
-* hold bank: driven from out, then from xn
-alter @vhout[acmag]=1
-ac {sweep}
-alter @vhout[acmag]=0
-alter @vhxn[acmag]=1
-ac {sweep}
-
-* hold bank open
-alter vh0 dc = 0
-alter vh0b dc = $&vsupply
-ac {sweep}
-alter @vhxn[acmag]=0
-
-let ota_out = ac1.v(oout_p) - ac1.v(oout_n)
-let ota_in = ac1.v(oin_p) - ac1.v(oin_n)
-let ota_iin = ac1.voac_p#branch
-let mim1_i = ac1.vmim1#branch
-let mim2_i = ac1.vmim2#branch
-let pre_out = ac1.v(cp) - ac1.v(cn)
-let buf_out = ac2.v(bout)
-let buf_in = ac2.v(bin)
-let trim_out = ac3.v(tout)
-let dac_ref = ac3.v(biref)
-let hold_out_i = ac4.vhout_i#branch
-let hold_xn_i = ac4.vhxn_i#branch
-let hold_xn_self = ac5.vhxn_i#branch
-let hold_xn_open = ac6.vhxn_i#branch
-{replica_reads}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {vectors}
-
-
-* noise of the OTA, and of the preamplifier over the latch's band
-* Noise plots are numbered on from the ac plots, so they are reached relative
-* to the current plot, which is the integrated one after each noise run.
-noise v(oout_p, oout_n) voac_p {noise_sweep}
-setplot previous
-wrdata {noise_data} inoise_spectrum
-noise v(cp, cn) vpin dec 10 1k 1g
-let pre_noise = onoise_total
-echo "figure preamp_output_noise_v $&pre_noise"
-echo "figure done 1"
-.endc
-.end
-"""
-
-SWITCH_DECK = """\
-model switches: both stages' feedback switches, and the OTA with its outputs held apart
-.include {header}
-.include {netlist}
-.include {cells}
-
-vdd vdd 0 {{vdd}}
-
-* bias and references
-ven en_s 0 {{vdd}}
-ren en_s en 1k
-vbg bg_s 0 {{vdd}}
-rbg bg_s bg_ok 1k
-xbias vdd 0 en bg_ok ib_ota ib_cm ib_spare1 ib_spare2 ib_spare3 ib_spare4 bias_ok bias
-rspare1 ib_spare1 vdd 1k
-rspare2 ib_spare2 vdd 1k
-rspare3 ib_spare3 vdd 1k
-rspare4 ib_spare4 vdd 1k
-xref vdd 0 vcm vmid vref
-ecm_copy cm_copy 0 vcm 0 1
-
-* OTA with its CMFB, each output back to the input it inverts through 1 GOhm and
-* a source that sets how far apart the outputs sit
-xota vdd 0 oin_p oin_n oout_p oout_n ocmc ib_ota ota_fc
-xocm vdd 0 oout_p oout_n vcm ocmc ib_cm cmfb
-rfbp oout_n ofs_p 1g
-rfbn oout_p ofs_n 1g
-vsplit split 0 dc 0
-eofs_p ofs_p oin_p split 0 -0.5
-eofs_n ofs_n oin_n split 0 0.5
-
-* one side of each stage's feedback switches, summing node at vcm, output moved
-{chains}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{chain_sweep}
-dc vsplit {split_low} {split_high} {split_step}
-let split_out = v(oout_p) - v(oout_n)
-let split_in = v(oin_p) - v(oin_n)
-wrdata {split_data} split_out split_in
-echo "figure done 1"
-.endc
-.end
-"""
-
+# columns of the block deck's data file
 BLOCK_VECTORS = ("ota_out", "ota_in", "ota_iin", "mim1_i", "mim2_i", "pre_out", "buf_out", "buf_in",
-                 "trim_out", "dac_ref", "hold_out_i", "hold_xn_i", "hold_xn_self", "hold_xn_open")
-
-PATH_DECK = """\
-model path: stage 1, stage 2, phasegen, sh_demod and buf_miller, chopped, trim at mid code
-.include {header}
-.include {netlist}
-.include {cells}
-
-.param vsig = {vsig}
-.param tstart = {tstart}
-.param tflip = {tflip}
-.param tback = {tback}
-.param tclk = {tclk}
-
-vsup vdd_s 0 {{vdd}}
-rsup vdd_s vdd 1
-
-* references
-ven en_s 0 {{vdd}}
-ren en_s en 1k
-xbias vdd 0 en bg_ok ib_ota1 ib_cm1 ib_ota2 ib_cm2 ib_buf ib_pre bias_ok bias
-xbandgap vdd 0 en itrim bg_ok bandgap
-xref vdd 0 vcm ref vref
-rpre ib_pre vdd 1k
-
-* sensor: detector response behind the 5/1.2 um channel, +vsig, -vsig for two
-* periods, then +vsig again
-vinn inn_s 0 0
-rinn inn_s inn 20
-vsig det_s inn pwl(0 {{vsig}} {{tflip}} {{vsig}} {{tflip + 1u}} {{-vsig}} {{tback}} {{-vsig}} {{tback + 1u}} {{vsig}})
-xdet inp vg det_s 0 sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-vgate vg_s 0 0.9
-rgate vg_s vg 10k
-
-* logic signals through 1 kOhm with 150 ps edges: resets released before the
-* chopping starts, chop high for counts 0 to 7, sa at 5 and 6, sb at 13 and 14,
-* bank toggling at count 15
-vchop chop_s 0 pulse(0 {{vdd}} {{tstart}} 150p 150p {{8*tclk - 150e-12}} {{16*tclk}})
-vsa sa_s 0 pulse(0 {{vdd}} {{tstart + 5*tclk}} 150p 150p {{2*tclk - 150e-12}} {{16*tclk}})
-vsb sb_s 0 pulse(0 {{vdd}} {{tstart + 13*tclk}} 150p 150p {{2*tclk - 150e-12}} {{16*tclk}})
-vbank bank_s 0 pulse(0 {{vdd}} {{tstart + 15*tclk}} 150p 150p {{16*tclk - 150e-12}} {{32*tclk}})
-vrst1 rst1_s 0 pwl(0 {{vdd}} 2u {{vdd}} 2.00015u 0)
-vrst2 rst2_s 0 pwl(0 {{vdd}} 4u {{vdd}} 4.00015u 0)
-vhi hi_s 0 {{vdd}}
-vlo lo_s 0 0
-rchop chop_s chop 1k
-rsa sa_s sa 1k
-rsb sb_s sb 1k
-rbank bank_s bank 1k
-rrst1 rst1_s rst1 1k
-rrst2 rst2_s rst2 1k
-rdet hi_s det_on 1k
-rshort lo_s short_in 1k
-rg20 hi_s g20 1k
-r5 hi_s t5 1k
-r4 lo_s t4 1k
-r3 lo_s t3 1k
-r2 lo_s t2 1k
-r1 lo_s t1 1k
-r0 lo_s t0 1k
-rhalf hi_s half 1k
-
-* signal path
-xstage1 vdd 0 inp inn det_on short_in c1 c1b c2 c2b rst1 vcm ib_ota1 ib_cm1 o1p o1n stage1
-xstage2 vdd 0 o1p o1n rst2 g20 vcm ib_ota2 ib_cm2 o2p o2n stage2
-xphase vdd 0 chop sa sb bank c1 c1b c2 c2b sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b phasegen
-xdemod vdd 0 o2p o2n xn out sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b sh_demod
-xbuf vdd 0 ref xn out ib_buf tl tr buf_miller
-xtrim vdd 0 t5 t4 t3 t2 t1 t0 half itrim tl tr trim_dac
-cload out 0 10p
-
-* wire loads between blocks, as in the channel
-cw_o1p o1p 0 15f
-cw_o1n o1n 0 15f
-cw_o2p o2p 0 15f
-cw_o2n o2n 0 15f
-cw_out out 0 30f
-cw_ref ref 0 40f
-cw_vcm vcm 0 40f
-cw_tl tl 0 5f
-cw_tr tr 0 5f
-cw_itrim itrim 0 20f
+                 "trim_out", "dac_ref", "hold_out_i", "hold_xn_i", "hold_xn_self", "hold_xn_open", "win_i")
 
 
-.control
-set num_threads=1
-save v(out) v(ref)
-tran 50n {tstop} 0 250n
-let dout = v(out) - v(ref)
-{windows}
-echo "figure done 1"
-.endc
-.end
-"""
-
-# Hold windows read in the transient, (name, chopper period), each from 20 to 45 us
-# into the period, well after the bank switch at count 15 of the period before. A
-# period holds what the other bank sampled in the period before. The input runs
-# + - - + over periods 1 to 4, so both banks see both signs and a linear drift
-# after the resets cancels. Period 0 is left to the resets.
+# Hold windows read in the path deck's transient, (name, chopper period after
+# tstart), each from 20 to 45 us into the period, well after the bank switch at
+# count 15 of the period before. A period holds what the other bank sampled in
+# the period before. Period 0 is left to the resets.
 HOLD_WINDOWS = (("hold_a_plus", 2), ("hold_b_minus", 3), ("hold_a_minus", 4), ("hold_b_plus", 5))
-PERIODS = 6
-T0 = 6e-6
-T_FLIP_PERIOD = 2
-T_BACK_PERIOD = 4
 
 
 # netlist reading
@@ -761,7 +442,7 @@ def cell_text(subckts, names):
     return "\n".join("\n".join(subckts[name].text) for name in names) + "\n"
 
 
-def blocks(header, netlist, folder, subckts, extra, constants, stage_switches):
+def blocks(netlist, folder, subckts, extra, constants, stage_switches):
     """Runs the block deck; returns the measured parameters and the switches' capacitors by stage."""
     source = str(netlist)
     everything = dict(subckts)
@@ -799,34 +480,27 @@ def blocks(header, netlist, folder, subckts, extra, constants, stage_switches):
     replica_on = [f"alter @vr{name}_sum[acmag]=1" for stage in probes for _, name, _ in probes[stage]]
     replica_reads = [(vector, expression) for stage in probes for _, _, terminals in probes[stage]
                      for vector, expression, _ in terminals]
-    vector_names = BLOCK_VECTORS + tuple(vector for vector, _ in replica_reads)
+    replica_names = tuple(vector for vector, _ in replica_reads)
 
     cells = folder / "model_blocks_cells.spice"
     cells.write_text(cell_text(extra, sorted(extra)))
     data = folder / "model_blocks.txt"
+    replica_data = folder / "model_replicas.txt"
     noise_data = folder / "model_noise.txt"
-    deck = folder / "model_blocks.sp"
-    deck.write_text(BLOCKS_DECK.format(header=header, netlist=netlist, cells=cells, sweep=SWEEP,
-                                       noise_sweep=NOISE_SWEEP, side1=MIM_SIDES[0], side2=MIM_SIDES[1],
-                                       gm_lines="\n".join(gm_lines), data=data.name,
-                                       noise_data=noise_data.name, vectors=" ".join(vector_names),
-                                       replicas="\n".join(replica_lines), replica_on="\n".join(replica_on),
-
-                                       replica_reads="\n".join(f"let {vector} = ac1.{expression}"
-                                                                for vector, expression in replica_reads)))
-    for path in (data, noise_data, split_data, *chain_data.values()):
+    for path in (data, replica_data, noise_data, split_data, *chain_data.values()):
         if path.exists():
             path.unlink()
 
-    switch_deck = folder / "model_switches.sp"
-    switch_deck.write_text(SWITCH_DECK.format(header=header, netlist=netlist, cells=cells,
-                                              chains="\n".join(chain_lines), chain_sweep="\n".join(sweep_lines),
-                                              split_data=split_data.name, split_low=SPLIT_SWEEP[0],
-                                              split_high=SPLIT_SWEEP[1], split_step=SPLIT_SWEEP[2]))
-
-    figures = loops.simulate(deck, folder, "model_blocks")
-    loops.simulate(switch_deck, folder, "model_switches")
-    freqs, vectors = loops.read_data(data, vector_names)
+    reads = [f"let {vector} = ac1.{expression}" for vector, expression in replica_reads]
+    reads.append(f"wrdata {replica_data.name} {' '.join(replica_names)}")
+    figures = run_deck("blocks", folder, cells, {"parts": replica_lines, "op": gm_lines, "drive": replica_on,
+                                                 "reads": reads})
+    run_deck("switches", folder, cells, {"parts": chain_lines, "sweeps": sweep_lines})
+    freqs, vectors = loops.read_data(data, BLOCK_VECTORS)
+    replica_freqs, replica_vectors = loops.read_data(replica_data, replica_names)
+    if replica_freqs != freqs:
+        raise BenchError("the replica data and the block data have different sweeps")
+    vectors.update(replica_vectors)
     noise_freqs, noise = read_real(noise_data, "inoise_spectrum")
 
     def ratio(top, bottom, freq):
@@ -838,9 +512,11 @@ def blocks(header, netlist, folder, subckts, extra, constants, stage_switches):
     # MIM area and edge from the two squares
     small = capacitance(freqs, vectors["mim1_i"], HOLD_HZ)
     large = capacitance(freqs, vectors["mim2_i"], HOLD_HZ)
-    root_area = (math.sqrt(large) - math.sqrt(small)) / (MIM_SIDES[1] - MIM_SIDES[0])
+    sides = deck_params("blocks")
+    side1, side2 = sides["side1"], sides["side2"]
+    root_area = (math.sqrt(large) - math.sqrt(small)) / (side2 - side1)
     out["mim_area_f_um2"] = sane("mim_area_f_um2", root_area ** 2)
-    out["mim_edge_um"] = sane("mim_edge_um", math.sqrt(small) / root_area - MIM_SIDES[0])
+    out["mim_edge_um"] = sane("mim_edge_um", math.sqrt(small) / root_area - side1)
 
     # OTA
     gain, _ = ratio("ota_out", "ota_in", LOW_HZ)
@@ -874,6 +550,15 @@ def blocks(header, netlist, folder, subckts, extra, constants, stage_switches):
     out["hold_top_f"] = sane("hold_top_f", out_total - bank)
     out["hold_bottom_f"] = sane("hold_bottom_f", xn_closed - bank - xn_open)
     out["hold_xn_f"] = sane("hold_xn_f", xn_open)
+
+    # window RC, from the series impedance of one sampling loop driven differentially
+    _, current = at(freqs, vectors["win_i"], HOLD_HZ)
+    if current == 0:
+        raise BenchError("no current flows through the demodulator's sampling loop")
+    impedance = -1 / current
+    if not (impedance.real > 0 and impedance.imag < 0):
+        raise BenchError(f"the sampling loop reads {impedance:.4g} Ohm, not a resistance in series with a capacitor")
+    out["window_rc_s"] = sane("window_rc_s", impedance.real / (OMEGA * -impedance.imag))
 
     # comparator
     _, pre_out = at(freqs, vectors["pre_out"], 1e4)
@@ -917,33 +602,75 @@ def blocks(header, netlist, folder, subckts, extra, constants, stage_switches):
         out[f"{stage}_chain_a"] = [amp for _, amp in rows]
 
     _, (split_out, split_in) = read_sweep(split_data, ("split_out", "split_in"))
-    if max(split_out) < SPLIT_SWEEP[1] - 0.02 or min(split_out) > SPLIT_SWEEP[0] + 0.02:
+    if max(split_out) < SPLIT_REACH_V - 0.02 or min(split_out) > -SPLIT_REACH_V + 0.02:
         raise BenchError(f"the OTA's outputs reach only {min(split_out):.3g} to {max(split_out):.3g} V apart")
     out["ota_split_out_v"] = split_out
     out["ota_split_in_v"] = split_in
     return out, switch_caps
 
 
-def path_run(header, netlist, folder, extra):
-    """Runs the short chopped transient; returns the hold readings in volts."""
+def path_run(folder, extra):
+    """Runs the short chopped transient; returns the hold readings in volts and the input."""
+    params = deck_params("path")
     period = 1 / CHOP_HZ
-    windows = []
+    start = params["tstart"]
+    reads = []
     for name, number in HOLD_WINDOWS:
-        start = T0 + number * period + 20e-6
-        stop = T0 + number * period + 45e-6
-        windows.append(f"meas tran {name} avg dout from={start:.6e} to={stop:.6e}")
-        windows.append(f'echo "figure {name} $&{name}"')
+        begin = start + number * period + 20e-6
+        stop = start + number * period + 45e-6
+        reads.append(f"meas tran {name} avg dout from={begin:.6e} to={stop:.6e}")
+        reads.append(f'echo "figure {name} $&{name}"')
     cells = folder / "model_path_cells.spice"
     cells.write_text(cell_text(extra, sorted(extra)))
-    deck = folder / "model_path.sp"
-    tstop = T0 + PERIODS * period
-    deck.write_text(PATH_DECK.format(header=header, netlist=netlist, cells=cells, vsig=VSIG,
-                                     tstart=f"{T0:.6e}", tflip=f"{T0 + T_FLIP_PERIOD * period:.6e}",
-                                     tback=f"{T0 + T_BACK_PERIOD * period:.6e}",
-                                     tclk=f"{CLK_PERIOD:.6e}", tstop=f"{tstop:.6e}",
-                                     windows="\n".join(windows)))
-    figures = loops.simulate(deck, folder, "model_path")
-    return {name: loops.figure(figures, name) for name, _ in HOLD_WINDOWS}
+    figures = run_deck("path", folder, cells, {"reads": reads})
+    return {name: loops.figure(figures, name) for name, _ in HOLD_WINDOWS}, params["vsig"]
+
+
+# decks
+
+def deck_params(name):
+    """The plain numeric .param lines of a deck under benches/model."""
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise BenchError(f"no deck {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)\s*", line)
+        if match and spice_number(match.group(2)) is not None:
+            found[match.group(1)] = spice_number(match.group(2))
+    return found
+
+
+def run_deck(name, folder, cells, parts):
+    """Runs benches/model/NAME.sp in the run folder, with its generated parts as include files.
+
+    Each part is a list of lines, reached by the deck as $MODEL_<PART>; the cells
+    that the supplied netlist lacks are $MODEL_CELLS.
+    """
+    deck = DECKS / f"{name}.sp"
+    if not deck.is_file():
+        raise BenchError(f"no deck {deck}")
+    env = {"MODEL_CELLS": str(cells.resolve())}
+    for part, lines in parts.items():
+        path = folder / f"model_{name}_{part}.spice"
+        path.write_text("\n".join(lines) + "\n")
+        env[f"MODEL_{part.upper()}"] = str(path.resolve())
+    return loops.simulate(deck, folder, f"model_{name}", env)
+
+
+def logic_window(text, source):
+    """Sample window in clk periods from the logic's SA and SB counts, which must agree."""
+    counts = {}
+    for name in ("SA_FIRST", "SA_LAST", "SB_FIRST", "SB_LAST"):
+        match = re.search(rf"localparam\s+logic\s*\[3:0\]\s*{name}\s*=\s*4'd(\d+)\s*;", text)
+        if match is None:
+            raise BenchError(f"{source}: no count {name}")
+        counts[name] = int(match.group(1))
+    sa = counts["SA_LAST"] - counts["SA_FIRST"] + 1
+    sb = counts["SB_LAST"] - counts["SB_FIRST"] + 1
+    if sa != sb or sa < 1:
+        raise BenchError(f"{source}: the sa and sb windows span {sa} and {sb} clk periods")
+    return sa
 
 
 def run_model(parameters):
@@ -962,13 +689,13 @@ def run_model(parameters):
     return figures
 
 
-def transistor_gain(holds):
+def transistor_gain(holds, vsig):
     """Gain from all four holds, and the two banks' gains apart, in dB."""
     plus = holds["hold_a_plus"] + holds["hold_b_plus"]
     minus = holds["hold_a_minus"] + holds["hold_b_minus"]
-    gains = ((plus - minus) / (4 * VSIG),
-             (holds["hold_a_plus"] - holds["hold_a_minus"]) / (2 * VSIG),
-             (holds["hold_b_plus"] - holds["hold_b_minus"]) / (2 * VSIG))
+    gains = ((plus - minus) / (4 * vsig),
+             (holds["hold_a_plus"] - holds["hold_a_minus"]) / (2 * vsig),
+             (holds["hold_b_plus"] - holds["hold_b_minus"]) / (2 * vsig))
     for gain in gains:
         if not gain > 0:
             raise BenchError(f"the path run gives a gain of {gain:.4g}, so the path is broken or inverted")
@@ -988,14 +715,21 @@ def parameters(header, netlist, folder):
     constants = kit_mismatch(header)
     stage_switches = {cell: switches(flatten(everything, cell, source), cell) for cell in STAGE_NETS}
 
-    measured, switch_caps = blocks(header, netlist, folder, subckts, extra, constants, stage_switches)
+    measured, switch_caps = blocks(netlist, folder, subckts, extra, constants, stage_switches)
+    if not RTL.is_file():
+        raise BenchError(f"no logic source {RTL}")
+    window = sane("window_s", logic_window(RTL.read_text(), str(RTL)) * CLK_PERIOD)
+    bits = math.log2(measured["dac_units"])
+    if bits != int(bits):
+        raise BenchError(f"the DAC has {measured['dac_units']} units, not a power of two")
+    bits = int(bits)
     area, edge = measured["mim_area_f_um2"], measured["mim_edge_um"]
     temp = os.environ.get("SIGNOFF_TEMP")
     corner = {"name": os.environ.get("SIGNOFF_CORNER", ""), "vdd_v": measured["vdd_v"],
               "temp_c": float(temp) if temp else None}
     params = {
         "corner": corner,
-        "chopper": {"frequency_hz": CHOP_HZ, "clock_hz": 1 / CLK_PERIOD, "input_v": VSIG},
+        "chopper": {"frequency_hz": CHOP_HZ, "clock_hz": 1 / CLK_PERIOD, "input_v": deck_params("path")["vsig"]},
         "stage1": {"sides": stage_caps(everything, "stage1", area, edge, source, switch_caps["stage1"]),
                    "ota_gain": measured["ota_gain"], "ota_gbw_hz": measured["ota_gbw_hz"],
                    "gate_f": measured["ota_gate_f"], "plates_in_loop": False,
@@ -1012,8 +746,9 @@ def parameters(header, netlist, folder):
         "buffer": {"gain": measured["buffer_gain"], "gbw_hz": measured["buffer_gbw_hz"],
                    "trim_transresistance_ohm": measured["trim_transresistance_ohm"],
                    "load_gm_s": measured["buffer_load_gm_s"], "tail_gm_s": measured["buffer_tail_gm_s"]},
-        "trim": {"bits": 6, "unit_a": measured["dac_unit_a"], "units": measured["dac_units"],
+        "trim": {"bits": bits, "unit_a": measured["dac_unit_a"], "units": measured["dac_units"],
                  "unit_gm_s": measured["dac_unit_gm_s"]},
+        "demod": {"window_s": window, "tau_s": measured["window_rc_s"]},
         "comparator": {"preamp_gain": measured["preamp_gain"], "preamp_noise_v": measured["preamp_noise_v"]},
         "noise": {"ota_white_v2_hz": measured["ota_white_v2_hz"], "ota_corner_hz": measured["ota_corner_hz"]},
         "mismatch": {name[len("sigma_vt_"):]: value for name, value in measured.items()
@@ -1038,8 +773,8 @@ def run():
         raise BenchError("a parameter is not finite, so no parameter file is written") from None
 
     model = run_model(parameter_file)
-    holds = path_run(header, netlist, folder, extra)
-    gain_db, bank_a_db, bank_b_db = transistor_gain(holds)
+    holds, _ = path_run(folder, extra)
+    gain_db, bank_a_db, bank_b_db = transistor_gain(holds, params["chopper"]["input_v"])
 
     out = {
         "gain_error_db": abs(model["model_gain_db"] - gain_db),

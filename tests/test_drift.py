@@ -13,13 +13,13 @@ def forced(case):
 
 def test_forced_top():
     text, extra = forced("drift_habchop.spice")
-    assert extra == ["t5", "t4", "t3", "t2", "t1", "t0", "half", "g20", "det_on", "short_in",
+    assert extra == ["track", "t6", "t5", "t4", "t3", "t2", "t1", "t0", "half", "g20", "det_on", "short_in",
                      "rst2", "rst1", "strobe", "bank", "sb", "sa", "chop"]
     lines = [line for line in text.splitlines() if line.strip()]
-    assert lines[1] == ".subckt habchop_forced vdd vss inp inn clk en g60 out ref done " + " ".join(extra)
+    assert lines[1] == ".subckt habchop_forced vdd vss inp inn clk en g60 out ref done trim_end " + " ".join(extra)
     assert lines[-1] == ".ends habchop_forced"
     assert not any(line.split()[0].lower().startswith(("a", "+", ".model")) for line in lines[2:])
-    assert "xtrim vdd vss t5 t4 t3 t2 t1 t0 half tl tr trim_dac" in lines
+    assert "xtrim vdd vss t6 t5 t4 t3 t2 t1 t0 half tl tr trim_dac" in lines
     assert "cw_out out vss 30f" in lines
 
 
@@ -42,15 +42,15 @@ def test_forced_top_ports():
 # code and trim levels
 
 def test_trim_levels():
-    levels = bench.trim_levels(0b100110)
-    assert levels == {"t5": "{vdd}", "t4": "0", "t3": "0", "t2": "{vdd}", "t1": "{vdd}", "t0": "0"}
+    levels = bench.trim_levels(0b1000110)
+    assert levels == {"t6": "{vdd}", "t5": "0", "t4": "0", "t3": "0", "t2": "{vdd}", "t1": "{vdd}", "t0": "0"}
     assert set(bench.trim_levels(1).values()) == {"0", "{vdd}"}
     assert bench.trim_levels(1)["t0"] == "{vdd}"
 
 
-@pytest.mark.parametrize("code", [-1, 64, 3.0])
+@pytest.mark.parametrize("code", [-1, 128, 3.0])
 def test_trim_levels_refuse(code):
-    with pytest.raises(bench.BenchError, match="not a 6-bit code"):
+    with pytest.raises(bench.BenchError, match="not a 7-bit code"):
         bench.trim_levels(code)
 
 
@@ -60,8 +60,8 @@ def test_read_code():
 
 @pytest.mark.parametrize("figures, message", [
     ({"code": "33", "code_last": "32"}, "moved from 33 to 32"),
-    ({"code": "31.5", "code_last": "32"}, "not a 6-bit code"),
-    ({"code": "64", "code_last": "64"}, "not a 6-bit code"),
+    ({"code": "31.5", "code_last": "32"}, "not a 7-bit code"),
+    ({"code": "128", "code_last": "128"}, "not a 7-bit code"),
     ({"code_last": "32"}, "figure code"),
     ({"code": "nan", "code_last": "32"}, "not finite"),
 ])

@@ -366,7 +366,7 @@ def test_kit_matching_constants(tmp_path):
 
 def test_transistor_gain_from_four_holds():
     holds = {"hold_a_plus": 0.33, "hold_b_plus": 0.31, "hold_a_minus": -0.31, "hold_b_minus": -0.33}
-    total, bank_a, bank_b = bench.transistor_gain(holds)
+    total, bank_a, bank_b = bench.transistor_gain(holds, 0.32e-3)
     assert total == pytest.approx(20 * math.log10(1.28 / (4 * 0.32e-3)))
     assert bank_a == pytest.approx(20 * math.log10(0.64 / 0.64e-3))
     assert bank_b == pytest.approx(bank_a)
@@ -375,7 +375,31 @@ def test_transistor_gain_from_four_holds():
 def test_inverted_path_fails():
     holds = {"hold_a_plus": -0.3, "hold_b_plus": -0.3, "hold_a_minus": 0.3, "hold_b_minus": 0.3}
     with pytest.raises(bench.BenchError, match="broken or inverted"):
-        bench.transistor_gain(holds)
+        bench.transistor_gain(holds, 0.32e-3)
+
+
+# decks and logic counts
+
+def test_plain_decks_carry_their_parameters():
+    assert bench.deck_params("blocks") == {"side1": 6.92, "side2": 22.21}
+    path = bench.deck_params("path")
+    assert path["vsig"] == pytest.approx(0.32e-3)
+    assert path["tstart"] == pytest.approx(6e-6)
+
+
+def test_missing_deck_fails():
+    with pytest.raises(bench.BenchError, match="no deck"):
+        bench.deck_params("nodeck")
+
+
+def test_logic_window_from_the_counts():
+    assert bench.logic_window(bench.RTL.read_text(), "rtl") == 5
+    text = ("localparam logic [3:0] SA_FIRST = 4'd2;\nlocalparam logic [3:0] SA_LAST = 4'd6;\n"
+            "localparam logic [3:0] SB_FIRST = 4'd10;\nlocalparam logic [3:0] SB_LAST = 4'd13;\n")
+    with pytest.raises(bench.BenchError, match="span 5 and 4"):
+        bench.logic_window(text, "case")
+    with pytest.raises(bench.BenchError, match="no count SA_FIRST"):
+        bench.logic_window(text.replace("SA_FIRST", "SA_START"), "case")
 
 
 def test_bench_outside_signoff_exits_nonzero(monkeypatch):
