@@ -456,19 +456,35 @@ def readings(first, prefix="", kinds=LOOPS):
 # ngspice
 
 # ngspice reports these and still exits 0 in batch mode
-FAILURES = re.compile(r"\berror\b|aborted|singular matrix|no convergence|timestep too small|"
-                      r"could not find|unknown subckt|no such vector", re.IGNORECASE)
+FAILURES = re.compile(r"\berror\b|aborted|singular matrix|no convergence|non-convergence|"
+                      r"without convergence|timestep too small|could not find|unknown subckt|"
+                      r"no such vector", re.IGNORECASE)
 
 
-def simulate(deck, folder, name):
-    """Runs one deck in batch mode; returns the 'figure NAME VALUE' lines it echoed."""
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+def failures(log):
+    """Lines of an ngspice log that report a failure."""
+    return [line.strip() for line in log.splitlines() if FAILURES.search(line)]
+
+
+def simulate(deck, folder, name, env=None):
+    """Runs one deck in batch mode; returns the 'figure NAME VALUE' lines it echoed.
+
+    env adds variables to the environment, for decks that include files by them.
+    """
+    environ = dict(os.environ, **env) if env else None
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                            env=environ)
     log = result.stdout + result.stderr
     log_path = folder / f"{name}.log"
     log_path.write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}; see {log_path}")
-    failed = [line.strip() for line in log.splitlines() if FAILURES.search(line)]
+    return log_figures(log)
+
+
+def log_figures(log):
+    """The 'figure NAME VALUE' lines of a finished ngspice log, which must report no failure."""
+    failed = failures(log)
     if failed:
         raise BenchError("ngspice reported: " + " | ".join(failed[:5]))
     figures = dict(re.findall(r"^figure (\w+) (\S+)$", log, re.MULTILINE))
