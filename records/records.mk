@@ -103,3 +103,45 @@ plots:
 	python3 doc/plots.py transient "$(PLOTS_TRANSIENT)" $(PLOTS_OUT)/channel_transient.png
 	python3 doc/plots.py noise "$(PLOTS_NOISE)" $(PLOTS_OUT)/noise_spectrum.png
 	python3 doc/plots.py corners "$(PLOTS_VALUES)" $(PLOTS_OUT)/gain_corners.png
+
+# demodulator records (records/demod.toml): the averaged sample at block level,
+# the channel's burst recovery at the corners that CI leaves out, and the noise
+# that the held output carries, from a seeded input source
+DEMOD_CONFIG       := records/demod.toml
+DEMOD_WINDOW_RUNS  := $(addprefix demod_window.,tt ss_cold ff_hot)
+BURST_RUNS         := $(addprefix burst.,ss_cold ff_hot)
+NOISE_FOLD_START   ?= 0.95e-3
+NOISE_FOLD_STOP    ?= 4.3e-3
+
+.PHONY: demod_window burst_corners noise_fold $(DEMOD_WINDOW_RUNS) $(BURST_RUNS)
+
+demod_window:
+	$(MAKE) --no-print-directory -k -j 2 $(DEMOD_WINDOW_RUNS)
+
+burst_corners: cosim
+	$(MAKE) --no-print-directory -k -j 2 $(BURST_RUNS)
+
+# one signoff sim at one corner: configuration, bench, corner, out folder, extra arguments
+define corner_record
+	@mkdir -p $(RECORDS_OUT)
+	@echo "== $(2) at $(3)"
+	@status=0; \
+	/usr/bin/time -f "cpu_s = %U user + %S system, wall_s = %e" -o $(RECORDS_OUT)/$(4).time \
+	  $(SIGNOFF) sim $(1) $(2) --corner $(3) --samples 0 $(5) \
+	  -j 1 --out $(RECORDS_OUT)/$(4) > $(RECORDS_OUT)/$(4).log 2>&1 || status=$$?; \
+	cat $(RECORDS_OUT)/$(4).log $(RECORDS_OUT)/$(4).time; \
+	exit $$status
+endef
+
+$(DEMOD_WINDOW_RUNS): demod_window.%:
+	$(call corner_record,$(DEMOD_CONFIG),demod_window,$*,$@,)
+
+$(BURST_RUNS): burst.%:
+	$(call corner_record,$(CONFIG),channel_burst,$*,$@,)
+
+# The source's include is written first. The deck runs to the source's end, about
+# 4 ms of the whole channel (40 minutes or more), so this is not part of CI.
+noise_fold: cosim
+	python3 benches/noise_fold_source.py --start $(NOISE_FOLD_START) --stop $(NOISE_FOLD_STOP) \
+	  --out build/noise_fold/input_noise.inc
+	$(call tt_record,$(DEMOD_CONFIG),noise_fold,noise_fold,--at tstop=$(NOISE_FOLD_STOP))
