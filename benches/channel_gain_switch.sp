@@ -1,8 +1,8 @@
 habchop channel: calibration at 60 dB, then g60 to 0 and the search again at 40 dB
-* The first 1.6 ms read the 60 dB figures in the windows of the channel bench as
-* it stood when this record was made, with 0.2 pF on clk. g60 falls at tswitch, the logic pulses
-* rst2 and searches again, and after the second done we read the 40 dB output with
-* the source on, then the offset with the source at 0.
+* The first 1.6255 ms are the channel bench's sequence and windows at 60 dB, with
+* 0.2 pF on clk. g60 falls at tswitch, the logic pulses rst2 and searches again
+* with the source on, and from the second done (2.4755 ms) we read the 40 dB
+* offset with the source at 0, then the output with the source on.
 
 .include $ROOT/cells/stage1.spice
 .include $ROOT/cells/stage2.spice
@@ -12,19 +12,23 @@ habchop channel: calibration at 60 dB, then g60 to 0 and the search again at 40 
 .param vgate = 0.9
 .param vsig = 0.32m
 .param ten = 20u
-.param tstep = 1.40m
-.param tswitch = 1.60m
-.param tstep2 = 2.90m
-.param tstop = 3.10m
+.param tzero = 0.9255m
+.param tsignal = 1.2255m
+.param tswitch = 1.6255m
+.param tzero2 = 2.4755m
+.param tsignal2 = 2.7755m
+.param tstop = 3.1755m
 
 * supply
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 1
 
-* sensor; the source comes back with the g60 change and is off again at tstep2
+* sensor; the source is on during both searches and at 0 from each done for
+* the offset
 vinn inn_s 0 {vinn}
 rinn inn_s inn 20
-vsig det_s inn pwl(0 {vsig} {tstep} {vsig} {tstep + 1u} 0 {tswitch} 0 {tswitch + 1u} {vsig} {tstep2} {vsig} {tstep2 + 1u} 0)
+vsig det_s inn pwl(0 {vsig} {tzero} {vsig} {tzero + 1u} 0 {tsignal} 0 {tsignal + 1u} {vsig}
++ {tzero2} {vsig} {tzero2 + 1u} 0 {tsignal2} 0 {tsignal2 + 1u} {vsig})
 xdet inp vg det_s vss_b sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vvss_b vss_b 0 0
 vgate vg_s 0 {vgate + vinn}
@@ -42,7 +46,7 @@ rg60 g60_s g60 1k
 cg60 g60 0 0.2p
 
 * channel and its 10 pF load
-xtop vdd 0 inp inn clk en g60 out ref done habchop
+xtop vdd 0 inp inn clk en g60 out ref done trim_end habchop
 cload out 0 10p
 
 .csparam ten = {ten}
@@ -51,11 +55,11 @@ cload out 0 10p
 
 .control
 set num_threads=1
-save v(out) v(ref) v(done) i(vsup) v(xtop.rst1) v(xtop.rst2) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
+save v(out) v(ref) v(done) i(vsup) v(xtop.rst1) v(xtop.rst2) v(xtop.t6) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
 tran 50n $&tstop 0 250n
 
 let dout = v(out) - v(ref)
-let code = 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.8) + 4*(v(xtop.t2) gt 0.8) + 2*(v(xtop.t1) gt 0.8) + (v(xtop.t0) gt 0.8)
+let code = 64*(v(xtop.t6) gt 0.8) + 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.8) + 4*(v(xtop.t2) gt 0.8) + 2*(v(xtop.t1) gt 0.8) + (v(xtop.t0) gt 0.8)
 let done = v(done)
 
 * waveforms for the datasheet
@@ -66,25 +70,25 @@ wrdata gain_switch_wave.txt dout done code
 * first search at 60 dB, as in the channel bench
 meas tran t_done when v(done)=0.8 rise=1
 meas tran t_release when v(xtop.rst1)=0.8 fall=1
-meas tran code_60 find code at=1.55m
-let t_before = t_release + 195u
+meas tran code_60 find code at=1.62m
+let t_before = t_release + 170u
 meas tran v_before_60 find dout at=$&t_before
-meas tran v_read_60 avg dout from=1.25m to=1.35m
-meas tran v_zero_60 avg dout from=1.50m to=1.60m
+meas tran v_zero_60 avg dout from=1.1255m to=1.2255m
+meas tran v_read_60 avg dout from=1.5255m to=1.6255m
 
 * second search: done must fall and rst2 must pulse after the change
 meas tran t_fall when v(done)=0.8 fall=1
-meas tran t_rst2_on when v(xtop.rst2)=0.8 rise=1 from=1.60m
-meas tran t_rst2_off when v(xtop.rst2)=0.8 fall=1 from=1.60m
+meas tran t_rst2_on when v(xtop.rst2)=0.8 rise=1 from=1.6255m
+meas tran t_rst2_off when v(xtop.rst2)=0.8 fall=1 from=1.6255m
 meas tran t_done2 when v(done)=0.8 rise=2
-meas tran done_low max v(done) from=1.70m to=2.55m
-let t_before2 = t_rst2_on + 195u
+meas tran done_low max v(done) from=1.70m to=2.45m
+let t_before2 = t_rst2_on + 170u
 meas tran v_before_40 find dout at=$&t_before2
-meas tran code_40 find code at=3.05m
+meas tran code_40 find code at=3.17m
 
-* 40 dB readout, then offset with the source at 0
-meas tran v_read_40 avg dout from=2.75m to=2.85m
-meas tran v_zero_40 avg dout from=3.00m to=3.10m
+* 40 dB offset with the source at 0, then readout
+meas tran v_zero_40 avg dout from=2.6755m to=2.7755m
+meas tran v_read_40 avg dout from=3.0755m to=3.1755m
 
 let gain_lin_60 = (v_read_60 - v_zero_60) / 0.32m
 let gain_lin_40 = (v_read_40 - v_zero_40) / 0.32m

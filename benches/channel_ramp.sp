@@ -40,13 +40,13 @@ cen en 0 0.2p
 rg60 vdd g60 1k
 
 * channel and its 10 pF load
-xtop vdd 0 inp inn clk en g60 out ref done habchop
+xtop vdd 0 inp inn clk en g60 out ref done trim_end habchop
 cload out 0 10p
 
 .control
 set num_threads=1
 save v(out) v(ref) v(done) v(vdd) i(vsup) v(xtop.bias_ok) v(xtop.strobe) v(xtop.rst1)
-+ v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
++ v(xtop.t6) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
 
 * first leg, up to done
 * done comes whenever bias_ok lets the search start, so we pause there and
@@ -70,25 +70,27 @@ meas tran ok_vdd find v(vdd) when v(xtop.bias_ok)=$&vlogic rise=last
 meas tran strobe_vdd find v(vdd) when v(xtop.strobe)=$&vlogic rise=1 td=$&t_release
 meas tran done_vdd find v(vdd) when v(done)=$&vlogic rise=1
 
-* offset at mid code, late in the second period after release
-let t_before = t_release + 95u
+* offset at mid code, in the second period of the first bit before its decision
+let t_before = t_release + 170u
 meas tran out_before find v(out) at=$&t_before
 meas tran ref_before find v(ref) at=$&t_before
 
-* second leg: source step and windows of the channel bench, from done
-let t_read = t_done + 125u
-let t_read_end = t_done + 225u
-let t_step = t_done + 275u
+* second leg: readout over the seventh and eighth periods after done, then the
+* source steps to 0 and the offset is read over the eighth and ninth periods after
+* that, once the windows' averaging has settled
+let t_read = t_done + 300u
+let t_read_end = t_done + 400u
+let t_step = t_done + 400u
 let t_step_end = t_step + 1u
-let t_zero = t_done + 375u
-let t_zero_end = t_done + 475u
-let t_end = t_done + 480u
+let t_zero = t_step + 350u
+let t_zero_end = t_step + 450u
+let t_end = t_zero_end + 5u
 alter @vsig[pwl] = [ 0 $&vsig_on $&t_step $&vsig_on $&t_step_end 0 ]
 stop when time > $&t_end
 resume
 
 let dout = v(out) - v(ref)
-let code = 32*(v(xtop.t5) gt $&vlogic) + 16*(v(xtop.t4) gt $&vlogic) + 8*(v(xtop.t3) gt $&vlogic) + 4*(v(xtop.t2) gt $&vlogic) + 2*(v(xtop.t1) gt $&vlogic) + (v(xtop.t0) gt $&vlogic)
+let code = 64*(v(xtop.t6) gt $&vlogic) + 32*(v(xtop.t5) gt $&vlogic) + 16*(v(xtop.t4) gt $&vlogic) + 8*(v(xtop.t3) gt $&vlogic) + 4*(v(xtop.t2) gt $&vlogic) + 2*(v(xtop.t1) gt $&vlogic) + (v(xtop.t0) gt $&vlogic)
 
 * readout, then offset with the source at 0
 meas tran v_read avg dout from=$&t_read to=$&t_read_end
@@ -96,7 +98,7 @@ meas tran v_max max dout from=$&t_read to=$&t_read_end
 meas tran v_min min dout from=$&t_read to=$&t_read_end
 meas tran v_zero avg dout from=$&t_zero to=$&t_zero_end
 meas tran i_avg avg i(vsup) from=$&t_read to=$&t_read_end
-let t_code = t_zero + 50u
+let t_code = t_zero_end
 meas tran code_end find code at=$&t_code
 
 let gain_lin = (v_read - v_zero) / vsig_on

@@ -1,6 +1,6 @@
 habchop channel with the detector's channel resistance read from a replica
-* The channel bench, with the 1.6 ms windows and 0.2 pF on clk that it had when
-* this record was made, and its detector gate at vgate above inn (--at vgate=...).
+* The channel bench's sequence and windows, with 0.2 pF on clk and the detector
+* gate at vgate above inn (--at vgate=...).
 * A replica of the detector, on sources of its own so that its current never
 * reaches inn, carries 0.32 mV between the same gate and source levels.
 
@@ -12,7 +12,10 @@ habchop channel with the detector's channel resistance read from a replica
 .param vgate = 0.9
 .param vsig = 0.32m
 .param ten = 20u
-.param tstep = 1.40m
+.param tzero = 0.9255m
+.param tsignal = 1.2255m
+.param tstop = 1.6255m
+.csparam tstop = {tstop}
 
 * supply
 vsup vdd_s 0 {vdd}
@@ -21,7 +24,7 @@ rsup vdd_s vdd 1
 * sensor: detector response behind the 5/1.2 um channel, gate on a bench pin
 vinn inn_s 0 {vinn}
 rinn inn_s inn 20
-vsig det_s inn pwl(0 {vsig} {tstep} {vsig} {tstep + 1u} 0)
+vsig det_s inn pwl(0 {vsig} {tzero} {vsig} {tzero + 1u} 0 {tsignal} 0 {tsignal + 1u} {vsig})
 xdet inp vg det_s vss_b sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vvss_b vss_b 0 0
 vgate vg_s 0 {vgate + vinn}
@@ -43,35 +46,35 @@ vg60 g60_s 0 {vdd}
 rg60 g60_s g60 1k
 
 * channel and its 10 pF load
-xtop vdd 0 inp inn clk en g60 out ref done habchop
+xtop vdd 0 inp inn clk en g60 out ref done trim_end habchop
 cload out 0 10p
 
 .control
 set num_threads=1
-save v(out) v(ref) v(done) i(vsup) i(vrep_d) v(xtop.rst1) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
-tran 50n 1.6m 0 250n
+save v(out) v(ref) v(done) i(vsup) i(vrep_d) v(xtop.rst1) v(xtop.t6) v(xtop.t5) v(xtop.t4) v(xtop.t3) v(xtop.t2) v(xtop.t1) v(xtop.t0)
+tran 50n $&tstop 0 250n
 
 let dout = v(out) - v(ref)
-let code = 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.8) + 4*(v(xtop.t2) gt 0.8) + 2*(v(xtop.t1) gt 0.8) + (v(xtop.t0) gt 0.8)
+let code = 64*(v(xtop.t6) gt 0.8) + 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0.8) + 8*(v(xtop.t3) gt 0.8) + 4*(v(xtop.t2) gt 0.8) + 2*(v(xtop.t1) gt 0.8) + (v(xtop.t0) gt 0.8)
 
 * calibration time and code
 meas tran t_done when v(done)=0.8 rise=1
 meas tran t_release when v(xtop.rst1)=0.8 fall=1
 let cal_ms = (t_done - 20u) * 1e3
-meas tran code_end find code at=1.55m
+meas tran code_end find code at=1.62m
 
-* offset before the search, late in the second period of the first bit, where the
-* code is 100000 with the half cell on and the DAC is balanced
-let t_before = t_release + 195u
+* offset before the search, in the second period of the first bit before its
+* decision, where the code is 1000000 with the half cell on and the DAC is balanced
+let t_before = t_release + 170u
 meas tran v_before find dout at=$&t_before
 
-* readout, then offset with the source at 0
-meas tran v_read avg dout from=1.25m to=1.35m
-meas tran v_max max dout from=1.25m to=1.35m
-meas tran v_min min dout from=1.25m to=1.35m
-meas tran v_zero avg dout from=1.50m to=1.60m
-meas tran i_avg avg i(vsup) from=1.25m to=1.35m
-meas tran i_rep avg i(vrep_d) from=1.25m to=1.35m
+* offset with the source at 0, then readout, in the channel bench's windows
+meas tran v_zero avg dout from=1.1255m to=1.2255m
+meas tran v_read avg dout from=1.5255m to=1.6255m
+meas tran v_max max dout from=1.5255m to=1.6255m
+meas tran v_min min dout from=1.5255m to=1.6255m
+meas tran i_avg avg i(vsup) from=1.5255m to=1.6255m
+meas tran i_rep avg i(vrep_d) from=1.5255m to=1.6255m
 
 let gain_lin = (v_read - v_zero) / 0.32m
 let readout_mv = v_read * 1e3
