@@ -788,9 +788,12 @@ def run():
         "cin2_units": fewest(params["stage2"]["sides"], "cin_units"),
         "cf2_units": fewest(params["stage2"]["sides"], "cf_units"),
     }
+    out["window_us"] = 1e6 * params["demod"]["window_s"]
+    out["window_rc_us"] = 1e6 * params["demod"]["tau_s"]
     for name in ("stage1_gain_db", "stage2_gain_db", "hold_gain_db", "trim_step_uv", "trim_span_uv",
                  "offset_sigma_uv", "comparator_offset_sigma_uv", "decision_noise_uv", "ripple_mv",
-                 "corner_hz", "noise_nv_rthz", "injection_offset_uv"):
+                 "corner_hz", "noise_nv_rthz", "white_nv_rthz", "held_noise_ratio", "held_density_nv_rthz",
+                 "hold_beta", "step_periods", "injection_offset_uv"):
         if name in model:
             out[name] = model[name]
     loops.print_figures(out)
