@@ -165,3 +165,11 @@ When the readout and offset windows were cut to one chopper period each, the rip
 ## Ripple at ss_cold moved with the readout window
 
 The stretch row ripple read 1.091 mV at ss_cold in the CI run of commit a0b8978 (window 1.25 to 1.35 ms) and 0.903 mV in that of commit ecf2ab0 (window 1.20 to 1.30 ms, no pad capacitance on clk). The step at each bank swap differs by about 0.1 mV from swap to swap, so the figure depends on which swaps the window holds. The cause of the spread between swaps was not isolated, and the row, which gates nothing, is now met with 7 % to spare at ff_hot.
+
+## Window resistor with no margin on the step answer
+
+The first window resistors had 20 legs of 175 kOhm on each stage-2 output line (3.5 MOhm). The demodulator's block deck (benches/demod_window.sp) read an RC of 8.95 us at ss_cold, so each capacitor kept beta = 0.1745 of its old value against at most 0.178 for 0.1 % of a step within 8 periods. The legs are now 165 kOhm (3.3 MOhm a line), which gives 7.05 us and beta = 0.109 at tt, 8.54 us and 0.160 at ss_cold, and 5.80 us and 0.068 at ff_hot.
+
+## Tracked windows looked several percent off in the block deck
+
+The first block deck started its chopped stand-in for stage 1 at 2 us from an operating point with a static input and took the first two periods as tracked. Their held values read 2 to 6 % away from the settled value, because those windows saw stage 2 coming up from that operating point, not a release. The trapezoidal rule also left an error that alternated at every time step, several mV on the sampling switches' gates, the line nodes and the plates. A copy with the old demodulator alternated the same way, so it is not the window resistors. The deck now holds stage 2 in reset and releases it two clk periods into period 2, as the logic does, keeps track high through period 3, and integrates with Gear. The tracked windows then read within 0.10 to 0.13 % of the settled value at the three corners.
