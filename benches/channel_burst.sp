@@ -14,7 +14,7 @@ channel_burst: readout before and after a 5 mV burst at the input
 .param ten = 20u
 .param tburst = 1.3275m
 .param tend = 1.5275m
-.param tstop = 1.9255m
+.param tstop = 2.0275m
 .csparam tstop = {tstop}
 
 * supply
@@ -55,10 +55,10 @@ let cal_ms = (t_done - 20u) * 1e3
 * Periods start at 0.0255 ms + n 50 us, done at period 18. The first window holds
 * periods 24 and 25, the seventh and eighth after the detector is connected. The
 * burst runs from 2 us into period 26 to 2 us into period 30, and the second window
-* holds periods 36 and 37, the seventh and eighth from the burst's end, where each
-* capacitor has sampled three or four times since.
+* starts 8 periods after the burst's end and spans two periods, one swap of each
+* bank. Each capacitor has then sampled four times since the burst.
 meas tran v_before avg dout from=1.2255m to=1.3255m
-meas tran v_after avg dout from=1.8255m to=1.9255m
+meas tran v_after avg dout from=1.9275m to=2.0275m
 meas tran v_peak max dout from=1.3255m to=1.5755m
 
 let before_mv = v_before * 1e3

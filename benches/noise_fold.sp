@@ -12,7 +12,7 @@ noise_fold: held-output noise of the channel with a seeded input-noise source
 .param vgate = 0.9
 .param vsig = 0.32m
 .param ten = 20u
-.param tstop = 4.3m
+.param tstop = 10.3m
 .csparam tstop = {tstop}
 
 * supply

@@ -111,7 +111,7 @@ DEMOD_CONFIG       := records/demod.toml
 DEMOD_WINDOW_RUNS  := $(addprefix demod_window.,tt ss_cold ff_hot)
 BURST_RUNS         := $(addprefix burst.,ss_cold ff_hot)
 NOISE_FOLD_START   ?= 0.95e-3
-NOISE_FOLD_STOP    ?= 4.3e-3
+NOISE_FOLD_STOP    ?= 10.3e-3
 
 .PHONY: demod_window burst_corners noise_fold $(DEMOD_WINDOW_RUNS) $(BURST_RUNS)
 
@@ -140,7 +140,8 @@ $(BURST_RUNS): burst.%:
 	$(call corner_record,$(CONFIG),channel_burst,$*,$@,)
 
 # The source's include is written first. The deck runs to the source's end, about
-# 4 ms of the whole channel (40 minutes or more), so this is not part of CI.
+# 10 ms of the whole channel (over half an hour), so this is not part of CI. Its
+# 180 held values put the density within about 9 % (one standard error).
 noise_fold: cosim
 	python3 benches/noise_fold_source.py --start $(NOISE_FOLD_START) --stop $(NOISE_FOLD_STOP) \
 	  --out build/noise_fold/input_noise.inc
