@@ -173,3 +173,11 @@ The first window resistors had 20 legs of 175 kOhm on each stage-2 output line (
 ## Tracked windows looked several percent off in the block deck
 
 The first block deck started its chopped stand-in for stage 1 at 2 us from an operating point with a static input and took the first two periods as tracked. Their held values read 2 to 6 % away from the settled value, because those windows saw stage 2 coming up from that operating point, not a release. The trapezoidal rule also left an error that alternated at every time step, several mV on the sampling switches' gates, the line nodes and the plates. A copy with the old demodulator alternated the same way, so it is not the window resistors. The deck now holds stage 2 in reset and releases it two clk periods into period 2, as the logic does, keeps track high through period 3, and integrates with Gear. The tracked windows then read within 0.10 to 0.13 % of the settled value at the three corners.
+
+## Burst recovery at ff_hot
+
+The burst bench misses its 0.1 dB at ff_hot (0.104 dB, 316.88 mV after against 320.69 mV before), and a copy of it with the old point-sampling demodulator misses by more. The 5 mV burst drives stage 2 into its rails, its summing nodes leave virtual ground, and the pseudo-resistors across Cf2 conduct hard. Stage 2's output comes out with a differential offset of about 0.65 V that decays over about 0.7 ms, and while it lasts one phase clips and the held output reads low. The window adds nothing visible here, since beta is 0.06 at ff_hot. The fix belongs to stage 2 (a faster or clamped recovery of its summing nodes) and is open. At tt and ss_cold the burst holds (0.004 and 0.034 dB).
+
+## Stage 2's differential margin without a load across its outputs
+
+With the sampling capacitor behind 3.3 MOhm a line, stage 2's outputs carry no differential load at its loop's crossover. A copy of the stage-2 loop bench with that load reads 43.3 degrees at tt, 43.7 at ff_hot and 39.4 at ss_cold at the 0 dB setting, against 66.5 to 69.7 degrees with the 1 pF straight across the outputs that the bench assumes. The old demodulator also left the outputs unloaded outside its windows, where stage 2 settles after each chopper edge, so the bench never saw that case. About 0.5 pF of MIM across stage 2's outputs gives 56.0 degrees at tt and 52.1 at ss_cold. This is open with stage 2 and its loop bench.
