@@ -165,3 +165,7 @@ When the readout and offset windows were cut to one chopper period each, the rip
 ## Ripple at ss_cold moved with the readout window
 
 The stretch row ripple read 1.091 mV at ss_cold in the CI run of commit a0b8978 (window 1.25 to 1.35 ms) and 0.903 mV in that of commit ecf2ab0 (window 1.20 to 1.30 ms, no pad capacitance on clk). The step at each bank swap differs by about 0.1 mV from swap to swap, so the figure depends on which swaps the window holds. The cause of the spread between swaps was not isolated, and the row, which gates nothing, is now met with 7 % to spare at ff_hot.
+
+## KLU gave one bank a wrong held charge
+
+A copy of the channel bench that differed only in inert parts read 300.37 mV at tt against 322.02 mV, because under `.options klu` the voltage across bank 1's hold capacitors jumped by millivolts in single time steps while both its plates saw only off switches and the buffer's gate. KLU keeps the pivot order that it chose at the DC operating point, where bank 1's plates floated, and reuses it once they conduct. With the default sparse solver the copy and the bench agree in every period, so the bench's earlier figures were right by chance. Every deck now runs the default solver, and the logic holds sa and sb high in reset, so the sampling bank's plates sit on stage 2's outputs at the operating point. The channel run at tt (`signoff sim signoff/habchop.toml channel --corner tt --samples 0`, three runs at once on this 8-core machine, commit c02aa91) took 152 s of CPU a run with KLU and 215 s without it.
