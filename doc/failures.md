@@ -169,3 +169,11 @@ The stretch row ripple read 1.091 mV at ss_cold in the CI run of commit a0b8978 
 ## KLU gave one bank a wrong held charge
 
 A copy of the channel bench that differed only in inert parts read 300.37 mV at tt against 322.02 mV, because under `.options klu` the voltage across bank 1's hold capacitors jumped by millivolts in single time steps while both its plates saw only off switches and the buffer's gate. KLU keeps the pivot order that it chose at the DC operating point, where bank 1's plates floated, and reuses it once they conduct. With the default sparse solver the copy and the bench agree in every period, so the bench's earlier figures were right by chance. Every deck now runs the default solver, and the logic holds sa and sb high in reset, so the sampling bank's plates sit on stage 2's outputs at the operating point. The channel run at tt (`signoff sim signoff/habchop.toml channel --corner tt --samples 0`, three runs at once on this 8-core machine, commit c02aa91) took 152 s of CPU a run with KLU and 215 s without it.
+
+## Window resistor with no margin on the step answer
+
+The first window resistors had 20 legs of 175 kOhm on each stage-2 output line (3.5 MOhm). The demodulator's block deck (benches/demod_window.sp) read an RC of 8.95 us at ss_cold, so each capacitor kept beta = 0.1745 of its old value against at most 0.178 for 0.1 % of a step within 8 periods. The legs are now 165 kOhm (3.3 MOhm a line), which gives 7.05 us and beta = 0.109 at tt, 8.54 us and 0.160 at ss_cold, and 5.80 us and 0.068 at ff_hot.
+
+## Tracked windows looked several percent off in the block deck
+
+The first block deck started its chopped stand-in for stage 1 at 2 us from an operating point with a static input and took the first two periods as tracked. Their held values read 2 to 6 % away from the settled value, because those windows saw stage 2 coming up from that operating point, not a release. The trapezoidal rule also left an error that alternated at every time step, several mV on the sampling switches' gates, the line nodes and the plates. A copy with the old demodulator alternated the same way, so it is not the window resistors. The deck now holds stage 2 in reset and releases it two clk periods into period 2, as the logic does, keeps track high through period 3, and integrates with Gear. The tracked windows then read within 0.10 to 0.13 % of the settled value at the three corners.
