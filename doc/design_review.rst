@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers with no part in it, who worked concrete cases through it at the worst corner and recomputed its budgets. A second reading of the plan added four cases (S1 to S4). S1 was built with its fix from the start, so its failing case was not simulated on the first plan. S2 to S4 each showed up in a block run of the first cut before its fix held (see doc/failures.md). A review of the plan for the drawn first stage, read against the first cut, added R13 to R20. Each finding below is kept with its failing case, its severity, the fix that the design carries and the test or run that covers it. A finding whose test does not exist yet says so, and its part is listed in ``signoff/pending``.
+The plan was read by reviewers with no part in it, who worked concrete cases through it at the worst corner and recomputed its budgets. A second reading of the plan added four cases (S1 to S4). S1 was built with its fix from the start, so its failing case was not simulated on the first plan. S2 to S4 each showed up in a block run of the first cut before its fix held (see doc/failures.md). A review of the plan for the drawn first stage, read against the first cut, added R13 to R20. A reading of the landed design against its promises on every die, with short simulations at one corner, added R21 to R23 and R29, and a review of the plan that mends them added R24 to R28. Each finding below is kept with its failing case, its severity, the fix that the design carries and the test or run that covers it. A finding whose test does not exist yet says so, and its part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,48 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - serious
      - Folding sinks widened to W/L 70/18 and the fold node lowered, so the cascode keeps at least 109 mV on stage 2's low swing at every locked corner and at ff, 1.62 V and 85 C (doc/failures.md).
      - Project row gain_ff_low_vdd (channel at ff_hot with vdd = 1.62), and the crossings record.
+   * - R21
+     - The demodulator took a point sample of stage 2's output and folded the cascade's 201 kHz noise bandwidth into its 20 kHz sample rate, so the held output carried about 3 times the first stage's floor and each decision about 8 uV rms.
+     - serious
+     - Each stage-2 output line reaches its four sampling switches through 3.3 MOhm of res_high_po, and the windows span counts 2 to 6 and 10 to 14, so each capacitor averages its phase (RC 5.4 to 8.5 us over the corners, model and block deck). The model gains stage 2's band limit and the window.
+     - Project rows held_noise_ratio (at most 1.6) and decision_noise (at most 4 uV) from the model bench at every corner, with the window RC from a block run of the sampling loop. The seeded transient record ``make noise_fold`` (doc/model.md). Planted fault window_resistor_bypassed.
+   * - R22
+     - The 6-bit DAC met its step and span on the nominal die only. Over the kit's mismatch at ss_cold seven of eight seeds missed the 5.0 uV step and three the 150 uV span.
+     - serious
+     - Seven bits at a nominal step near 3 uV from units of four times the area (doc/trim_dac.md), so both hold at 3 sigma.
+     - A DC bench of the output stage with 10 mismatch samples at ss_cold and ff_hot (project rows on the step, span and buffer pair margin). The trim bench of the whole path at the three corners (trim_step, trim_span).
+   * - R23
+     - An enable with g60 low raised done for 50 us after the 60 dB search, connected the detector with the 60 dB code at 40 dB, and ended at 2.15 ms.
+     - serious
+     - The restart is decided at the end of the last search period, before done is set, so done and det_on rise once, after the 40 dB search.
+     - Logic bench cases in which done rises exactly once at g60 low. Channel bench at 40 dB at tt (project rows cal_time_g40, done_once_g40, gain_g40).
+   * - R24
+     - A fine DAC cannot trim the 40 dB mode to 5 uV, because every search leaves the comparator's offset at out, which the 40 dB gain refers to the input a hundred times larger.
+     - serious
+     - Not built. The 40 dB mode keeps its residual (half a 40 dB step and the comparator's offset over 100), and the datasheet states it.
+     - None yet. The channel bench at 40 dB prints the 40 dB offset at tt.
+   * - R25
+     - A fine DAC of +-0.8 coarse steps reaches less than the 60 dB residual with decision noise, and a twelfth bit would take the calibration past 2 ms.
+     - serious
+     - Not built, for the reason of R24. Bits are now decided in two periods, which leaves room for more bits within 2 ms.
+     - None yet.
+   * - R26
+     - An averaging demodulator keeps a share beta of each old value, so a 5 mV burst would still show 5 periods later.
+     - serious
+     - After every release of the stages each bank's first window tracks fully through a bypass across its resistor (track), and beta is at most 0.16 at ss_cold, so the held output settles to 0.1 % within 8 periods.
+     - Project row burst_recovery at tt (readout 7 and 8 periods after a 5 mV, 200 us burst) and ``make burst_corners`` at ss_cold and ff_hot. The demodulator's block deck ``make demod_window`` for the step answer.
+   * - R27
+     - Two channels with today's shared blocks draw 299.4 uA at tt.
+     - serious
+     - Belongs to the second channel, not built yet.
+     - None yet.
+   * - R28
+     - A seventh bit, the trim mismatch samples and two-channel runs would take CI to about 43 minutes.
+     - serious
+     - The trim mismatch samples run on a DC bench of the output stage, and each new function has one row at tt in CI with its other corners as records.
+     - The run time of .ci/run, printed and recorded in the README.
+   * - R29
+     - Under ``.options klu`` a perturbed copy of the channel bench read 300.37 mV against 322.02 mV, because one bank's held charge jumped while its plates floated at the DC operating point.
+     - serious
+     - No deck sets KLU, and the logic holds sa and sb high in reset, so no hold plate floats at the operating point.
+     - Every bench on the default solver; the logic bench and the reset test check the reset levels of sa and sb.

@@ -78,7 +78,8 @@ def main(argv):
 
     print(f"white_nv_rthz = {1e9 * math.sqrt(density['white_v2_hz']):.6g}")
     print(f"corner_hz = {density['corner_hz']:.6g}")
-    print(f"bandwidth_khz = {density['bandwidth_hz'] / 1e3:.6g}")
+    print(f"held_noise_ratio = {density['held_ratio']:.6g}")
+    print(f"hold_beta = {density['beta']:.6g}")
     for freq, open_loop, chopped in zip(freqs, unchopped, held):
         print(f"out_unchopped_{freq:g}hz_uv_rthz = {open_loop * 1e6:.6g}")
         print(f"out_held_{freq:g}hz_uv_rthz = {chopped * 1e6:.6g}")
