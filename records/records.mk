@@ -145,3 +145,15 @@ noise_fold: cosim
 	python3 benches/noise_fold_source.py --start $(NOISE_FOLD_START) --stop $(NOISE_FOLD_STOP) \
 	  --out build/noise_fold/input_noise.inc
 	$(call tt_record,$(DEMOD_CONFIG),noise_fold,noise_fold,--at tstop=$(NOISE_FOLD_STOP))
+
+# block supply currents at tt and the chopper phases' non-overlap at the three
+# corners, the figures of the README's block table
+.PHONY: block_currents phasegen_overlap
+
+block_currents:
+	$(call tt_record,$(CHANNEL_RECORDS_CONFIG),block_currents,block_currents,)
+
+comma := ,
+
+phasegen_overlap:
+	$(call corner_record,$(CHANNEL_RECORDS_CONFIG),phasegen_overlap,tt$(comma)ss_cold$(comma)ff_hot,phasegen_overlap,)
