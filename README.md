@@ -91,16 +91,16 @@ The bias is constant-gm, so its sinks move with the corner (0.72 uA at ss_cold, 
 
 ## Calibration
 
-rtl/habchop_ctrl.sv divides clk by 16. chop is high for counts 0 to 7, sa for counts 5 and 6, sb for counts 13 and 14, bank toggles at count 15, and the strobe is high at count 10. Its reset is asynchronous while en or bias_ok is low, and every register clears to zero, which is the reset state (outputs that rest high are taken inverted). After the reset is released on clk, the sequence is:
+rtl/habchop_ctrl.sv divides clk by 16. chop is high for counts 0 to 7, sa for counts 2 to 6 and sb for counts 10 to 14, so each window spans the settled part of its half period and closes one clk period before the phase flips. bank toggles at count 15 and the strobe is high at count 9, outside the windows and the bank swaps. Its reset is asynchronous while en or bias_ok is low, and every register clears to zero, which is the reset state (outputs that rest high are taken inverted). In reset sa, sb and track are high, so the sampling bank's plates sit on stage 2's outputs and none floats at the DC operating point. After the reset is released on clk, the sequence is:
 
 | chopper period | action |
 |---|---|
-| 0 to 1 | detector off (det_on low), inp shorted to inn (short_in), both stages in reset, g20 forced, trim 100000 |
-| 2 | rst1 released, rst2 two clk periods later |
-| 4 to 21 | six bits, MSB first, three periods a bit, half cell on; a bit is kept while the comparator finds out at or below ref |
-| 22 | done, short_in low, det_on high, half off, g20 follows g60; the code is held until the next reset |
+| 0 to 1 | detector off (det_on low), inp shorted to inn (short_in), both stages in reset, g20 forced, trim 1000000, track high |
+| 2 | rst1 released, rst2 two clk periods later; track stays high through period 3, so each bank's first window tracks fully |
+| 4 to 17 | seven bits, MSB first, two periods a bit, half cell on; the strobe falls in the bit's second period at count 9 and the bit is decided at count 11; a bit is kept while the comparator finds out at or below ref |
+| 18 | done, short_in low, det_on high, half off, g20 follows g60; the code is held until the next reset |
 
-done rises 22 periods (1.1 ms) after the release. The first search after a reset always runs at 60 dB. Once done is high, a g60 that differs from the gain of the last search starts a new one at the end of the current chopper period: done falls (so the detector is off and the input shorted again), rst2 is pulsed for two clk periods, the code goes back to 100000, and the sequence repeats from period 2 at the new gain, with g20 following g60 throughout. done rises again 20 periods (1.0 ms) after the change is seen. An enable with g60 low therefore runs the 60 dB search and then the 40 dB one. In ngspice the logic runs in d_cosim, built by `ngspice vlnggen` from rtl/habchop_cosim.v, a wrapper with one input vector {g60, comp, bias_ok, en, clk} and one output vector.
+done rises 16 periods (0.8 ms) after the release, 0.906 ms after en. The first search after a reset always runs at 60 dB. With g60 low, the logic sees at the end of period 17 that the search ran at the other gain and restarts at once: rst2 is pulsed for two clk periods, the code goes back to 1000000, track is high again for two periods, and the sequence repeats from period 2 at 40 dB, so done and det_on rise exactly once, 1.706 ms after en. Once done is high, a g60 that differs from the gain of the last search starts a new search at the next count 15: done falls (so the detector is off and the input shorted again), and done rises again 16 periods later. trim_end rises with done when a search since the reset had all its decisions the same way, so its code is 0000000 or 1111111, and stays high until the next reset. In ngspice the logic runs in d_cosim, built by `ngspice vlnggen` from rtl/habchop_cosim.v, a wrapper with one input vector {g60, comp, bias_ok, en, clk} and one 21-bit output vector.
 
 ## Layout
 
