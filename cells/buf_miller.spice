@@ -18,9 +18,11 @@ xrd2 s2 sm vss sky130_fd_pr__res_high_po w=0.35 l=86.1 $ Rdeg
 xm1 tl inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=32 ad=47.85 as=47.85 pd=339.6 ps=339.6
 xm2 tr inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=32 ad=47.85 as=47.85 pd=339.6 ps=339.6
 
-* mirror load, diode on the inn side
-xp1 tl tr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-xp2 tr tr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+* mirror load, diode on the inn side. Its mismatch sets most of the buffer's
+* offset, which widens the pair's excursion over the trim range, so it is drawn
+* at four times the area of a W=20 L=2 pair.
+xp1 tl tr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
+xp2 tr tr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
 
 * output stage, 20 uA
 xp6 out tl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ 20 uA, set by the sink
