@@ -4,9 +4,9 @@ RECORDS_CONFIG := records/crossings.toml
 RECORDS_OUT    ?= build/records
 RECORDS_JOBS   ?= 3
 
-# The records stay on the schematic of stage 1 until they are rerun on its
-# extracted netlist; RECORDS_NETLIST= (empty) takes the layout where there is one.
-RECORDS_NETLIST ?= --schematic
+# The records simulate the extracted first stage; RECORDS_NETLIST=--schematic
+# takes the schematics instead.
+RECORDS_NETLIST ?=
 
 CROSSINGS      := ss_cold_rc_low ff_hot_low_vdd ff_hot_rc_high ss_cold_high_vdd
 BLOCK_BENCHES  := startup trim noise stage1_loops stage2_loops buffer_loop
