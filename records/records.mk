@@ -157,3 +157,15 @@ comma := ,
 
 phasegen_overlap:
 	$(call corner_record,$(CHANNEL_RECORDS_CONFIG),phasegen_overlap,tt$(comma)ss_cold$(comma)ff_hot,phasegen_overlap,)
+
+# the drift bench on five mismatch samples (and the nominal die), at tt
+.PHONY: drift_samples
+
+drift_samples: cosim
+	@mkdir -p $(RECORDS_OUT)
+	@status=0; \
+	/usr/bin/time -f "cpu_s = %U user + %S system, wall_s = %e" -o $(RECORDS_OUT)/drift_samples.time \
+	  $(SIGNOFF) sim $(CHANNEL_RECORDS_CONFIG) drift --corner tt --samples 5 -j 3 \
+	  --out $(RECORDS_OUT)/drift_samples > $(RECORDS_OUT)/drift_samples.log 2>&1 || status=$$?; \
+	cat $(RECORDS_OUT)/drift_samples.log $(RECORDS_OUT)/drift_samples.time; \
+	exit $$status
