@@ -14,9 +14,11 @@ xnt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=8.12 as=8.12 pd=58.0
 xrd1 s1 sm vss sky130_fd_pr__res_high_po w=0.35 l=86.1 $ Rdeg, sets the trim step
 xrd2 s2 sm vss sky130_fd_pr__res_high_po w=0.35 l=86.1 $ Rdeg
 
-* input pair, wide for weak inversion and headroom at ss_cold
-xm1 tl inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=32 ad=47.85 as=47.85 pd=339.6 ps=339.6
-xm2 tr inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=32 ad=47.85 as=47.85 pd=339.6 ps=339.6
+* input pair, wide for weak inversion and headroom at ss_cold. The seven-bit trim
+* moves inn to vmid - 194 mV at code 0, and W = 640 lowers Vgs by about 17 mV
+* against W = 320, which the tail sinks need there.
+xm1 tl inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=640 l=1 nf=64 ad=94.25 as=94.25 pd=668.9 ps=668.9
+xm2 tr inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=640 l=1 nf=64 ad=94.25 as=94.25 pd=668.9 ps=668.9
 
 * mirror load, diode on the inn side. Its mismatch sets most of the buffer's
 * offset, which widens the pair's excursion over the trim range, so it is drawn
