@@ -165,3 +165,27 @@ When the readout and offset windows were cut to one chopper period each, the rip
 ## Ripple at ss_cold moved with the readout window
 
 The stretch row ripple read 1.091 mV at ss_cold in the CI run of commit a0b8978 (window 1.25 to 1.35 ms) and 0.903 mV in that of commit ecf2ab0 (window 1.20 to 1.30 ms, no pad capacitance on clk). The step at each bank swap differs by about 0.1 mV from swap to swap, so the figure depends on which swaps the window holds. The cause of the spread between swaps was not isolated, and the row, which gates nothing, is now met with 7 % to spare at ff_hot.
+
+## Trim DAC units at L = 80 um had no model bin
+
+The first seven-bit cut drew each unit as a pfet_01v8_lvt of W = 1, L = 80 to push it toward strong inversion, and ngspice found no model, because the kit's bins stop at L = 20 um. The unit is now W = 4, L = 20.
+
+## Four times the unit area did not halve the unit's mismatch
+
+A pfet_01v8_lvt unit of W = 4, L = 20 at 15 nA spread by 2.24 % at ss_cold against 2.85 % for the six-bit unit (W = 1 at 25 nA), not half of it. The wider unit runs deeper in weak inversion, where gm/Id is highest, so its threshold mismatch costs more current. The unit is now a pfet_01v8 of the same size, whose threshold matches about twice as well in the kit, at 1.56 %.
+
+## Hand runs of the bandgap's spread read 5.8 % instead of 4.4 %
+
+The first runs of 40 bandgaps with mismatch were made without signoff's .spiceinit, as once before, and read an itrim spread of 5.8 % at ss_cold. With ngbehavior=hsa it is 4.4 %, which agrees with the trim DC bench's samples.
+
+## Enlarging the bandgap's itrim leg did nothing for the reference's spread
+
+The itrim leg's mirror at four times the area left the spread at 4.5 % at ss_cold, because the spread comes from the core. The error amplifier and the core sources at four times the area bring it to 2.7 %. The core is shared with bg_ok and the start-up, so it was left as it was, and the DAC's step is chosen to hold with 4.4 %.
+
+## Buffer input pair missed 100 mV of tail margin on one seed
+
+With seven bits at 3.0 uV the code range moves inn to vmid - 194 mV, and the buffer's own offset adds to it. The DC bench read 98.7 mV at ss_cold on sample 3 of 10. The mirror load, which set most of the 11 mV sigma of offset, is now four times the area (5.7 mV), and the pair is twice as wide, which lowers its Vgs by about 17 mV. The least margin over the same samples is now 119.8 mV.
+
+## A .dc sweep of the code was slower than a loop of .op runs
+
+Decoding a swept code voltage into the seven bits with B-sources and running one .dc took 112 s at ss_cold, against 80 s for the loop of 129 .op runs, with equal figures. Each .op falls back to gmin stepping after its direct Newton attempt fails, so the bench skips that attempt (option noopiter), which brings a run to about 65 s.
