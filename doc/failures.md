@@ -177,3 +177,27 @@ The first window resistors had 20 legs of 175 kOhm on each stage-2 output line (
 ## Tracked windows looked several percent off in the block deck
 
 The first block deck started its chopped stand-in for stage 1 at 2 us from an operating point with a static input and took the first two periods as tracked. Their held values read 2 to 6 % away from the settled value, because those windows saw stage 2 coming up from that operating point, not a release. The trapezoidal rule also left an error that alternated at every time step, several mV on the sampling switches' gates, the line nodes and the plates. A copy with the old demodulator alternated the same way, so it is not the window resistors. The deck now holds stage 2 in reset and releases it two clk periods into period 2, as the logic does, keeps track high through period 3, and integrates with Gear. The tracked windows then read within 0.10 to 0.13 % of the settled value at the three corners.
+
+## Trim DAC units at L = 80 um had no model bin
+
+The first seven-bit cut drew each unit as a pfet_01v8_lvt of W = 1, L = 80 to push it toward strong inversion, and ngspice found no model, because the kit's bins stop at L = 20 um. The unit is now W = 4, L = 20.
+
+## Four times the unit area did not halve the unit's mismatch
+
+A pfet_01v8_lvt unit of W = 4, L = 20 at 15 nA spread by 2.24 % at ss_cold against 2.85 % for the six-bit unit (W = 1 at 25 nA), not half of it. The wider unit runs deeper in weak inversion, where gm/Id is highest, so its threshold mismatch costs more current. The unit is now a pfet_01v8 of the same size, whose threshold matches about twice as well in the kit, at 1.56 %.
+
+## Hand runs of the bandgap's spread read 5.8 % instead of 4.4 %
+
+The first runs of 40 bandgaps with mismatch were made without signoff's .spiceinit, as once before, and read an itrim spread of 5.8 % at ss_cold. With ngbehavior=hsa it is 4.4 %, which agrees with the trim DC bench's samples.
+
+## Enlarging the bandgap's itrim leg did nothing for the reference's spread
+
+The itrim leg's mirror at four times the area left the spread at 4.5 % at ss_cold, because the spread comes from the core. The error amplifier and the core sources at four times the area bring it to 2.7 %. The core is shared with bg_ok and the start-up, so it was left as it was, and the DAC's step is chosen to hold with 4.4 %.
+
+## Buffer input pair missed 100 mV of tail margin on one seed
+
+With seven bits at 3.0 uV the code range moves inn to vmid - 194 mV, and the buffer's own offset adds to it. The DC bench read 98.7 mV at ss_cold on sample 3 of 10. The mirror load, which set most of the 11 mV sigma of offset, is now four times the area (5.7 mV), and the pair is twice as wide, which lowers its Vgs by about 17 mV. The least margin over the same samples is now 119.8 mV.
+
+## A .dc sweep of the code was slower than a loop of .op runs
+
+Decoding a swept code voltage into the seven bits with B-sources and running one .dc took 112 s at ss_cold, against 80 s for the loop of 129 .op runs, with equal figures. Each .op falls back to gmin stepping after its direct Newton attempt fails, so the bench skips that attempt (option noopiter), which brings a run to about 65 s.
