@@ -2,6 +2,8 @@
 
 model/habchop_model.py writes the channel as a handful of equations: the gain of both stages from their capacitors and loop gains, the demodulator's hold, the trim step and span, the offsets that the calibration sees, the ripple and the noise. It reads its parameters from a JSON file that the command bench `model` (benches/model.py) writes at one corner, from block runs through the PDK header and the netlists that `signoff` supplies. The bench then runs its own short transistor run of the signal path and prints `gain_error_db`, the distance between the two gains, which the specification holds to 0.3 dB at every corner.
 
+The block, switch and path runs are plain decks under benches/model (blocks.sp, switches.sp, path.sp). Each includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST as signoff sets them, $MODEL_CELLS for the cells the netlist lacks, and a few files that benches/model.py writes into the run folder for the parts that depend on the netlist (the copies of the switches on the summing nodes, their probes and the hold windows' measures), reached as $MODEL_PARTS, $MODEL_OP, $MODEL_DRIVE, $MODEL_READS and $MODEL_SWEEPS. With those variables set to the files of a run folder, each deck runs by hand with `ngspice -b`.
+
 The model refuses a parameter file that is missing, is not JSON, lacks a key or holds a value that is not a number, with a message and exit code 1. The bench stops the same way when a simulation, a measure or a netlist read fails, or when a parameter leaves its sane range.
 
 ## Gain
@@ -24,7 +26,7 @@ The channel's gain is G1 G2 Ghold. For the extracted first stage at tt this is 4
 
 ## Trim, offset, ripple and noise
 
-A code step moves two DAC units from one side of the buffer's input pair to the other. The bench measures the unit current (the DAC's steered current over its unit count) and the transresistance from tl to out in unity gain, so the step at the input is 2 Iunit Rtrim / G, and each range end is 31.5 steps.
+A code step moves two DAC units from one side of the buffer's input pair to the other. The bench measures the unit current (the DAC's steered current over its unit count) and the transresistance from tl to out in unity gain, so the step at the input is 2 Iunit Rtrim / G, and each range end is 63.5 steps of the seven-bit DAC.
 
 The offsets are referred to the input by G:
 
@@ -33,13 +35,21 @@ The offsets are referred to the input by G:
 | injection offset | Cbottom (vref - vcm) / Cbank | the bank's bottom-plate charge, the same in both banks |
 | buffer offset, sigma | sqrt(2 sVpair^2 + Rtrim^2 (2 gmload^2 sVload^2 + 2 gmtail^2 sVtail^2)) | mirror and split tails act as currents through the degeneration |
 | comparator offset, sigma | sqrt(2 sVpre^2 + 2 sVlatch^2 / Apre^2) | preamplifier pair, and the latch pair behind its gain |
-| DAC unit, sigma | gm / I sVunit | each unit of W/L 1/20 on its own |
+| DAC unit, sigma | gm / I sVunit | each unit of W/L 4/20 on its own |
 
 Each sV is the kit's threshold matching constant over the root of the device's area, read from the PDK's global model file that the header includes. The devices are found by their nets in the cells' schematics, and their gm comes from the block run's operating point.
 
 The ripple is the step at out when a bank's top plates, which left stage 2's positive output at vcm plus half the signal, meet out at vref plus the whole signal, before the buffer recovers: Ctop |vref - vcm + u/2| / (Cload + Ctop). It recurs once a period and decays with the buffer's closed-loop time constant, which sets its lines.
 
-The noise at the input is the OTA's own noise times the first stage's noise gain Ctot / Cin. Its white floor and 1/f corner come from a .noise run of ota_fc (the density at 100 kHz, and the excess at 100 Hz). A held value is half the difference of two samples half a period apart, each carrying the first stage's noise over pi/2 times its closed-loop bandwidth. The white part adds in power, and the 1/f part passes the difference as sin^2(pi f T / 2). This is the noise that every comparator decision sees. Devices are silent in the transient, so the channel bench cannot show it.
+The noise at the input is the OTA's own noise times the first stage's noise gain Ctot / Cin. Its white floor and 1/f corner come from a .noise run of ota_fc (the density at 100 kHz, and the excess at 100 Hz). Devices are silent in the transient, so the channel bench cannot show what the held output carries, and the model works it out. Each hold capacitor samples its phase through the window resistors for Tw (five clk periods, read from the logic's SA and SB counts) and starts from what it held two periods before, so each sample keeps beta = exp(-Tw / RC) of the old value. A sample sees the input noise S(f) through both stages' band limits H1 and H2 (single poles at beta times the OTA's gain-bandwidth) and the window's kernel
+
+    |K(f)|^2 = |1 - beta exp(j 2 pi f Tw)|^2 / (1 + (2 pi f RC)^2)
+
+The white density that the held output carries at low frequency, referred to the input, is
+
+    S_held = T var_new / (1 - beta)^2,   var_new = integral of S_white |H1 H2|^2 |K|^2 df
+
+and held_noise_ratio is its root over the first stage's white floor. With RC going to zero this is the point sample's sqrt(Bn T), 3.6 at tt for the landed channel before the window resistors, and with RC large against Tw it falls towards sqrt(T / (2 Tw)) = 1.26. A comparator decision sees half the difference of the A and B samples half a period apart, so the 1/f part passes sin^2(pi f T / 2), and the bank memory adds 1 / |1 - beta exp(-j 4 pi f T)|^2. Its rms, with the preamplifier's noise over the channel gain, is decision_noise_uv. RC is measured on a block run of sh_demod: bank 0 samples phase A with track low, and the series impedance of that loop, driven differentially at 10 kHz, gives R and C.
 
 ## Parameters
 
@@ -54,7 +64,9 @@ The noise at the input is the OTA's own noise times the first stage's noise gain
 | OTA white noise and 1/f corner | .noise of the same OTA |
 | bank capacitance, bottom-plate, top-plate and xn capacitance | .ac of sh_demod with bank 0 in hold, driven from out, then from xn, then with the bank open |
 | buffer gain and gain-bandwidth | .ac of buf_miller in open loop with 10 pF |
-| trim transresistance | .ac of buf_miller in unity gain with a test current into tl, DAC at 100000 with the half cell on |
+| trim transresistance | .ac of buf_miller in unity gain with a test current into tl, DAC at 1000000 with the half cell on |
+| window RC of the demodulator | .ac of sh_demod with bank 0 sampling phase A through its window resistors, track low |
+| window length | SA_FIRST, SA_LAST, SB_FIRST and SB_LAST of rtl/habchop_ctrl.sv, times the clk period |
 | DAC unit current and gm | .op and .ac of trim_dac (steered current, and the reference diode's conductance) |
 | preamplifier gain and noise | .ac and .noise of comp_pre on the latch's inputs |
 | threshold matching constants | the kit's global model file |
@@ -79,7 +91,7 @@ The same runs print the trim step and span (4.87 and 153.3 uV at tt, 4.92 and 15
 
 ## Output spectra
 
-`make model-spectra` reads the parameter file of a model bench run at tt (by default `signoff sim signoff/habchop.toml model --corner tt --samples 0 --out build/model/tt`, made when it is missing) and draws doc/model_spectra.png. The figures below are from the run of 2026-12-22 above (model, parameters from the extracted first stage at tt).
+`make model-spectra` reads the parameter file of a model bench run at tt (by default `signoff sim signoff/habchop.toml model --corner tt --samples 0 --out build/model/tt`, made when it is missing) and draws doc/model_spectra.png. The figures below are from the run at commit 7dc0fc9 (model, parameters from the extracted first stage and the schematics of the other blocks at tt).
 
 ![output spectra](model_spectra.png)
 
@@ -87,30 +99,33 @@ The same runs print the trim step and span (4.87 and 153.3 uV at tt, 4.92 and 15
 |---|---|
 | white noise at the input, OTA times the noise gain | 23.8 nV/rtHz |
 | 1/f corner | 3.2 kHz |
-| noise bandwidth of the first stage | 328 kHz |
+| window RC of the demodulator, window | 6.67 us, 15.6 us (beta 0.096) |
+| held-output white density over the floor | 1.42 |
 | without chopping, at out, 10 Hz and 100 Hz | 433 and 139 uV/rtHz |
-| held output, at out, below 1 kHz | 99 uV/rtHz |
+| held output, at out, below 1 kHz | 34 uV/rtHz |
 | ripple lines at 20 kHz to 180 kHz, at out | 10 uV peak each |
 
-Chopping removes the 1/f rise, which would reach 433 uV/rtHz at out at 10 Hz. The held output is flat at 99 uV/rtHz, about four times the white floor, because the sample-and-hold folds the first stage's 328 kHz of noise into its 20 kHz of sample rate. The ripple's step of 1.2 mV lasts only the buffer's time constant of 0.21 us, so its lines are small and flat.
+Chopping removes the 1/f rise, which would reach 433 uV/rtHz at out at 10 Hz. The held output is flat at 34 uV/rtHz, 1.42 times the white floor, because each hold capacitor averages its half period through the window RC instead of taking a point sample of the stages' whole noise bandwidth (3.6 times the floor before, on the same model). The ripple's step of 1.2 mV lasts only the buffer's time constant, so its lines are small and flat.
 
 ## Calibration over mismatch draws
 
-`make model-mc` reads the same parameter file and runs the power-up calibration over 1,000 draws with seeds 1 to 1000. Each draw takes the offset before trim from the injection offset and a buffer offset, every one of the 64 DAC units from its own mismatch, and a comparator offset, all with the sigmas above. The search is the logic's: six bits MSB first with the half cell on, a bit kept while out is at or below ref, and the half cell off after the last bit. It runs once with the decision noise and once without it, as the transient sees it.
+`make model-mc` reads the same parameter file and runs the power-up calibration over 1,000 draws with seeds 1 to 1000. Each draw takes the offset before trim from the injection offset and a buffer offset, every one of the 128 DAC units from its own mismatch, and a comparator offset, all with the sigmas above. The search is the logic's: seven bits MSB first with the half cell on, a bit kept while out is at or below ref, and the half cell off after the last bit. It runs once with the decision noise (3.3 uV rms at the input, one independent draw for each bit) and once without it, as the transient sees it.
 
 ![offset after trim](model_offset_after_trim.png)
 
-| figure (input-referred, model at tt) | with decision noise | without |
+| figure (input-referred, model at tt, commit 7dc0fc9) | with decision noise | without |
 |---|---|---|
-| offset before trim, sigma and worst | 15.0 and 50.0 uV | 15.0 and 50.0 uV |
-| codes found | 21 to 43 | 22 to 42 |
-| offset after trim, sigma | 8.0 uV | 1.9 uV |
-| offset after trim, worst | 34.0 uV | 6.5 uV |
-| yield against the specification's 20 uV | 98.9 % | 100 % |
+| offset before trim, sigma and worst | 9.5 and 29.8 uV | 9.5 and 29.8 uV |
+| codes found | 54 to 75 | 54 to 74 |
+| offset after trim, sigma | 3.1 uV | 1.5 uV |
+| offset after trim, worst | 9.4 uV | 5.2 uV |
+| yield against the specification's 20 uV | 100 % | 100 % |
 
-Without noise, the model agrees with the channel bench's mismatch run (offset before trim between -17.1 and +25.9 uV, after trim at most 4.6 uV over 10 seeds, clean-clone CI run of commit a0b8978). With the 9.8 uV of noise that each decision sees, 11 of the 1,000 draws end outside 20 uV. The search decides every bit from a single strobe, so the noise of one held value goes straight into the code.
+Every draw ends within 20 uV with the decision noise counted, and the worst at 9.4 uV, against at least 99.9 % and at most 15 uV. The same record on the six-bit channel with its point-sampling demodulator read 98.9 % and 34.0 uV, with 9.8 uV of decision noise. Two things moved it: the held output's noise fell to a third, and the buffer's offset (now 5.7 mV sigma at out, from the larger mirror load) and the smaller step leave less to trim.
 
-## Planted fault
+## Planted faults
+
+tests/faults/window_resistor_bypassed.patch swaps the gates of the bypass switch across the inp line's window resistor, so it conducts whenever track is low. The model's block run of the sampling loop then reads an RC of 2.58 us at ff_hot in place of 5.37 us, and held_noise_ratio reads 1.97 against at most 1.6 (`signoff sim signoff/habchop.toml model --corner ff_hot --samples 0` on a patched clone of commit 1ee510e).
 
 tests/faults/cf2_unit_doubled.patch draws the fixed Cf2 unit of stage 2 at twice its area (9.79 um on a side). Stage 2 is simulated from its schematic, so the patch reaches every bench. `signoff run CONFIG --only faults` on 2026-12-22, where CONFIG holds only the corners, the model bench, the project row model_gain_predicted (59 to 61 dB) and the fault, ran the row on a clean copy (60.05 to 60.09 dB) and on the patched one:
 
