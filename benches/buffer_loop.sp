@@ -15,14 +15,15 @@ rchop low_src chop 1k
 rsa low_src sa 1k
 rsb low_src sb 1k
 rbank low_src bank 1k
-xphase vdd 0 chop sa sb bank c1 c1b c2 c2b sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b phasegen
+rtrack low_src track 1k
+xphase vdd 0 chop sa sb bank track c1 c1b c2 c2b sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b tk tkb phasegen
 
 * demodulator with its inputs at the stage-2 common mode
-xdemod vdd 0 vcm vcm xc out sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b sh_demod
+xdemod vdd 0 vcm vcm xc out sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b tk tkb sh_demod
 
 * buffer with the DAC at mid code
 xbuf vdd 0 vmid xb out ib_buf tl tr buf_miller
-xdac vdd 0 vdd 0 0 0 0 0 0 itrim tl tr trim_dac
+xdac vdd 0 vdd 0 0 0 0 0 0 0 itrim tl tr trim_dac
 cload out 0 10p
 
 * The held charge sets xc in the real circuit. The inductor only gives the

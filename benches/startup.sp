@@ -23,7 +23,7 @@ xl6 ib6 ib6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58
 
 * trim DAC reference diode
 vit itrim_meter itm 0
-xlt itrim itrim itm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 nf=40 ad=5.945 as=5.945 pd=47 ps=47
+xlt itrim itrim itm vdd sky130_fd_pr__pfet_01v8 w=260 l=20 nf=65 ad=37.7 as=37.7 pd=278 ps=278 $ the DAC's 65 diode units
 
 * bias_ok and bg_ok wires
 cwok bias_ok 0 5f $ wire load

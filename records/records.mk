@@ -4,9 +4,9 @@ RECORDS_CONFIG := records/crossings.toml
 RECORDS_OUT    ?= build/records
 RECORDS_JOBS   ?= 3
 
-# The records stay on the schematic of stage 1 until they are rerun on its
-# extracted netlist; RECORDS_NETLIST= (empty) takes the layout where there is one.
-RECORDS_NETLIST ?= --schematic
+# The records simulate the extracted first stage; RECORDS_NETLIST=--schematic
+# takes the schematics instead.
+RECORDS_NETLIST ?=
 
 CROSSINGS      := ss_cold_rc_low ff_hot_low_vdd ff_hot_rc_high ss_cold_high_vdd
 BLOCK_BENCHES  := startup trim noise stage1_loops stage2_loops buffer_loop
@@ -146,3 +146,27 @@ noise_fold: cosim
 	python3 benches/noise_fold_source.py --start $(NOISE_FOLD_START) --stop $(NOISE_FOLD_STOP) \
 	  --out build/noise_fold/input_noise.inc
 	$(call tt_record,$(DEMOD_CONFIG),noise_fold,noise_fold,--at tstop=$(NOISE_FOLD_STOP))
+
+# block supply currents at tt and the chopper phases' non-overlap at the three
+# corners, the figures of the README's block table
+.PHONY: block_currents phasegen_overlap
+
+block_currents:
+	$(call tt_record,$(CHANNEL_RECORDS_CONFIG),block_currents,block_currents,)
+
+comma := ,
+
+phasegen_overlap:
+	$(call corner_record,$(CHANNEL_RECORDS_CONFIG),phasegen_overlap,tt$(comma)ss_cold$(comma)ff_hot,phasegen_overlap,)
+
+# the drift bench on five mismatch samples (and the nominal die), at tt
+.PHONY: drift_samples
+
+drift_samples: cosim
+	@mkdir -p $(RECORDS_OUT)
+	@status=0; \
+	/usr/bin/time -f "cpu_s = %U user + %S system, wall_s = %e" -o $(RECORDS_OUT)/drift_samples.time \
+	  $(SIGNOFF) sim $(CHANNEL_RECORDS_CONFIG) drift --corner tt --samples 5 -j 3 \
+	  --out $(RECORDS_OUT)/drift_samples > $(RECORDS_OUT)/drift_samples.log 2>&1 || status=$$?; \
+	cat $(RECORDS_OUT)/drift_samples.log $(RECORDS_OUT)/drift_samples.time; \
+	exit $$status

@@ -166,6 +166,10 @@ When the readout and offset windows were cut to one chopper period each, the rip
 
 The stretch row ripple read 1.091 mV at ss_cold in the CI run of commit a0b8978 (window 1.25 to 1.35 ms) and 0.903 mV in that of commit ecf2ab0 (window 1.20 to 1.30 ms, no pad capacitance on clk). The step at each bank swap differs by about 0.1 mV from swap to swap, so the figure depends on which swaps the window holds. The cause of the spread between swaps was not isolated, and the row, which gates nothing, is now met with 7 % to spare at ff_hot.
 
+## KLU gave one bank a wrong held charge
+
+A copy of the channel bench that differed only in inert parts read 300.37 mV at tt against 322.02 mV, because under `.options klu` the voltage across bank 1's hold capacitors jumped by millivolts in single time steps while both its plates saw only off switches and the buffer's gate. KLU keeps the pivot order that it chose at the DC operating point, where bank 1's plates floated, and reuses it once they conduct. With the default sparse solver the copy and the bench agree in every period, so the bench's earlier figures were right by chance. Every deck now runs the default solver, and the logic holds sa and sb high in reset, so the sampling bank's plates sit on stage 2's outputs at the operating point. The channel run at tt (`signoff sim signoff/habchop.toml channel --corner tt --samples 0`, three runs at once on this 8-core machine, commit c02aa91) took 152 s of CPU a run with KLU and 215 s without it.
+
 ## Window resistor with no margin on the step answer
 
 The first window resistors had 20 legs of 175 kOhm on each stage-2 output line (3.5 MOhm). The demodulator's block deck (benches/demod_window.sp) read an RC of 8.95 us at ss_cold, so each capacitor kept beta = 0.1745 of its old value against at most 0.178 for 0.1 % of a step within 8 periods. The legs are now 165 kOhm (3.3 MOhm a line), which gives 7.05 us and beta = 0.109 at tt, 8.54 us and 0.160 at ss_cold, and 5.80 us and 0.068 at ff_hot.
@@ -173,6 +177,30 @@ The first window resistors had 20 legs of 175 kOhm on each stage-2 output line (
 ## Tracked windows looked several percent off in the block deck
 
 The first block deck started its chopped stand-in for stage 1 at 2 us from an operating point with a static input and took the first two periods as tracked. Their held values read 2 to 6 % away from the settled value, because those windows saw stage 2 coming up from that operating point, not a release. The trapezoidal rule also left an error that alternated at every time step, several mV on the sampling switches' gates, the line nodes and the plates. A copy with the old demodulator alternated the same way, so it is not the window resistors. The deck now holds stage 2 in reset and releases it two clk periods into period 2, as the logic does, keeps track high through period 3, and integrates with Gear. The tracked windows then read within 0.10 to 0.13 % of the settled value at the three corners.
+
+## Trim DAC units at L = 80 um had no model bin
+
+The first seven-bit cut drew each unit as a pfet_01v8_lvt of W = 1, L = 80 to push it toward strong inversion, and ngspice found no model, because the kit's bins stop at L = 20 um. The unit is now W = 4, L = 20.
+
+## Four times the unit area did not halve the unit's mismatch
+
+A pfet_01v8_lvt unit of W = 4, L = 20 at 15 nA spread by 2.24 % at ss_cold against 2.85 % for the six-bit unit (W = 1 at 25 nA), not half of it. The wider unit runs deeper in weak inversion, where gm/Id is highest, so its threshold mismatch costs more current. The unit is now a pfet_01v8 of the same size, whose threshold matches about twice as well in the kit, at 1.56 %.
+
+## Hand runs of the bandgap's spread read 5.8 % instead of 4.4 %
+
+The first runs of 40 bandgaps with mismatch were made without signoff's .spiceinit, as once before, and read an itrim spread of 5.8 % at ss_cold. With ngbehavior=hsa it is 4.4 %, which agrees with the trim DC bench's samples.
+
+## Enlarging the bandgap's itrim leg did nothing for the reference's spread
+
+The itrim leg's mirror at four times the area left the spread at 4.5 % at ss_cold, because the spread comes from the core. The error amplifier and the core sources at four times the area bring it to 2.7 %. The core is shared with bg_ok and the start-up, so it was left as it was, and the DAC's step is chosen to hold with 4.4 %.
+
+## Buffer input pair missed 100 mV of tail margin on one seed
+
+With seven bits at 3.0 uV the code range moves inn to vmid - 194 mV, and the buffer's own offset adds to it. The DC bench read 98.7 mV at ss_cold on sample 3 of 10. The mirror load, which set most of the 11 mV sigma of offset, is now four times the area (5.7 mV), and the pair is twice as wide, which lowers its Vgs by about 17 mV. The least margin over the same samples is now 119.8 mV.
+
+## A .dc sweep of the code was slower than a loop of .op runs
+
+Decoding a swept code voltage into the seven bits with B-sources and running one .dc took 112 s at ss_cold, against 80 s for the loop of 129 .op runs, with equal figures. Each .op falls back to gmin stepping after its direct Newton attempt fails, so the bench skips that attempt (option noopiter), which brings a run to about 65 s.
 
 ## Burst recovery at ff_hot
 
