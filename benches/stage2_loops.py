@@ -76,9 +76,14 @@ xs2 {stage2_nodes} {cell}_probed
 vtap_p o2p o2p_tap dc 0
 vtap_n o2n_tap o2n dc 0
 
-* demodulator sampling capacitor, 1 pF across the outputs through its switches
-xnsp o2p hi_s sp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnsn o2n hi_s sn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* demodulator input: 3.3 MOhm of window resistor a line, its line node, and a
+* 1 pF sampling capacitor through its switches
+xrwp o2p wp 0 sky130_fd_pr__res_high_po w=0.35 l=3300
+xrwn o2n wn 0 sky130_fd_pr__res_high_po w=0.35 l=3300
+cw_wp wp 0 30f
+cw_wn wn 0 30f
+xnsp wp hi_s sp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnsn wn hi_s sn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 cw_sp sp 0 20f
 cw_sn sn 0 20f

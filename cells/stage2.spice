@@ -87,6 +87,10 @@ xprmn midn rst_b outp outp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.2
 xccmp outp vss sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pF
 xccmn outn vss sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pF
 
+* The demodulator's window resistors hide its sampling capacitor from the outputs,
+* so the differential loop gets its own load here to keep its phase margin.
+xcdiff outp outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
+
 xota vdd vss sump sumn outp outn cmc ib_ota ota_fc
 xcmfb vdd vss outp outn vcm cmc ib_cm cmfb
 
