@@ -14,7 +14,7 @@ habchop channel: detector to readout, calibration through the logic
 .param ten = 20u
 .param tzero = 0.9255m
 .param tsignal = 1.2255m
-.param tstop = 1.6255m
+.param tstop = 1.8255m
 .csparam tstop = {tstop}
 
 * supply
@@ -57,8 +57,8 @@ let code = 64*(v(xtop.t6) gt 0.8) + 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0
 meas tran t_done when v(done)=0.8 rise=1
 meas tran t_release when v(xtop.rst1)=0.8 fall=1
 let cal_ms = (t_done - 20u) * 1e3
-meas tran code_end find code at=1.62m
-meas tran range_end find v(trim_end) at=1.62m
+meas tran code_end find code at=1.82m
+meas tran range_end find v(trim_end) at=1.82m
 
 * offset before the search, in the second period of the first bit before its
 * decision, where the code is 1000000 with the half cell on and the DAC is balanced
@@ -70,14 +70,14 @@ meas tran v_before find dout at=$&t_before
 * each capacitor keeps a share beta of its old value at every sample. Each window
 * spans two periods, so it holds one swap of each bank. The offset window holds
 * periods 22 and 23, the fifth and sixth after the detector is connected at 0 V,
-* and the readout window periods 30 and 31, the seventh and eighth after the
-* source steps to 0.32 mV, where the held output is within (beta^3 + beta^4) / 2
-* of its final value (0.3 % at ss_cold).
+* and the readout window periods 34 and 35, the eleventh and twelfth after the
+* source steps to 0.32 mV. The two banks then differ by beta^5 - beta^6 of the
+* step (0.03 mV at ss_cold), which the ripple would otherwise count.
 meas tran v_zero avg dout from=1.1255m to=1.2255m
-meas tran v_read avg dout from=1.5255m to=1.6255m
-meas tran v_max max dout from=1.5255m to=1.6255m
-meas tran v_min min dout from=1.5255m to=1.6255m
-meas tran i_avg avg i(vsup) from=1.5255m to=1.6255m
+meas tran v_read avg dout from=1.7255m to=1.8255m
+meas tran v_max max dout from=1.7255m to=1.8255m
+meas tran v_min min dout from=1.7255m to=1.8255m
+meas tran i_avg avg i(vsup) from=1.7255m to=1.8255m
 
 let gain_lin = (v_read - v_zero) / 0.32m
 let readout_mv = v_read * 1e3

@@ -14,7 +14,7 @@ habchop channel with the detector's channel resistance read from a replica
 .param ten = 20u
 .param tzero = 0.9255m
 .param tsignal = 1.2255m
-.param tstop = 1.6255m
+.param tstop = 1.8255m
 .csparam tstop = {tstop}
 
 * supply
@@ -61,7 +61,7 @@ let code = 64*(v(xtop.t6) gt 0.8) + 32*(v(xtop.t5) gt 0.8) + 16*(v(xtop.t4) gt 0
 meas tran t_done when v(done)=0.8 rise=1
 meas tran t_release when v(xtop.rst1)=0.8 fall=1
 let cal_ms = (t_done - 20u) * 1e3
-meas tran code_end find code at=1.62m
+meas tran code_end find code at=1.82m
 
 * offset before the search, in the second period of the first bit before its
 * decision, where the code is 1000000 with the half cell on and the DAC is balanced
@@ -70,11 +70,11 @@ meas tran v_before find dout at=$&t_before
 
 * offset with the source at 0, then readout, in the channel bench's windows
 meas tran v_zero avg dout from=1.1255m to=1.2255m
-meas tran v_read avg dout from=1.5255m to=1.6255m
-meas tran v_max max dout from=1.5255m to=1.6255m
-meas tran v_min min dout from=1.5255m to=1.6255m
-meas tran i_avg avg i(vsup) from=1.5255m to=1.6255m
-meas tran i_rep avg i(vrep_d) from=1.5255m to=1.6255m
+meas tran v_read avg dout from=1.7255m to=1.8255m
+meas tran v_max max dout from=1.7255m to=1.8255m
+meas tran v_min min dout from=1.7255m to=1.8255m
+meas tran i_avg avg i(vsup) from=1.7255m to=1.8255m
+meas tran i_rep avg i(vrep_d) from=1.7255m to=1.8255m
 
 let gain_lin = (v_read - v_zero) / 0.32m
 let readout_mv = v_read * 1e3

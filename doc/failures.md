@@ -213,3 +213,7 @@ With the sampling capacitor behind 3.3 MOhm a line, stage 2's outputs carry no d
 ## Stage 2 lost its differential margin behind the window resistors
 
 The stage-2 loop bench loaded the outputs with the old demodulator's 1 pF sampling capacitor directly. Behind 3.3 MOhm of window resistor a line, that capacitor no longer loads the outputs at the loop's crossover, and a copy of the bench with the real input of the demodulator read 43.3, 39.4 and 43.7 degrees at tt, ss_cold and ff_hot at the 0 dB setting. The bench now loads stage 2 with the demodulator's input as it is (window resistor, line node, switch and capacitor), and stage 2 carries 1 pF of MIM across its outputs, which brings the worst differential margin back to 60.3 degrees at ss_cold (`signoff sim signoff/habchop.toml stage2_loops --corner tt,ss_cold,ff_hot --samples 0`, schematic).
+
+## The ripple counted the banks' settling
+
+With the averaging windows, the channel bench first read its output over the seventh and eighth periods after the source's step, where one bank has taken three samples of the new level and the other four. Their held values then differ by (beta^3 - beta^4) of the 320 mV step, about 1.1 mV at ss_cold, and the ripple row read 1.33 mV there (0.995 mV at tt, 1.77 mV at the crossing ff, 1.98 V, 85 C with res and cap high, where beta is largest). The readout window now holds the eleventh and twelfth periods after the step, where the banks differ by 0.03 mV at ss_cold, at the cost of 0.2 ms more in every channel run.
