@@ -1,10 +1,10 @@
 # habchop datasheet
 
-habchop reads out an antenna-coupled NMOS plasma-wave detector on SKY130. The detector's DC response, a few hundred microvolts, is chopped at 20 kHz, amplified by two capacitive-feedback stages (40 dB, then 20 or 0 dB), demodulated by a two-bank sample-and-hold and driven onto 10 pF by a Miller buffer, so out sits at ref plus 1000 (or 100) times the input. At every enable the channel disconnects the detector, shorts its own input and runs a 6-bit successive-approximation search on a trim current in the buffer's input pair, until out sits on ref. Offset and drift of the amplifiers are thereby removed to within half a trim step, 2.4 uV at the input at 60 dB.
+habchop reads out an antenna-coupled NMOS plasma-wave detector on SKY130. The detector's DC response, a few hundred microvolts, is chopped at 20 kHz, amplified by two capacitive-feedback stages (40 dB, then 20 or 0 dB), demodulated by a two-bank sample-and-hold and driven onto 10 pF by a Miller buffer, so out sits at ref plus 1000 (or 100) times the input. At every enable the channel disconnects the detector, shorts its own input and runs a 7-bit successive-approximation search on a trim current in the buffer's input pair, until out sits on ref. On a noiseless die this leaves the offset within half a trim step (1.5 uV at the input at 60 dB) plus the comparator's offset over the gain. Each decision also sees the held output's noise, 3.3 uV rms at the input at tt in the model, so over 1,000 model draws the offset after trim has a sigma of 3.1 uV and a worst of 9.4 uV (see Offset over mismatch and noise).
 
 ![output during calibration and after a gain change](channel_transient.png)
 
-The plot is the gain-change record at tt (`make gain_switch`, 2026-12-22, extracted first stage), drawn by doc/plots.py: the 60 dB search, the readout, g60 falling at 1.6 ms and the 40 dB search.
+The plot is the gain-change record at tt (`make gain_switch`, commit 477b049, extracted first stage), drawn by doc/plots.py on the earlier six-bit design with its point-sampling demodulator: the 60 dB search, the readout, g60 falling at 1.6 ms and the 40 dB search. It was not redrawn on this design.
 
 ## Ports
 
@@ -19,6 +19,7 @@ The plot is the gain-change record at tt (`make gain_switch`, 2026-12-22, extrac
 | out | output | ref plus the amplified input |
 | ref | output | the reference for out, at half the supply |
 | done | output | high once a calibration has finished |
+| trim_end | output | high with done when a search since the last reset ran into a range end of the trim (code 0000000 or 1111111), held until the next reset |
 
 ## Operating conditions
 
@@ -34,20 +35,22 @@ The plot is the gain-change record at tt (`make gain_switch`, 2026-12-22, extrac
 
 ## Calibration
 
-The logic divides clk by 16 into the chopper phases, the two sample windows of the demodulator, the bank swap and the comparator strobe. Its reset is asynchronous and lasts while en or bias_ok is low, and bias_ok waits for the bias current, the bandgap and a supply above about 1.5 V. In reset the detector is off, the input is shorted, both stages are held in reset and the code is 100000. After the reset is released on clk:
+The logic divides clk by 16 into the chopper phases, the two sample windows of the demodulator (counts 2 to 6 and 10 to 14), the bank swap and the comparator strobe (count 9). Its reset is asynchronous and lasts while en or bias_ok is low, and bias_ok waits for the bias current, the bandgap and a supply above about 1.5 V. In reset the detector is off, the input is shorted, both stages are held in reset, the code is 1000000, and track keeps each window's resistor bypassed. After the reset is released on clk:
 
 | chopper period (50 us) | what happens |
 |---|---|
 | 0 to 1 | detector off, input shorted, both stages in reset, gain forced to 60 dB |
-| 2 | stage 1 leaves reset, stage 2 two clk periods later |
-| 4 to 21 | six bits, MSB first, three periods a bit, with the half-step cell on; a bit is kept while the comparator finds out at or below ref |
-| 22 | done rises, the detector is connected, the half-step cell goes off and the gain follows g60 |
+| 2 | stage 1 leaves reset, stage 2 two clk periods later; each bank's first window after the release tracks fully (through period 3) |
+| 4 to 17 | seven bits, MSB first, two periods a bit, with the half-step cell on; a bit is kept while the comparator finds out at or below ref |
+| 18 | done rises, the detector is connected, the half-step cell goes off and the gain follows g60 |
 
-done rises 1.106 ms after en (22 periods and the two clk periods of the synchroniser). The code is held until the next reset, so the integrator re-enables the channel to calibrate again, for example after a large change of temperature.
+done rises 0.906 ms after en (16 periods from the release and the synchroniser). The code is held until the next reset, so the integrator re-enables the channel to calibrate again, for example after a large change of temperature.
 
-The first search after a reset always runs at 60 dB. Once done is high, a g60 that differs from the gain of the last search starts a new search at the end of the chopper period: done falls, the detector is disconnected and the input shorted, stage 2 is reset for two clk periods, the code returns to 100000, and the sequence repeats from period 2 at the new gain. done rises again 1.03 ms after the change of g60. An enable with g60 low therefore ends after about 2.1 ms, with a 60 dB search followed by a 40 dB one. Note that the trim step referred to the input is ten times larger at 40 dB (about 49 uV), so the 40 dB mode reaches a residual offset of up to about 25 uV plus what the 60 dB figures show.
+The first search after a reset always runs at 60 dB. With g60 low at enable the 40 dB search follows at once, and done and det_on rise exactly once, 1.706 ms after en. Once done is high, a g60 that differs from the gain of the last search starts a new search at the end of the chopper period: done falls, the detector is disconnected and the input shorted, stage 2 is reset for two clk periods, the code returns to 1000000, and done rises again 0.8 ms later.
 
-Readings of out are valid from two chopper periods after done rises. Until then the held output still carries samples taken before the detector was connected.
+A search whose decisions all went the same way may have run off a range end, so trim_end rises with done and stays high until the next reset. A die whose offset falls within the end code's own step raises it too, and its residual is then inside the offset row. Note that with g60 low at enable a range end in the 60 dB search raises trim_end even if the 40 dB search lands inside its range.
+
+The held output settles geometrically after a change at the input: each sample keeps a share beta of the old one (0.10 at tt, 0.16 at ss_cold, model bench), so readings of out are within 0.1 % of a step at the input 8 periods (0.4 ms) after it at ss_cold (demodulator block deck, doc/demodulator.md). The channel bench reads the offset from the fifth period after done and the output from the eleventh period after the source's step.
 
 ## Results
 
@@ -81,57 +84,44 @@ The logic draws 1.05 uW at 320 kHz (OpenSTA on the routed netlist with its own a
 
 ![gain at the 60 dB setting over the corners](gain_corners.png)
 
+## Trim over mismatch
+
+The DAC is seven bits of pfet_01v8 units of W/L 4/20, 15.2 nA each at tt, steering current between the two sides of the buffer's input pair (doc/trim_dac.md has the arithmetic). Over the kit's mismatch the bandgap's reference moves by about 4.4 % sigma and each unit by 1.6 %, so the nominal step of 3.0 uV leaves room for both at 3 sigma: the largest step stays below 5.0 uV and the smaller range end above 150 uV. A DC bench of the output stage (buffer, DAC and references, every code by .op, referred to the input by the path gain that the trim bench measures) carries 10 mismatch samples at ss_cold and ff_hot in CI, each held to its limit, with the buffer's least margin over the whole code range (figures in Results).
+
 ## The 40 dB mode
 
-`make gain_switch` runs the channel at tt with g60 falling at 1.6 ms, after the 60 dB readout and offset have been read, and reads the 40 dB output after the second search with the 0.32 mV source on, then with the source at 0. The run of 2026-12-22 (commit 477b049 with the deck, on the extracted first stage and the schematics of the other blocks) printed:
+The 40 dB mode reuses the 60 dB calibration logic, and the trim acts at the buffer, so its code is found against the comparator at the same out-referred offset. Its residual is therefore bounded by half a trim step at that gain (15 uV at the input) plus the comparator's offset divided by 100, and the specification has no row for it. A fine DAC and a comparator with its offset stored would be needed to trim it to a few uV, and neither is built. The channel bench at 40 dB (g60 low from the start, figures in Results) reads the calibration time to the single rise of done, the gain and the residual offset at tt.
 
-| figure | 60 dB | 40 dB |
-|---|---|---|
-| readout (mV) | 322.06 | 31.82 |
-| gain (dB) | 60.08 | 40.20 |
-| offset after trim (uV) | 0.91 | 9.09 |
-| offset before trim (uV) | -3.48 | -33.31 |
-| trim code | 32 | 32 |
-
-done fell 25.5 us after g60, rst2 was pulsed for 6.25 us, and done rose again 1.026 ms after g60 fell. The offset at out is the same at both gains (-0.92 and -0.93 mV), because the trim acts at the buffer, so the 40 dB mode shows ten times the input-referred offset. Its residual is bounded by half a trim step at that gain, 24.4 uV, plus the terms that the 60 dB rows show, and the 40 dB mode has no row of its own in the specification.
-
-## Detector resistance
-
-The sensor bench stands for the detector with the channel of a 5/1.2 um nfet_01v8, whose gate sits on a bench pin. The channel bench holds it at 0.9 V above inn (about 3 kOhm), but a plasma-wave detector is biased near threshold, where its channel is far more resistive. `make detector_sweep` lowers the gate at tt and prints the channel's resistance from a replica of the detector with 0.32 mV across it. The runs of 2026-12-22 (commit 477b049 with the deck, extracted first stage) are in doc/detector.md:
-
-| Rdet | readout (mV) | gain (dB) | offset after trim (uV) |
-|---|---|---|---|
-| 2.91 kOhm | 322.06 | 60.08 | 0.91 |
-| 26.3 kOhm | 322.28 | 60.08 | 0.67 |
-| 172 kOhm | 323.70 | 60.08 | 0.84 |
-| 546 kOhm | 324.81 | 59.99 | 5.25 |
-| 1.14 MOhm | 301.87 | 59.02 | 17.96 |
-| 1.89 MOhm | 254.30, miss | 57.01, miss | 38.81, miss |
-
-The gain and offset rows hold up to a detector resistance of 1.14 MOhm, where the gain has only 0.02 dB left, and both are missed at 1.89 MOhm. The gain gives out first. At each chopper edge the detector must move the input plates of Cin1 (10.4 pF a side) through its own resistance within half a chopper period (25 us), so the loss grows as exp(-25 us / (Rdet x 10 pF)). The offset comes from the charge that the chopper switches draw from the input at each edge, which flows through Rdet only once the detector is connected, so the search cannot see it. We recommend a detector of at most 0.5 MOhm, where the gain is within 0.1 dB of its value at 3 kOhm and the offset below 6 uV. A more resistive detector needs a higher gate bias or a lower chopper frequency.
+The gain-change record (`make gain_switch`) and the detector-resistance sweep (`make detector_sweep`, doc/detector.md) were made on the earlier six-bit design with its point-sampling demodulator (commit 477b049), and their decks have since been moved to the seven-bit sequence and the averaging windows without being rerun. On that design the gain and offset rows held up to a detector resistance of 1.14 MOhm and were both missed at 1.89 MOhm, because the input capacitance of Cin1 settles through the detector. That mechanism is the same in this design, so we still recommend a detector of at most 0.5 MOhm.
 
 ## Offset over mismatch and noise
 
-The transient rows hold the offset after trim over the 10 fixed mismatch seeds (see Results), but ngspice devices are silent in transient, so those runs cannot show the noise that each comparator decision sees. The model (doc/model.md, `make model-mc`, parameters from the model bench at tt on 2026-12-22 with the extracted first stage) repeats the calibration over 1,000 mismatch draws, with the DAC units, the buffer, the preamplifier and the latch drawn from the kit's matching data:
+The transient rows hold the offset after trim over the 10 fixed mismatch seeds (see Results), but ngspice devices are silent in transient, so those runs cannot show the noise that each comparator decision sees. The model (doc/model.md, `make model-mc`, parameters from the model bench at tt on commit 7dc0fc9, extracted first stage) repeats the calibration over 1,000 mismatch draws, with the DAC units, the buffer, the preamplifier and the latch drawn from the kit's matching data:
 
 ![offset after trim over 1,000 model draws](model_offset_after_trim.png)
 
 | figure (input-referred, model at tt) | with decision noise | without |
 |---|---|---|
-| offset before trim, sigma and worst | 15.0 and 50.0 uV | 15.0 and 50.0 uV |
-| offset after trim, sigma | 8.0 uV | 1.9 uV |
-| offset after trim, worst | 34.0 uV | 6.5 uV |
-| draws within 20 uV | 98.9 % | 100 % |
+| offset before trim, sigma and worst | 9.5 and 29.8 uV | 9.5 and 29.8 uV |
+| offset after trim, sigma | 3.1 uV | 1.5 uV |
+| offset after trim, worst | 9.4 uV | 5.2 uV |
+| draws within 20 uV | 100 % | 100 % |
 
-Each bit is decided from one strobe, and each held value carries 9.8 uV rms of the first stage's noise, folded from its 328 kHz noise bandwidth into the 20 kHz sample rate. So about one calibration in a hundred ends outside 20 uV. The error is not stored in the part, and a new enable calibrates again with fresh noise.
+Each bit is decided from one strobe, and each decision sees 3.3 uV rms of the held output's noise at tt (model). Every draw ends within 20 uV.
+
+The drift row runs on the nominal die, whose residual offset is near zero by symmetry, so it says little about a real die. `make drift_samples` runs the drift bench on five mismatch samples at tt (commit 5fad768, extracted first stage): the codes found are 65 to 68, the offsets at -40, 27 and 85 C lie between -2.45 and +3.00 uV, and the drift is 0.011 to 0.019 uV/C, against 0.3 uV/C.
 
 ## Noise
 
-Devices are silent in an ngspice transient, so the noise figures are estimates from .noise of the extracted first stage in one static chopper phase, with stage 2 as its load, referred to the input. The noise row reads 27.05, 25.57 and 27.37 nV/rtHz at tt, ss_cold and ff_hot (CI run of commit ecf2ab0) at 20 kHz. `make noise_spectrum` writes the spectrum at tt (run of 2026-12-22 on the extracted first stage, 27.05 nV/rtHz at 20 kHz), which doc/plots.py draws:
+Devices are silent in an ngspice transient, so the noise figures are estimates. The noise row is from .noise of the extracted first stage in one static chopper phase, with stage 2 as its load, referred to the input (figures in Results). `make noise_spectrum` writes the spectrum at tt, which doc/plots.py draws (run of commit ecf2ab0, on the same first stage but before stage 2 gained its 1 pF across the outputs; not rerun):
 
 ![input-referred noise of the first stage](noise_spectrum.png)
 
-The flicker corner of the stage, where the spectrum crosses the specification's 30 nV/rtHz, lies near 10 kHz, and the chopper moves the signal to 20 kHz, above it. The model (doc/model.md) puts the white floor at 23.8 nV/rtHz and the OTA's own 1/f corner at 3.2 kHz. After demodulation the output noise is flat at about 99 uV/rtHz at out below 1 kHz, because the sample-and-hold folds the first stage's 328 kHz of noise bandwidth into its 20 kHz sample rate (model at tt). At the passives crossing with ff, 1.98 V, 85 C and res and cap high the estimate reads 30.16 nV/rtHz (doc/crossings.md, schematic of the first stage), just over the limit, and no row of the specification holds that crossing.
+The flicker corner of the stage, where the spectrum crosses the specification's 30 nV/rtHz, lies near 10 kHz, and the chopper moves the signal to 20 kHz, above it. The model puts the white floor at 23.8 nV/rtHz and the OTA's own 1/f corner at 3.2 kHz.
+
+The held output carries more than the floor, because the demodulator samples stage 2's output, which holds the stages' whole noise bandwidth. Each hold capacitor averages its half period through 6.6 MOhm (two window resistors) over a window of 15.6 us, so the held output's white density is 1.42 times the floor at tt (34 nV/rtHz at the input, model), against 3.6 for the earlier point-sampling demodulator. A transient record with a seeded 100 nV/rtHz source in series with the detector (`make noise_fold`, commit 6a65a59, 183 held values) read 1.49 times the source's density, with a standard error of 0.13, against 2.93 on the earlier design with the same deck. The model row held_noise_ratio holds the ratio at every corner (figures in Results).
+
+At the passives crossing with ff, 1.98 V, 85 C and res and cap high the noise estimate reads 30.63 nV/rtHz (doc/crossings.md, extracted first stage), just over the limit, and no row of the specification holds that crossing.
 
 ## The ref pin
 
