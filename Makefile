@@ -8,7 +8,7 @@ RUN_CONFIGS = status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || 
 CORNER  ?= tt
 COSIM   := build/cosim/habchop_cosim.so
 RTL     := rtl/habchop_cosim.v rtl/habchop_ctrl.sv
-BENCHES := channel trim noise stage1_loops stage2_loops buffer_loop startup model
+BENCHES := channel channel_g40 channel_burst trim trim_dc noise stage1_loops stage2_loops buffer_loop startup model
 
 .PHONY: all cells cosim lint pytest signoff test pending clean $(BENCHES)
 

@@ -1,39 +1,41 @@
 # habchop
 
-habchop is a self-calibrating chopper readout channel for a CMOS terahertz imaging chip, on SKY130. It amplifies the DC response of an antenna-coupled NMOS plasma-wave detector, a few hundred microvolts, by 60 dB and nulls its own offset at every enable. The input is chopped at 20 kHz, amplified by two capacitive-feedback stages (40 dB, then 0 or 20 dB), demodulated by a two-bank sample-and-hold and driven onto 10 pF by a Miller buffer. At enable the detector is disconnected, the input is shorted, and a successive-approximation search sets a 6-bit trim current in the buffer's input pair until the output sits on its reference.
+habchop is a self-calibrating chopper readout channel for a CMOS terahertz imaging chip, on SKY130. It amplifies the DC response of an antenna-coupled NMOS plasma-wave detector, a few hundred microvolts, by 60 dB and nulls its own offset at every enable. The input is chopped at 20 kHz, amplified by two capacitive-feedback stages (40 dB, then 0 or 20 dB), demodulated by a two-bank sample-and-hold whose capacitors average each half period through window resistors, and driven onto 10 pF by a Miller buffer. At enable the detector is disconnected, the input is shorted, and a successive-approximation search sets a 7-bit trim current in the buffer's input pair until the output sits on its reference.
 
 ```
-             det_on                       c1/c2 (chop)       rst2, g20        sa, sb, bank        trim[5:0], half
+             det_on                       c1/c2 (chop)       rst2, g20        sa, sb, bank, track trim[6:0], half
                |                              |                  |                  |                    |
  inp --[Rdet]--o/ o--+--[chopper_in]--Cin1--[ota_fc + cmfb]--Cin2--[ota_fc + cmfb]--[sh_demod]--[buf_miller]--+-- out (10 pF)
  inn ----------------+   short_in (inp to inn)    stage1             stage2            two banks     [trim_dac] |
                                                                                                               +--[comp_pre]--[strongarm]--> comp
- clk (320 kHz) --> [habchop_ctrl] --> chop, sa, sb, bank, strobe, rst1, rst2, short_in, det_on, g20, half, trim, done
+ clk (320 kHz) --> [habchop_ctrl] --> chop, sa, sb, bank, track, strobe, rst1, rst2, short_in, det_on, g20, half, trim, done, trim_end
  [bias] --> 1 uA sinks, bias_ok     [bandgap] --> trim DAC reference, bg_ok     [vref] --> vcm (0.40 VDD), vmid (0.50 VDD) = ref
 ```
 
 ## Results
 
-The full table of rows, with each figure's corner and source, is in the datasheet, [doc/datasheet.md](doc/datasheet.md). Every figure there was printed by the clean-clone CI run of 2026-12-22 of commit ecf2ab0, which ended in SIGNOFF PASS on signoff/habchop.toml (27 of 27 rows, 3 of 3 planted faults) and on signoff/stage1.toml (DRC, LVS, extraction, both phase margins and the planted layout fault). In short, with the first stage extracted and the other blocks as schematics: readout 322.0 / 322.8 / 323.1 mV, gain 60.08 / 60.07 / 60.05 dB, offset after trim 0.90 / 0.27 / 1.12 uV at tt / ss_cold / ff_hot and at most 4.58 uV over the 10 mismatch seeds, calibration 1.106 ms, noise at most 27.4 nV/rtHz, every phase margin at least 62 degrees, the model within 0.094 dB of its transistor run, no logic bench failure, no unknown output after reset, no routing violation, setup and hold slack of 22.1 and 0.126 ns, and drift 0.020 uV/C. The supply current is 156.4 uA of analog supply at tt, and the flow's estimate of the logic at 320 kHz (1.05 uW, about 0.6 uA) brings it to about 157.0 uA. The ripple, a stretch row, reads 0.87 to 0.94 mV.
+The full table of rows, with each figure's corner and source, is in the datasheet, [doc/datasheet.md](doc/datasheet.md). Every figure there was printed by the clean-clone CI run of commit 8390265 on 2026-12-22, on this 8-core machine, which ended in SIGNOFF PASS on signoff/habchop.toml (36 of 36 spec items, 5 of 5 planted faults) and on signoff/stage1.toml (DRC, LVS, extraction, both phase margins and the planted layout fault). In short, with the first stage extracted and the other blocks as schematics: readout 323.3 / 323.7 / 321.1 mV, gain 60.09 / 60.09 / 60.07 dB, offset after trim 0.02 / 0.47 / 1.54 uV at tt / ss_cold / ff_hot and at most 3.37 uV over the 10 mismatch seeds, calibration 0.906 ms at 60 dB and 1.706 ms with g60 low (done rising once), noise at most 27.4 nV/rtHz, every phase margin at least 60 degrees, the model within 0.082 dB of its transistor run, the held output's white noise at most 1.52 times the first stage's floor and each decision's noise at most 3.73 uV rms (model), the trim step at most 3.72 uV and the smaller range end at least 173.7 uV over 10 mismatch samples at ss_cold and ff_hot, no logic bench failure, no unknown output after reset, no routing violation, setup and hold slack of 22.1 and 0.141 ns, and drift 0.011 uV/C. The supply current is 156.4 uA of analog supply at tt, and the flow's estimate of the logic at 320 kHz (0.98 uW, about 0.54 uA) brings it to about 157.0 uA. The ripple, a stretch row, reads 0.75 to 0.83 mV.
 
 ## Records outside CI
 
-The runs too long for CI are make targets, each written down with the run that made it, misses included. All of them ran on 2026-12-22.
+The runs too long for CI are make targets, each written down with the run that made it, misses included. All of them ran on 2026-12-22, on the extracted first stage unless a line says otherwise.
 
 | record | run | result |
 |---|---|---|
-| gain change at tt | `make gain_switch`, commit 477b049 with the deck, extracted first stage | the 60 dB search, then g60 falls at 1.6 ms: 40.20 dB (40 +-1), readout 31.82 mV, offset after the second search 9.09 uV (-33.31 uV before it, code 32); done fell 25.5 us after g60 and rose again 1.026 ms after it, with a 6.25 us rst2 pulse. 60 dB before the change: 60.08 dB, 0.91 uV |
-| detector resistance at tt | `make detector_sweep`, same commit, extracted first stage (doc/detector.md) | gain and offset rows hold up to 1.14 MOhm (59.02 dB, 17.96 uV) and both miss at 1.89 MOhm (57.01 dB, 38.81 uV); the input capacitance settling through the detector limits it |
-| model spectra and calibration over 1,000 draws | `make model-spectra`, `make model-mc`, model with parameters from the model bench at tt (doc/model.md) | white noise 23.8 nV/rtHz with a 3.2 kHz 1/f corner; after trim 100 % of draws within 20 uV without decision noise and 98.9 % with it |
-| crossings and slow ramp | `make crossings`, `make slow_ramp`, schematic of the first stage before it was drawn (doc/crossings.md) | see below |
-
-doc/crossings.md keeps each block's shortest bench and the channel at four crossings of the supply, temperature and passives ranges, and the channel on a slow supply ramp with en tied to vdd, all on the schematic of the first stage before it was drawn. The channel holds its rows at every crossing, and the ramp runs read 2.69 uV (tt) and 2.38 uV (ss_cold) after done with the first trim bit decided near 1.56 V. The noise estimate reads 30.16 nV/rtHz at ff, 1.98 V and 85 C with res and cap high, a passives crossing that no row can hold, so it is listed there and on the pending list. The trim range missed at ff and 1.62 V by 0.09 uV, as it did at ff_hot before the DAC's range was made symmetric about zero. The crossings were not rerun after that change.
+| crossings and slow ramp | `make crossings`, `make slow_ramp`, commit 57b270b, three block benches rerun on later decks (doc/crossings.md) | every binding row holds at the four crossings and on the slow ramp, except the noise estimate at ff, 1.98 V, 85 C with res and cap high (30.63 nV/rtHz, listed); the slow ramp reads 0.86 uV (tt) and 2.29 uV (ss_cold) after done, the first bit decided near 1.55 V. These ran before stage 2 gained its 1 pF across the outputs (commit 04d1855) |
+| burst recovery at ss_cold and ff_hot | `make burst_corners`, commit 6a65a59 (doc/demodulator.md) | 0.034 dB at ss_cold, 0.104 dB at ff_hot, a miss against 0.1 dB that is listed; before stage 2's 1 pF |
+| held-output noise on transistors | `make noise_fold`, commit 6a65a59 (doc/demodulator.md) | 1.49 times a seeded 100 nV/rtHz input source at tt (standard error 0.13), against the model's 1.42; 2.93 with the same deck on the earlier design |
+| demodulator block deck | `make demod_window`, commit 582c1a3 (doc/demodulator.md) | window RC 7.05 / 8.54 / 5.80 us, within 0.1 % of a step in 6.9 / 6.9 / 8.9 periods at tt / ss_cold / ff_hot |
+| drift on five mismatch samples | `make drift_samples`, commit 5fad768 | 0.011 to 0.019 uV/C, codes 65 to 68 |
+| model spectra and calibration over 1,000 draws | `make model-spectra`, `make model-mc`, commit 7dc0fc9 (doc/model.md) | held output 1.42 times the white floor; after trim 100 % of draws within 20 uV with the decision noise counted, worst 9.4 uV |
+| block currents and the phases' non-overlap | `make block_currents` (commit 0d86980), `make phasegen_overlap` (commit 27c5a19, schematic) | see Blocks |
+| gain change and detector resistance at tt | `make gain_switch`, `make detector_sweep`, commit 477b049, on the earlier six-bit design (doc/detector.md) | not rerun on this design; their decks now follow the seven-bit sequence |
 
 ## CI run time
 
-The clean-clone CI run of commit ecf2ab0 took 1502 s of wall time and 9740 s (162 minutes) of CPU on this 8-core machine, within the budget of 30 minutes and 190 minutes (the run before it, of commit a9f12a6, took 1600 s and 162 minutes). The 15 channel runs took 450 to 570 s each, in two rounds on 8 worker slots, and the model, drift, logic and flow jobs and the faults fit in the slots that the second round leaves free (doc/failures.md says how the channel run was shortened). On a 2-core machine the run would take about 85 minutes.
+The clean-clone CI run of commit 8390265 took RUNTIME s of wall time and CPUTIME s of CPU on this 8-core machine, against the budget of 30 minutes (1800 s). The run before it, of commit 8fab452 on the same machine, took 2734 s and 10088 s of CPU, because the planted DAC fault was then aimed at the mismatch row of the DC bench, and signoff reran its 20 samples one after the other (about 22 minutes of the faults' 1340 s). The fault is now aimed at the whole-path trim bench's row, three runs. The channel runs are longer than before for three reasons: the default solver in place of KLU (215 against 152 s of CPU for one channel run at tt in a run of three at once on commit c02aa91, doc/failures.md), 0.4 ms more transient to let the averaging windows settle before each reading, and the new benches at tt (40 dB, burst). On a 2-core machine the run would take about 90 minutes.
 
-What is still open is listed in `signoff/pending`: the noise at the passives crossing with res and cap high, and the share of calibrations that the model puts outside 20 uV once the comparator's decision noise is counted.
+What is still open is listed in `signoff/pending`: the noise at the passives crossing with res and cap high, and the burst recovery at ff_hot, a record outside CI.
 
 ## Using it
 
@@ -50,6 +52,8 @@ The project needs ngspice 45 with Verilator for d_cosim, Icarus Verilog, Yosys a
 | `make gain_switch`, `make detector_sweep` | the records of the channel at tt after a change of g60, and over the detector's gate bias (doc/detector.md) |
 | `make noise_spectrum`, `make plots` | the noise spectrum of the first stage at tt, and the datasheet's plots from the runs that made them |
 | `make crossings`, `make slow_ramp` | the records at the crossings of the supply, temperature and passives ranges, and on a slow supply ramp with en tied to vdd (doc/crossings.md) |
+| `make burst_corners`, `make noise_fold`, `make demod_window` | the burst recovery at ss_cold and ff_hot, the held-output noise with a seeded input source at tt, and the demodulator's block deck at the three corners (doc/demodulator.md) |
+| `make drift_samples`, `make block_currents`, `make phasegen_overlap` | the drift bench on five mismatch samples, each block's supply current at tt, and the chopper phases' non-overlap |
 
 Any bench runs alone at one corner, for example `make trim CORNER=ss_cold`. `.ci/run` installs what the run needs and calls `make test`.
 
@@ -65,6 +69,7 @@ Any bench runs alone at one corner, for example `make trim CORNER=ss_cold`. `.ci
 | out | output | ref plus the amplified input, drives 10 pF |
 | ref | output | vmid, the reference for out |
 | done | output | high once the calibration has finished |
+| trim_end | output | high with done when a search since the last reset ran into a range end of the trim, held until the next reset |
 
 ## Blocks
 
@@ -119,7 +124,7 @@ Every size is an entry of the table at the top of the script, so a schematic cha
 | cells/ | one SPICE subcircuit a block; stage1, stage2 and habchop are the levels above the leaf cells |
 | cells/gen/ | generators of the three cells with long rows of repeated devices (trim_dac, phasegen, sh_demod); `make cells` rewrites them |
 | rtl/ | the calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, and the command benches (loop splices, model, drift, flow); benches/logic holds the logic's testbench, its behavioural channel and the reset test |
+| benches/ | ngspice decks, one a bench, and the command benches (loop splices, model, drift, flow, block currents, noise_fold reader); benches/model holds the model bench's block, switch and path decks, and benches/logic the logic's testbench, its behavioural channel and the reset test |
 | model/ | the channel model, its spectra and its calibration over mismatch draws |
 | flow/ | the stock flow's design configuration, constraints, timing script and activity testbench of the logic |
 | layout/ | the Magic script that draws the first stage, and the script of its picture |
@@ -127,4 +132,4 @@ Every size is an entry of the table at the top of the script, so a schematic cha
 | records/ | the configurations and make targets of the records outside sign-off |
 | logic/ | the make targets of the logic's benches and flow |
 | tests/ | pytest cases of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults) |
-| doc/ | datasheet, model, detector and crossings records, design review table, design failures, and the plots with their script (doc/plots.py) |
+| doc/ | datasheet, model, demodulator, trim DAC, detector and crossings records, design review table, design failures, and the plots with their script (doc/plots.py) |

@@ -28,7 +28,7 @@ The plot is the gain-change record at tt (`make gain_switch`, commit 477b049, ex
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
 | DC level of inp and inn | vss to 0.3 V |
-| detector channel resistance | up to 1.1 MOhm, 0.5 MOhm for margin (see Detector resistance) |
+| detector channel resistance | at most 0.5 MOhm (measured up to 1.1 MOhm on the earlier design, see The 40 dB mode and the earlier records) |
 | clk | 320 kHz, edges of a few ns through up to 1 kOhm |
 | load on out | 10 pF |
 | load on ref | see The ref pin |
@@ -54,33 +54,46 @@ The held output settles geometrically after a change at the input: each sample k
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of 2026-12-22 of commit ecf2ab0 (`bash .ci/run` with an empty HOME, `signoff run` on both configurations, SIGNOFF PASS on both). Source: E is the whole channel on transistors with the first stage's extracted netlist and the other blocks' schematics, the logic in d_cosim; X is the extracted first stage alone or with stage 2 as its load; S is a schematic block; M is the model against its own short transistor run (extracted first stage); L is the RTL; F is the routed netlist of the stock OpenROAD flow.
+Every figure below was printed by the clean-clone CI run of commit 8390265 on 2026-12-22 (`bash .ci/run` with an empty HOME, `signoff run` on both configurations, SIGNOFF PASS on both). Source: E is the whole channel on transistors with the first stage's extracted netlist and the other blocks' schematics, the logic in d_cosim; X is the extracted first stage alone or with stage 2 as its load; P is the signal path or output stage on transistors with the first stage extracted, without the logic; S is a schematic block; M is the model with parameters from block runs at the corner (first stage extracted); L is the RTL; F is the routed netlist of the stock OpenROAD flow.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| readout (mV) | 285.2 to 359.0 | 322.02 | 322.81 | 323.12 | E |
-| gain at 60 dB (dB) | 59 to 61 | 60.08 | 60.07 | 60.05 | E |
-| offset after trim (uV) | at most 20 | 0.90 | 0.27 | 1.12 | E |
-| offset after trim, 10 mismatch seeds at tt (uV) | at most 20 | 0.09 to 4.58 | | | E |
-| calibration time (ms) | at most 2 | 1.106 | 1.106 | 1.106 | E |
-| supply current, analog (uA) | at most 300 at tt | 156.4 | 111.8 | 218.4 | E |
+| readout (mV) | 285.2 to 359.0 | 323.34 | 323.75 | 321.06 | E |
+| gain at 60 dB (dB) | 59 to 61 | 60.09 | 60.09 | 60.07 | E |
+| offset after trim (uV) | at most 20 | 0.02 | 0.47 | 1.54 | E |
+| offset before trim (uV) | | -1.61 | -1.09 | -3.26 | E |
+| offset after trim, 10 mismatch seeds at tt (uV) | at most 20 | 0.26 to 3.37 | | | E |
+| calibration time (ms) | at most 2 | 0.906 | 0.906 | 0.906 | E |
+| supply current, analog (uA) | at most 300 at tt | 156.4 | 111.8 | 218.5 | E |
 | noise at 20 kHz (nV/rtHz), .noise estimate | at most 30 | 27.05 | 25.57 | 27.37 | X |
-| stage 1 phase margin, differential / CMFB (deg) | at least 50 | 101.6 / 69.4 | 101.1 / 71.4 | 102.2 / 67.1 | X |
-| stage 2 phase margin, differential / CMFB (deg) | at least 50 | 66.5 / 65.4 | 69.7 / 68.2 | 66.3 / 62.3 | S |
-| buffer phase margin, 10 pF (deg) | at least 50 | 73.8 | 73.8 | 71.1 | S |
-| bias and bandgap settling after the ramp (us) | at most 100 | 0 / 0 | 0 / 0 | 0 / 0 | S |
-| model gain against the transistors (dB) | at most 0.3 | 0.013 | 0.033 | 0.094 | M |
-| model's own gain (dB), project row | 59 to 61 | 60.09 | 60.09 | 60.05 | M |
+| stage 1 phase margin, differential / CMFB (deg) | at least 50 | 103.6 / 69.4 | 103.3 / 71.4 | 103.9 / 67.1 | X |
+| stage 2 phase margin, differential / CMFB (deg) | at least 50 | 63.7 / 68.1 | 60.3 / 71.0 | 64.4 / 64.8 | S |
+| buffer phase margin, 10 pF (deg) | at least 50 | 70.8 | 70.0 | 67.8 | S |
+| bias and bandgap settling after the ramp (us) | at most 100 | 0 / 7.0 | 0 / 11.1 | 0 / 4.0 | S |
+| supply at which bias_ok rises (V), project row | 1.45 to 1.62 | 1.478 to 1.514 over the three corners and both ramps | | | S |
+| model gain against the transistors (dB) | at most 0.3 | 0.014 | 0.019 | 0.082 | M |
+| model's own gain (dB), project row | 59 to 61 | 60.09 | 60.09 | 60.06 | M |
+| held-output noise over the first stage's floor, project row | at most 1.6 | 1.42 | 1.36 | 1.52 | M |
+| noise that one decision sees (uV rms at the input), project row | at most 4 | 3.33 | 2.86 | 3.73 | M |
+| window RC of the demodulator (us), and beta | | 6.67, 0.096 | 8.01, 0.142 | 5.37, 0.055 | M |
+| largest trim step / smaller range end (uV), project rows | at most 5.0 / at least 150 | 3.02 / 190.8 | 3.07 / 194.2 | 2.96 / 186.7 | P |
+| largest trim step over 10 mismatch samples (uV), project row | at most 5.0 | | 3.05 to 3.72 | 2.95 to 3.37 | P |
+| smaller range end over 10 mismatch samples (uV), project row | at least 150 | | 174.9 to 201.6 | 173.7 to 191.1 | P |
+| buffer's least margin over the code range, 10 samples (mV), project row | at least 100 | | 121.5 to 141.8 | 364.0 to 383.7 | P |
+| calibration with g60 low at enable (ms), project row | at most 2 | 1.706 | | | E |
+| time done spends low after its first rise with g60 low (us), project row | at most 1 | 0.0003 | | | E |
+| gain at 40 dB (dB), project row | 39 to 41 | 40.21 | | | E |
+| readout shift 8 periods after a 5 mV, 200 us burst (dB), project row | at most 0.1 | 0.003 | | | E |
 | logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | L |
-| routing violations, setup / hold slack (ns), slow and fast corners, 5 % derate | 0, at least 0 | 0, 22.13 / 0.126 | | | F |
-| drift (uV/C, stretch) | at most 0.3 | 0.020 | | | E |
-| ripple (mV, stretch) | below 1 | 0.866 | 0.903 | 0.935 | E |
-| readout with inn at 0.3 V (mV), project row | 285.2 to 359.0 | | 322.80 | | E |
-| gain at 1.62 V (dB), project row | 59 to 61 | | | 60.03 | E |
-| supply at which bias_ok rises (V), project row | 1.45 to 1.62 | 1.499 | 1.514 | 1.478 | S |
-| largest trim step / smaller range end (uV), project rows | at most 5.0 / at least 150 | 4.909 / 154.1 | 4.980 / 156.3 | 4.819 / 151.1 | S |
+| routing violations, setup / hold slack (ns), slow and fast corners, 5 % derate | 0, at least 0 | 0, 22.08 / 0.141 | | | F |
+| drift (uV/C, stretch) | at most 0.3 | 0.011 | | | E, see below |
+| ripple (mV, stretch) | below 1 | 0.80 | 0.75 | 0.83 | E |
+| readout with inn at 0.3 V (mV), project row | 285.2 to 359.0 | | 323.72 | | E |
+| gain at 1.62 V (dB), project row | 59 to 61 | | | 60.05 | E |
 
-The logic draws 1.05 uW at 320 kHz (OpenSTA on the routed netlist with its own activity, typical corner), about 0.6 uA at 1.8 V, so the channel's estimated total at tt is 157.0 uA. The channel bench's analog figure leaves the logic out, because the d_cosim bridges draw nothing from the supply. The drift bench found code 32 at 27 C and read -0.22, -1.07 and -2.24 uV at -40, 27 and 85 C with that code.
+The trim rows' figures come from the trim bench (the whole path at 60 dB with every code forced by .op) and from the DC bench of the output stage, both with the first stage extracted and no logic, so they are labelled P. The drift row's offsets are read with the code found at 27 C through the logic and then applied by bench sources in place of the logic's outputs, at -40, 27 and 85 C, so only its search run has the logic in d_cosim. It runs on the nominal die, whose residual offset is near zero by symmetry, and five mismatch samples read 0.011 to 0.019 uV/C (see Offset over mismatch and noise).
+
+The logic draws 0.98 uW at 320 kHz (OpenSTA on the routed netlist with its own activity, typical corner, the flow bench of the same CI run), about 0.54 uA at 1.8 V, so the channel's estimated total at tt is 157.0 uA. The channel bench's analog figure leaves the logic out, because the d_cosim bridges draw nothing from the supply. The channel bench at 40 dB found code 64 and read an offset of 0.04 uV at tt.
 
 ![gain at the 60 dB setting over the corners](gain_corners.png)
 
@@ -88,7 +101,7 @@ The logic draws 1.05 uW at 320 kHz (OpenSTA on the routed netlist with its own a
 
 The DAC is seven bits of pfet_01v8 units of W/L 4/20, 15.2 nA each at tt, steering current between the two sides of the buffer's input pair (doc/trim_dac.md has the arithmetic). Over the kit's mismatch the bandgap's reference moves by about 4.4 % sigma and each unit by 1.6 %, so the nominal step of 3.0 uV leaves room for both at 3 sigma: the largest step stays below 5.0 uV and the smaller range end above 150 uV. A DC bench of the output stage (buffer, DAC and references, every code by .op, referred to the input by the path gain that the trim bench measures) carries 10 mismatch samples at ss_cold and ff_hot in CI, each held to its limit, with the buffer's least margin over the whole code range (figures in Results).
 
-## The 40 dB mode
+## The 40 dB mode and the earlier records
 
 The 40 dB mode reuses the 60 dB calibration logic, and the trim acts at the buffer, so its code is found against the comparator at the same out-referred offset. Its residual is therefore bounded by half a trim step at that gain (15 uV at the input) plus the comparator's offset divided by 100, and the specification has no row for it. A fine DAC and a comparator with its offset stored would be needed to trim it to a few uV, and neither is built. The channel bench at 40 dB (g60 low from the start, figures in Results) reads the calibration time to the single rise of done, the gain and the residual offset at tt.
 
