@@ -50,7 +50,7 @@ The first search after a reset always runs at 60 dB. With g60 low at enable the 
 
 A search whose decisions all went the same way may have run off a range end, so trim_end rises with done and stays high until the next reset. A die whose offset falls within the end code's own step raises it too, and its residual is then inside the offset row. Note that with g60 low at enable a range end in the 60 dB search raises trim_end even if the 40 dB search lands inside its range.
 
-The held output settles geometrically after a change at the input: each sample keeps a share beta of the old one (0.10 at tt, 0.16 at ss_cold, model bench), so readings of out are within 0.1 % of a step at the input 8 periods (0.4 ms) after it at ss_cold (demodulator block deck, doc/demodulator.md). The channel bench reads the offset from the fifth period after done and the output from the eleventh period after the source's step.
+The held output settles geometrically after a change at the input: each sample keeps a share beta of the old one (0.10 at tt, 0.16 at ss_cold, model bench), so readings of out are within 0.1 % of a step at the input 8 periods (0.4 ms) after it at ss_cold (demodulator block deck, doc/demodulator.md). The channel bench reads the offset from the fifth period after done and the output from the eleventh period after the source's step. The same memory sets the output bandwidth. With the transfer (1 - beta) / (1 - beta exp(-j 4 pi f T)) of the bank memory, the window's average and the hold over a period, the held output is 3 dB down at about 6.0 kHz at tt, 4.1 kHz at ss_cold and 8.0 kHz at ff_hot (calculated from the model bench's beta in the CI run below). A sensor that must follow faster changes needs a higher chopper frequency.
 
 ## Results
 
