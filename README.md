@@ -33,7 +33,7 @@ The runs too long for CI are make targets, each written down with the run that m
 
 ## CI run time
 
-The clean-clone CI run of commit 8390265 took RUNTIME s of wall time and CPUTIME s of CPU on this 8-core machine, against the budget of 30 minutes (1800 s). The run before it, of commit 8fab452 on the same machine, took 2734 s and 10088 s of CPU, because the planted DAC fault was then aimed at the mismatch row of the DC bench, and signoff reran its 20 samples one after the other (about 22 minutes of the faults' 1340 s). The fault is now aimed at the whole-path trim bench's row, three runs. The channel runs are longer than before for three reasons: the default solver in place of KLU (215 against 152 s of CPU for one channel run at tt in a run of three at once on commit c02aa91, doc/failures.md), 0.4 ms more transient to let the averaging windows settle before each reading, and the new benches at tt (40 dB, burst). On a 2-core machine the run would take about 90 minutes.
+The clean-clone CI run of commit 8390265 took 1443 s of wall time and 8104 s (135 minutes) of CPU on this 8-core machine, within the budget of 30 minutes (1800 s); its spec rows took 1207 s and the planted faults 190 s. It printed the same figures as the run before it, value for value. The run before it, of commit 8fab452 on the same machine, took 2734 s and 10088 s of CPU, because the planted DAC fault was then aimed at the mismatch row of the DC bench, and signoff reran its 20 samples one after the other (about 22 minutes of the faults' 1340 s). The fault is now aimed at the whole-path trim bench's row, three runs. The channel runs are longer than before for three reasons: the default solver in place of KLU (215 against 152 s of CPU for one channel run at tt in a run of three at once on commit c02aa91, doc/failures.md), 0.4 ms more transient to let the averaging windows settle before each reading, and the new benches at tt (40 dB, burst). On a 2-core machine the run would take about 70 minutes.
 
 What is still open is listed in `signoff/pending`: the noise at the passives crossing with res and cap high, and the burst recovery at ff_hot, a record outside CI.
 
