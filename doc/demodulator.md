@@ -36,12 +36,16 @@ Every figure below is from the channel on the extracted first stage and the sche
 
 | run | corner | result |
 |---|---|---|
-| channel bench (commit 93f76ff) | tt | readout 321.16 mV, gain 60.08 dB, offset after trim 1.86 uV, code 64, calibration 0.906 ms, 156.4 uA, ripple 0.995 mV |
+| channel bench (commit 6783ab0) | tt | readout 323.15 mV, gain 60.09 dB, offset after trim 0.02 uV, code 64, calibration 0.906 ms, 156.4 uA, ripple 0.94 mV |
+| | ss_cold | readout 323.24 mV, gain 60.08 dB, offset after trim 0.47 uV, code 64, ripple 1.33 mV, a miss of the stretch row |
+| | ff_hot | readout 320.99 mV, gain 60.07 dB, offset after trim 1.54 uV, code 64, ripple 0.87 mV |
 | burst bench, `make burst_corners` for ss_cold and ff_hot (commit 6a65a59) | tt | 321.16 mV before, 321.00 mV after, shift 0.004 dB |
 | | ss_cold | 321.68 mV before, 322.94 mV after, shift 0.034 dB |
 | | ff_hot | 320.69 mV before, 316.88 mV after, shift 0.104 dB, a miss |
 
 The burst raises the source from 0.32 to 5 mV for 200 us, which drives stage 2 into its rails (the held output peaks near 1 V, and the capacitors hold up to 1.5 V at ss_cold). It ends 2 us into a chopper period, so the A window of that period opens while stage 2 is still coming out of saturation, and the bank that samples there keeps 0.38 of its burst value in place of beta (ss_cold). From then on each sample keeps beta, so the readout from 8 periods after the end sees about beta^4 of the excess, besides the stages' own slower recovery. A window that ends 8 periods after the burst (the seventh and eighth periods) read 0.021 dB at tt and 0.106 dB at ss_cold, where one bank is still at beta^3.
+
+The ripple at ss_cold is not the swaps' own. The channel bench reads periods 30 and 31, the seventh and eighth after its source steps to 0.32 mV, where at ss_cold one bank is still beta^3 (0.4 %, 1.1 mV) short of its final value. The held output steps from 322.63 to 323.77 mV at the first swap of the window and by 0.01 mV at the second, and the ripple figure takes that step as ripple. The swaps' own dips are 0.74 mV, as with the old demodulator in the same run (0.738 mV ripple, a copy of the bench at the same commit). The channel bench now reads periods 34 and 35, and the CI run of commit 8390265 reads a ripple of 0.80, 0.75 and 0.83 mV at tt, ss_cold and ff_hot.
 
 ## Held-output noise
 
@@ -58,4 +62,4 @@ The model bench (model at the same commit) puts held_noise_ratio at 1.42 at tt, 
 
 At ff_hot the burst misses 0.1 dB, and the old demodulator misses it by more (0.166 dB in a copy of the earlier deck, against 0.146 dB for this one). The burst drives stage 2's summing nodes off their virtual ground, and Cin2 and Cf2 come out of it with a differential offset of about 0.65 V at stage 2's output that decays over about 0.7 ms through the pseudo-resistors. While it lasts, one phase clips and the held output reads low. This is stage 2's own recovery, not the window's.
 
-The windows leave stage 2's outputs without a differential load at its loop's crossover, because the sampling capacitor sits behind 3.3 MOhm a line. The old demodulator left them unloaded between its windows too. The stage-2 loop bench still loads the outputs with 1 pF directly. A copy of it with the capacitor behind the window resistors reads a differential margin at the 0 dB setting of 43.3 degrees at tt, 43.7 at ff_hot and 39.4 at ss_cold, against 66.5, 66.3 and 69.7 degrees with the bench's own load. About 0.5 pF of MIM across stage 2's outputs brings it back to 56.0 degrees at tt and 52.1 at ss_cold.
+The windows leave stage 2's outputs without a differential load at its loop's crossover, because the sampling capacitor sits behind 3.3 MOhm a line, and a copy of the stage-2 loop bench with that load read 39.4 to 43.7 degrees at the 0 dB setting. Stage 2 now carries 1 pF of MIM across its outputs and its loop bench loads it with the demodulator's real input, and the worst differential margin is 60.3 degrees at ss_cold (CI run of commit 8390265). The records above ran before that capacitor was added.

@@ -208,7 +208,7 @@ The burst bench misses its 0.1 dB at ff_hot (0.104 dB, 316.88 mV after against 3
 
 ## Stage 2's differential margin without a load across its outputs
 
-With the sampling capacitor behind 3.3 MOhm a line, stage 2's outputs carry no differential load at its loop's crossover. A copy of the stage-2 loop bench with that load reads 43.3 degrees at tt, 43.7 at ff_hot and 39.4 at ss_cold at the 0 dB setting, against 66.5 to 69.7 degrees with the 1 pF straight across the outputs that the bench assumes. The old demodulator also left the outputs unloaded outside its windows, where stage 2 settles after each chopper edge, so the bench never saw that case. About 0.5 pF of MIM across stage 2's outputs gives 56.0 degrees at tt and 52.1 at ss_cold. This is open with stage 2 and its loop bench.
+With the sampling capacitor behind 3.3 MOhm a line, stage 2's outputs carry no differential load at its loop's crossover. A copy of the stage-2 loop bench with that load reads 43.3 degrees at tt, 43.7 at ff_hot and 39.4 at ss_cold at the 0 dB setting, against 66.5 to 69.7 degrees with the 1 pF straight across the outputs that the bench assumes. The old demodulator also left the outputs unloaded outside its windows, where stage 2 settles after each chopper edge, so the bench never saw that case. About 0.5 pF of MIM across stage 2's outputs gives 56.0 degrees at tt and 52.1 at ss_cold. The fix is in the next note.
 
 ## Stage 2 lost its differential margin behind the window resistors
 
