@@ -610,7 +610,7 @@ def blocks(netlist, folder, subckts, extra, constants, stage_switches):
 
 
 def path_run(folder, extra):
-    """Runs the short chopped transient; returns the hold readings in volts and the input."""
+    """Runs the short chopped transient; returns the hold readings in volts."""
     params = deck_params("path")
     period = 1 / CHOP_HZ
     start = params["tstart"]
@@ -623,7 +623,7 @@ def path_run(folder, extra):
     cells = folder / "model_path_cells.spice"
     cells.write_text(cell_text(extra, sorted(extra)))
     figures = run_deck("path", folder, cells, {"reads": reads})
-    return {name: loops.figure(figures, name) for name, _ in HOLD_WINDOWS}, params["vsig"]
+    return {name: loops.figure(figures, name) for name, _ in HOLD_WINDOWS}
 
 
 # decks
@@ -773,7 +773,7 @@ def run():
         raise BenchError("a parameter is not finite, so no parameter file is written") from None
 
     model = run_model(parameter_file)
-    holds, _ = path_run(folder, extra)
+    holds = path_run(folder, extra)
     gain_db, bank_a_db, bank_b_db = transistor_gain(holds, params["chopper"]["input_v"])
 
     out = {
