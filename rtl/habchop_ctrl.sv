@@ -2,6 +2,8 @@
 //
 // A free-running count of clk divides it by 16 into the chopper phase, the two
 // sample windows of the demodulator, the bank bit and the comparator strobe.
+// Each window ends with its half period, and the chopper phase flips on the
+// falling clk edge after it, so no window sees the edge.
 // After each reset (en or bias_ok low) we hold the detector off and the input
 // shorted, release the stage resets one after the other, let the demodulator
 // track fully for two periods, then run a 7-bit successive-approximation search
@@ -40,9 +42,9 @@ module habchop_ctrl (
     localparam logic [4:0] LAST_PERIOD    = 5'd17;
     localparam logic [4:0] DONE_PERIOD    = 5'd18;
     localparam logic [3:0] SA_FIRST       = 4'd2;
-    localparam logic [3:0] SA_LAST        = 4'd6;
-    localparam logic [3:0] SB_FIRST       = 4'd10;
-    localparam logic [3:0] SB_LAST        = 4'd14;
+    localparam logic [3:0] SA_LAST        = 4'd7;
+    localparam logic [3:0] SB_FIRST       = 4'd10;  // to count 15, the end of the period
+    localparam logic [3:0] BANK_COUNT     = 4'd1;
     localparam logic [3:0] STROBE_COUNT   = 4'd9;
     localparam logic [3:0] DECIDE_COUNT   = 4'd11;
     localparam logic [6:0] MID_CODE       = 7'b1000000;
@@ -108,6 +110,12 @@ module habchop_ctrl (
         end
     end
 
+    // chopper phase, half a clk period after the window that ends the half period
+    always_ff @(negedge clk or negedge arst_n) begin
+        if (!arst_n)  chop <= 1'b0;
+        else if (run) chop <= ~count[3];
+    end
+
     // sequencer registers. Every register clears to zero, so the logic is in its
     // reset state from power-up even where the reset input never had an edge;
     // outputs that rest high are taken inverted.
@@ -139,7 +147,6 @@ module habchop_ctrl (
 
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
-            chop      <= 1'b0;
             sa_off    <= 1'b0;
             sb_off    <= 1'b0;
             bank      <= 1'b0;
@@ -154,10 +161,9 @@ module habchop_ctrl (
             trim_end  <= 1'b0;
         end else if (run) begin
             // phases, which run on through a restart
-            chop   <= ~count_next[3];
             sa_off <= !(count_next >= SA_FIRST && count_next <= SA_LAST);
-            sb_off <= !(count_next >= SB_FIRST && count_next <= SB_LAST);
-            bank   <= bank ^ (count_next == 4'd15);
+            sb_off <= count_next < SB_FIRST;
+            bank   <= bank ^ (count_next == BANK_COUNT);
             strobe <= searching && period[0] && count_next == STROBE_COUNT;
 
             // stage releases and full tracking, from period 2 after a reset or a restart
