@@ -43,7 +43,8 @@ module habchop_ctrl (
     localparam logic [4:0] DONE_PERIOD    = 5'd18;
     localparam logic [3:0] SA_FIRST       = 4'd2;
     localparam logic [3:0] SA_LAST        = 4'd7;
-    localparam logic [3:0] SB_FIRST       = 4'd10;  // to count 15, the end of the period
+    localparam logic [3:0] SB_FIRST       = 4'd10;
+    localparam logic [3:0] SB_LAST        = 4'd15;
     localparam logic [3:0] BANK_COUNT     = 4'd1;
     localparam logic [3:0] STROBE_COUNT   = 4'd9;
     localparam logic [3:0] DECIDE_COUNT   = 4'd11;
@@ -162,7 +163,10 @@ module habchop_ctrl (
         end else if (run) begin
             // phases, which run on through a restart
             sa_off <= !(count_next >= SA_FIRST && count_next <= SA_LAST);
-            sb_off <= count_next < SB_FIRST;
+            // sb runs to the last count, which makes its upper bound constant
+            /* verilator lint_off CMPCONST */
+            sb_off <= !(count_next >= SB_FIRST && count_next <= SB_LAST);
+            /* verilator lint_on CMPCONST */
             bank   <= bank ^ (count_next == BANK_COUNT);
             strobe <= searching && period[0] && count_next == STROBE_COUNT;
 
