@@ -20,7 +20,7 @@ array set dev {
     tg_n   {nfet_01v8 2 0.15 1}
     tg_p   {pfet_01v8 2 0.15 1}
     xpbias {pfet_01v8_lvt 8 8 1}
-    xpbn   {pfet_01v8_lvt 25.2 8 2}
+    xpbn   {pfet_01v8_lvt 26.5 8 2}
     xpbnc  {pfet_01v8_lvt 8 8 1}
     xnbn   {nfet_01v8 6.5 20 1}
     xnbnc  {nfet_01v8 0.42 9.5 1}
@@ -31,8 +31,8 @@ array set dev {
     xpinn  {pfet_01v8_lvt 320 2 32}
     xnsinkn {nfet_01v8 39 20 6}
     xnsinkp {nfet_01v8 39 20 6}
-    xncmcn {nfet_01v8 6.9 20 1}
-    xncmcp {nfet_01v8 6.9 20 1}
+    xncmcn {nfet_01v8 4.9 20 1}
+    xncmcp {nfet_01v8 4.9 20 1}
     xncasn {nfet_01v8 20 6 2}
     xncasp {nfet_01v8 20 6 2}
     xptopn {pfet_01v8_lvt 20 8 2}
@@ -40,17 +40,17 @@ array set dev {
     xpcasn {pfet_01v8_lvt 10 6 1}
     xpcasp {pfet_01v8_lvt 10 6 1}
     cm_pbias {pfet_01v8_lvt 8 8 1}
-    cm_ptail {pfet_01v8_lvt 14 8 1}
+    cm_ptail {pfet_01v8_lvt 10 8 1}
     cm_pair {pfet_01v8_lvt 30 1 2}
-    cm_ncmc {nfet_01v8 6.9 20 1}
-    cm_ndump {nfet_01v8 6.9 20 1}
+    cm_ncmc {nfet_01v8 4.9 20 1}
+    cm_ndump {nfet_01v8 4.9 20 1}
 }
 # cmfb degeneration resistors: width, total length, segments
 set rdeg {0.35 100 4}
 # MIM sides: Cin1 and Cf1 unit, ota_fc decoupling, output band limit, cmfb feedforward
 set cunit 6.92
 set cdec 20
-set cdiff 15.5
+set cout 27.2
 set cff 9.8
 
 set magdir build/layout/mag
@@ -903,8 +903,9 @@ set y [row 0 $ybias [list \
 
 # vbn decoupling on the right of the bias mirrors, the CMFB feedforward pair on the left
 lassign [mim xcbn $cdec [expr {$rowx2 + 6.0}] [expr {$ybias - 2.0}] vbn vss] xcb ylow
-lassign [mim xcdiff $cdiff [expr {$xcb + 6.0}] [expr {$ybias - 2.0}] outp outn] - ylowd
-set ylow [expr {min($ylow, $ylowd)}]
+lassign [mim xccmp $cout [expr {$xcb + 6.0}] [expr {$ybias - 2.0}] outp vss] xcb ylowp
+lassign [mim xccmn $cout [expr {$xcb + 6.0}] [expr {$ybias - 2.0}] outn vss] - ylown
+set ylow [expr {min($ylow, $ylowp, $ylown)}]
 set ffcell [gen cap_mim_m3_1 w $cff l $cff]
 lassign [lindex [mimgeom $ffcell] 0] f1 - f2
 set xff [expr {$rowx1 - 6.0 - 2.0 * ($f2 - $f1) - 4.0}]
