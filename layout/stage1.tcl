@@ -46,11 +46,11 @@ array set dev {
     cm_ndump {nfet_01v8 4.9 20 1}
 }
 # cmfb degeneration resistors: width, total length, segments
-set rdeg {0.35 100 4}
+set rdeg {0.35 150 4}
 # MIM sides: Cin1 and Cf1 unit, ota_fc decoupling, output band limit, cmfb feedforward
 set cunit 6.92
 set cdec 20
-set cout 27.2
+set cout 22.2
 set cff 9.8
 
 set magdir build/layout/mag
