@@ -901,7 +901,7 @@ set y [row 0 $ybias [list \
     [list xnbpc $dev(xnbpc) vbpc vbn vss vss] \
     [list xnbnc $dev(xnbnc) vbnc vbnc vss vss]]]
 
-# vbn decoupling on the right of the bias mirrors, the CMFB feedforward pair on the left
+# vbn decoupling and the output capacitors on the right of the bias mirrors, the CMFB feedforward pair on the left
 lassign [mim xcbn $cdec [expr {$rowx2 + 6.0}] [expr {$ybias - 2.0}] vbn vss] xcb ylow
 lassign [mim xccmp $cout [expr {$xcb + 6.0}] [expr {$ybias - 2.0}] outp vss] xcb ylowp
 lassign [mim xccmn $cout [expr {$xcb + 6.0}] [expr {$ybias - 2.0}] outn vss] - ylown
