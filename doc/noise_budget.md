@@ -83,3 +83,5 @@ stage1_loops on the extracted stage gives differential margins of 99.6, 99.4 and
 At ff, 1.62 V and 85 C the folding sinks run at 0.353 V of Vdsat with 0.429 V across them, and the NMOS cascodes keep 0.271 V against a Vdsat of 0.117 V, so 154 mV of margin before stage 1's swing of about 16 mV a side (operating point of benches/noise_path.inc at ff_hot_low_vdd, schematic, commit f7636e8). The output common mode sits 52 mV above vcm there, because the CMFB's degeneration leaves it a small error against the current mismatch between corners (+22, -14 and +52 mV at tt, ss_cold and ff_hot on the extracted stage).
 
 Stage 1 draws 57.9 uA at tt (`make block_currents`, commit f7636e8, extracted), against 46.2 uA before.
+
+The channel at tt with this stage extracted and the other blocks as schematics reads 322.57 mV, 60.072 dB of gain (60.09 dB before), 0.08 uV of offset after trim (-1.74 uV before it, code 64), calibration in 0.906 ms, 0.78 mV of ripple and 168.1 uA of supply current (`make channel`, commit 81b5df9). At ff, 1.62 V and 85 C the stage's gain is 40.086 dB against 40.157 dB before (noise bench, extracted), so the gain row at that supply moves by 0.07 dB, more than at the three corners.
