@@ -78,7 +78,7 @@ With the white and flicker parts above and r = 1.4, the delivered density comes 
 
 The stage's gain at 20 kHz stays within 0.04 dB of the earlier stage at every corner on the extracted layout, with the 104 units of Cin1 unchanged. A faster OTA would have raised it by up to 0.08 dB at ss_cold, which the output capacitors take back.
 
-stage1_loops on the extracted stage gives differential margins of 99.6, 99.4 and 99.7 degrees and CMFB margins of 67.9, 70.7 and 64.3 degrees at tt, ss_cold and ff_hot (`signoff run signoff/stage1.toml` on commit 0ff2484, SIGNOFF PASS). At the crossings of the same commit (`signoff sim records/crossings.toml stage1_loops`) the CMFB margins are 66.4 (ff_hot_low_vdd), 69.7 (ff_hot_rc_high), 65.6 (ss_cold_rc_low) and 70.5 degrees (ss_cold_high_vdd), and the differential ones 99.1 to 100.2. With 0.5 pF across the outputs in place of these capacitors, CMFB tails of 1.75 uA and 100 kOhm of degeneration, the CMFB margin read 43.7 degrees at ff_hot (commit 582501a).
+stage1_loops on the extracted stage gives differential margins of 99.6, 99.4 and 99.7 degrees and CMFB margins of 67.9, 70.7 and 64.3 degrees at tt, ss_cold and ff_hot (`signoff run signoff/stage1.toml` on commit 01cecd7, SIGNOFF PASS). At the crossings of the same commit (`signoff sim records/crossings.toml stage1_loops`) the CMFB margins are 66.4 (ff_hot_low_vdd), 69.7 (ff_hot_rc_high), 65.6 (ss_cold_rc_low) and 70.5 degrees (ss_cold_high_vdd), and the differential ones 99.1 to 100.2. With 0.5 pF across the outputs in place of these capacitors, CMFB tails of 1.75 uA and 100 kOhm of degeneration, the CMFB margin read 43.7 degrees at ff_hot (commit 582501a).
 
 At ff, 1.62 V and 85 C the folding sinks run at 0.353 V of Vdsat with 0.429 V across them, and the NMOS cascodes keep 0.271 V against a Vdsat of 0.117 V, so 154 mV of margin before stage 1's swing of about 16 mV a side (operating point of benches/noise_path.inc at ff_hot_low_vdd, schematic, commit f7636e8). The output common mode sits 52 mV above vcm there, because the CMFB's degeneration leaves it a small error against the current mismatch between corners (+22, -14 and +52 mV at tt, ss_cold and ff_hot on the extracted stage).
 
