@@ -18,7 +18,7 @@ benches/noise_parts.sp prints each group referred to the input, its flicker part
 
 ## The change
 
-Stage 1's output swings a tenth of stage 2's, so its sinks no longer need the wide, low-overdrive devices that stage 2 uses. They now run at about 0.35 V of Vdsat at ff, which cuts their gm over current by more than half, and the current saved in noise buys a larger tail. The OTA and the CMFB keep their cells and topology, and stage 1 sets its own sizes on its `xota` and `xcmfb` lines.
+Stage 1's output swings a tenth of stage 2's, so its sinks no longer need the wide, low-overdrive devices that stage 2 uses. They now run at about 0.35 V of Vdsat at ff, which roughly halves their gm over current (6.5 against 12.2 per volt at tt), and the noise saved there lets a larger tail lower the rest, since every share falls with the pair's gm (0.33 against 0.21 mS at tt). The OTA and the CMFB keep their cells and topology, and stage 1 sets its own sizes on its `xota` and `xcmfb` lines.
 
 | device | before (stage 2's sizes) | after |
 |---|---|---|
@@ -84,4 +84,4 @@ At ff, 1.62 V and 85 C the folding sinks run at 0.353 V of Vdsat with 0.429 V ac
 
 Stage 1 draws 57.9 uA at tt (`make block_currents`, commit f7636e8, extracted), against 46.2 uA before.
 
-The channel at tt with this stage extracted and the other blocks as schematics reads 322.57 mV, 60.072 dB of gain (60.09 dB before), 0.08 uV of offset after trim (-1.74 uV before it, code 64), calibration in 0.906 ms, 0.78 mV of ripple and 168.1 uA of supply current (`make channel`, commit 81b5df9). At ff, 1.62 V and 85 C the stage's gain is 40.086 dB against 40.157 dB before (noise bench, extracted), so the gain row at that supply moves by 0.07 dB, more than at the three corners.
+The channel at tt with this stage extracted and the other blocks as schematics reads 322.57 mV, 60.072 dB of gain (60.09 dB before), 0.08 uV of offset after trim (-1.74 uV before it, code 64), calibration in 0.906 ms, 0.78 mV of ripple and 168.1 uA of supply current (`make channel`, commit 81b5df9). At ff, 1.62 V and 85 C the stage's gain is 40.086 dB against 40.157 dB before (noise bench, extracted), so the channel's gain at that supply moves by about 0.07 dB, more than at the three corners.
