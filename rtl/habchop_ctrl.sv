@@ -10,8 +10,9 @@
 // on the trim code, two chopper periods a bit, with the half-LSB cell on.
 // A search that ends with g60 away from its own gain starts again at the new
 // gain instead of raising done, so with g60 low at enable the 60 dB search is
-// followed at once by the 40 dB one and done rises once. A change of g60 after
-// done drops done and repeats the search the same way.
+// followed at once by the 40 dB one and done rises once. done falls at the clk
+// edge at which the logic sees a change of g60, and a new search follows at the
+// next count 15, so done is never high at a gain other than that of its code.
 
 module habchop_ctrl (
     input  logic       clk,
@@ -83,9 +84,14 @@ module habchop_ctrl (
 
     // A restart waits for the end of a chopper period, so the phases never
     // glitch. At the end of a search it is decided in the same clk period that
-    // would otherwise raise done.
-    assign restart = run && count == 4'd15 && (g60_sync[1] == search_40) &&
-                     (done || period == LAST_PERIOD);
+    // would otherwise raise done. Once done has fallen for a gain change the
+    // search is repeated even if g60 has returned, because the detector has
+    // been off meanwhile.
+    logic gain_changed;
+
+    assign gain_changed = period == DONE_PERIOD && !done;
+    assign restart = run && count == 4'd15 &&
+                     ((period == LAST_PERIOD && g60_sync[1] == search_40) || gain_changed);
 
     assign count_next  = count + 4'd1;
     assign period_next = restart                                 ? RELEASE_PERIOD :
@@ -111,12 +117,6 @@ module habchop_ctrl (
         end
     end
 
-    // chopper phase, half a clk period after the window that ends the half period
-    always_ff @(negedge clk or negedge arst_n) begin
-        if (!arst_n)  chop <= 1'b0;
-        else if (run) chop <= ~count[3];
-    end
-
     // sequencer registers. Every register clears to zero, so the logic is in its
     // reset state from power-up even where the reset input never had an edge;
     // outputs that rest high are taken inverted.
@@ -126,6 +126,7 @@ module habchop_ctrl (
     logic       end_seen;
     logic [6:0] trim_q;
     logic [6:0] trim_next;
+    logic       done_next;
 
     assign sa       = ~sa_off;
     assign sb       = ~sb_off;
@@ -134,8 +135,23 @@ module habchop_ctrl (
     assign track    = ~settled;
     assign short_in = ~done;
     assign det_on   = done;
-    assign g20      = done ? g60_sync[1] : ~search_40;
+    assign g20      = ~search_40;
     assign trim     = trim_q ^ MID_CODE;
+
+    // done holds only while the g60 that the next clk edge brings in is the
+    // searched gain, so it falls at the edge at which the change is seen
+    assign done_next = period_next == DONE_PERIOD && g60_sync[0] != search_40 && !gain_changed;
+
+    // Chopper phase, half a clk period after the window that ends the half
+    // period (counts 0 and 8). It moves only while both windows are closed,
+    // which holds it low through the first period after the release, when
+    // both still track.
+    always_ff @(negedge clk or negedge arst_n) begin
+        if (!arst_n)
+            chop <= 1'b0;
+        else if (run && count[2:0] == 3'd0 && sa_off && sb_off)
+            chop <= ~count[3];
+    end
 
     // decide the bit under test, then try the next one
     always_comb begin
@@ -183,12 +199,15 @@ module habchop_ctrl (
             else if (deciding)
                 trim_q <= trim_next ^ MID_CODE;
 
-            // all seven decisions the same way leave the code at a range end
-            if (deciding && bit_index == 3'd0 && (trim_next == 7'd0 || trim_next == 7'h7f))
+            // All seven decisions the same way leave the code at a range end. A
+            // restart throws the code away, and its flag with it.
+            if (restart)
+                end_seen <= 1'b0;
+            else if (deciding && bit_index == 3'd0 && (trim_next == 7'd0 || trim_next == 7'h7f))
                 end_seen <= 1'b1;
 
-            done <= period_next == DONE_PERIOD;
-            if (period_next == DONE_PERIOD && end_seen)
+            done <= done_next;
+            if (done_next && end_seen)
                 trim_end <= 1'b1;
         end
     end

@@ -26,7 +26,7 @@ module logic_tb;
                    KEY_HALF = 10, KEY_TRIM = 11, KEY_DONE = 12, KEY_CODE = 13,
                    KEY_RESIDUAL = 14, KEY_ASYNC = 15, KEY_SEARCHES = 16, KEY_TRACK = 17,
                    KEY_TRIM_END = 18, KEY_OVERLAP = 19, KEY_DONE_RISES = 20, KEY_DONE_TIME = 21,
-                   KEY_RANGE_END = 22;
+                   KEY_RANGE_END = 22, KEY_CHOP_EDGE = 23, KEY_DONE_GAIN = 24;
 
     // device and channel
     logic       clk = 1'b0;
@@ -91,6 +91,7 @@ module logic_tb;
     int       edges_in_sequence = 0;
     int       first_period = 0;
     bit       search_60 = 1'b1;
+    bit       gain_left = 1'b0;
     bit [1:0] g60_seen = 2'b00;
     int       code_expected = MID_CODE;
     bit       code_checked = 1'b0;
@@ -108,9 +109,12 @@ module logic_tb;
         return first_period + edges_in_sequence / 16;
     endfunction
 
+    // a restart throws the code away, and with it any range end it reached
     task automatic start_search(bit at_60);
         search_60    = at_60;
+        gain_left    = 1'b0;
         code_checked = 1'b0;
+        end_reached  = 1'b0;
     endtask
 
     always @(negedge arst_n) begin
@@ -136,10 +140,10 @@ module logic_tb;
                     start_search(1'b1);
                 end
             end else begin
-                // at the end of a search or once done, a gain away from the search's
-                // restarts from period 2 at the end of the chopper period
-                if ((period_now() == SEARCH_LAST || period_now() >= DONE_PERIOD) &&
-                    g60_seen[1] != search_60 && edges_since_release % 16 == 15) begin
+                // at the end of a search a gain away from the search's, and once done
+                // any gain change seen, restarts from period 2 at the end of the chopper period
+                if (((period_now() == SEARCH_LAST && g60_seen[1] != search_60) ||
+                     (period_now() >= DONE_PERIOD && gain_left)) && edges_since_release % 16 == 15) begin
                     edges_in_sequence = 0;
                     first_period      = 2;
                     start_search(g60_seen[1]);
@@ -149,6 +153,10 @@ module logic_tb;
                 edges_since_release++;
             end
             g60_seen = {g60_seen[0], g60};
+
+            // done falls at the edge that brings in the new gain, and stays low
+            if (running && period_now() >= DONE_PERIOD && g60_seen[1] != search_60)
+                gain_left = 1'b1;
         end
     end
 
@@ -216,16 +224,18 @@ module logic_tb;
 
         count        = edges_since_release % 16;
         period       = period_now();
-        is_done      = period >= DONE_PERIOD;
+        is_done      = period >= DONE_PERIOD && !gain_left;
         is_searching = period >= SEARCH_FIRST && period <= SEARCH_LAST;
 
-        // phases run on from the release, through restarts
-        expect_value(KEY_CHOP, "chop", chop, count < 8);
-        expect_value(KEY_SA,   "sa",   sa,   count >= 2 && count <= 6);
-        expect_value(KEY_SB,   "sb",   sb,   count >= 10 && count <= 14);
-        expect_value(KEY_BANK, "bank", bank, ((edges_since_release + 1) / 16) % 2);
-        if (strobe && (sa || sb || count == 15 || count == 0))
-            fail(KEY_OVERLAP, $sformatf("strobe in a sample window or a bank swap, %s", place()));
+        // Phases run on from the release, through restarts. This check comes
+        // before chop flips at the same falling edge, so it sees the first half
+        // of the count.
+        expect_value(KEY_CHOP, "chop", chop, edges_since_release > 16 && count >= 1 && count <= 8);
+        expect_value(KEY_SA,   "sa",   sa,   count >= 2 && count <= 7);
+        expect_value(KEY_SB,   "sb",   sb,   count >= 10 && count <= 15);
+        expect_value(KEY_BANK, "bank", bank, ((edges_since_release + 15) / 16) % 2);
+        if (strobe && (sa || sb || count <= 1))
+            fail(KEY_OVERLAP, $sformatf("strobe in a sample window or next to a bank swap, %s", place()));
 
         expect_value(KEY_STROBE, "strobe", strobe, is_searching && period % 2 == 1 && count == 9);
         expect_value(KEY_RST1, "rst1", rst1, edges_since_release < 32);
@@ -235,7 +245,10 @@ module logic_tb;
         expect_value(KEY_DONE, "done", done, is_done);
         expect_value(KEY_SHORT_IN, "short_in", short_in, !is_done);
         expect_value(KEY_DET_ON, "det_on", det_on, is_done);
-        expect_value(KEY_G20, "g20", g20, is_done ? g60_seen[1] : search_60);
+        expect_value(KEY_G20, "g20", g20, search_60);
+        if (done && g20 != g60_seen[1])
+            fail(KEY_DONE_GAIN, $sformatf("done high at g20 = %b after the logic saw g60 = %b, %s",
+                                          g20, g60_seen[1], place()));
 
         // The code is taken when the first bit is decided, so the offset may
         // change up to the first strobe of a search.
@@ -279,6 +292,30 @@ module logic_tb;
 
     always @(negedge clk)
         check_outputs();
+
+    // Chop in the second half of each count is high from the falling edge in
+    // count 0 to the falling edge in count 8. It first rises in period 1, since
+    // both windows are open through count 0 of period 0.
+    always @(negedge clk) begin
+        #(CLK_PERIOD / 4);
+        if (running && edges_since_release > 0)
+            expect_value(KEY_CHOP, "chop in the second half of the count", chop,
+                         edges_since_release >= 16 && edges_since_release % 16 < 8);
+    end
+
+    // no window open, and no bank swap, across a chopper edge
+    always @(chop) begin
+        #1;
+        if (running && (sa || sb))
+            fail(KEY_CHOP_EDGE, $sformatf("chop moved with sa = %b, sb = %b, %s", sa, sb, place()));
+    end
+
+    always @(bank) begin
+        #1;
+        if (running && (sa || sb || strobe))
+            fail(KEY_OVERLAP, $sformatf("bank swapped with sa = %b, sb = %b, strobe = %b, %s", sa, sb, strobe,
+                                        place()));
+    end
 
     // Scenario steps start 10 ns after a falling clk edge, so the checks at that
     // edge see the outputs before any input moves.
@@ -395,7 +432,9 @@ module logic_tb;
         search_at("g60 low at enable, 40 dB range end, code 0", 0, 64 * 10 * LSB_60_NV, 1'b0, 1);
         search_at("g60 low at enable, 40 dB range end, code 127", 0, -63 * 10 * LSB_60_NV, 1'b0, 1);
         search_at("g60 low at enable, 40 dB one step inside, code 1", 0, 63 * 10 * LSB_60_NV, 1'b0, 0);
-        search_at("g60 low at enable, 60 dB range end only", 500000, 50000, 1'b0, 1);
+        search_at("g60 low at enable, 60 dB range end only", 500000, 50000, 1'b0, 0);
+        search_at("g60 low at enable, 60 dB range end, 40 dB one step inside", -63 * LSB_60_NV, -62 * 10 * LSB_60_NV,
+                  1'b0, 0);
 
         // the offset moves between the searches, before the 40 dB search's first strobe
         power_up("g60 low at enable, offset moves after the restart", 12000, -30000, 1'b0);
@@ -415,15 +454,16 @@ module logic_tb;
         end
 
         // g60 falls at every clk near the end of the 60 dB search: the restart
-        // comes either before done or one period after it
-        // (the synchroniser passes a fall after count 13 of period 17 too late for it)
+        // comes either before done or one period after it. A fall that reaches
+        // the synchroniser's first stage by the last edge of period 17 keeps done
+        // low, and a later one lets done rise for a clk period or more.
         for (int delay = 0; delay < 24; delay++) begin
             power_up($sformatf("g60 falls at count %0d of period %0d", (ONE_SEARCH - 22 + delay) % 16,
                                (ONE_SEARCH - 22 + delay) / 16), 23700, -61300, 1'b1);
             wait_edges(ONE_SEARCH - 20 + delay);
             #(200 + 50 * delay) g60 = 1'b0;
             wait_edges(TWO_SEARCHES - ONE_SEARCH + 20 + 16 + 4);
-            end_scenario(2, delay < 18 ? 1 : 2);
+            end_scenario(2, delay < 19 ? 1 : 2);
         end
 
         // g60 rises in the 40 dB search after an enable at g60 low: a 60 dB search follows
@@ -470,6 +510,24 @@ module logic_tb;
         #300 g60 = 1'b1;
         wait_edges(16 * 7 + 16 + 16 * (DONE_PERIOD - 2) + 8);
         end_scenario(3, 2);
+
+        // a short low pulse of g60 after done, seen by the synchroniser: done falls
+        // and the search repeats at 60 dB
+        power_up("g60 pulses low after done", 23700, -61300, 1'b1);
+        wait_edges(ONE_SEARCH + 21);
+        #300 g60 = 1'b0;
+        wait_edges(2);
+        #300 g60 = 1'b1;
+        wait_edges(16 + 16 * (DONE_PERIOD - 2) + 4);
+        end_scenario(2, 2);
+
+        // a low pulse of g60 between two rising clk edges is never seen
+        power_up("g60 pulses low for 1 us after done", 23700, -61300, 1'b1);
+        wait_edges(ONE_SEARCH + 7);
+        #300 g60 = 1'b0;
+        #1000 g60 = 1'b1;
+        wait_edges(16 * (DONE_PERIOD - 2) + 16);
+        end_scenario(1, 1);
 
         // a range end is held through a later search that ends inside the range
         power_up("trim_end held after a gain change", 300000, 0, 1'b1);
