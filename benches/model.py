@@ -10,9 +10,12 @@ import sys
 from pathlib import Path
 
 import loops
-from loops import BenchError, element, flatten, is_mos, parse_netlist
+from loops import BenchError, Subckt, element, flatten, is_mos, parse_netlist
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# the level above the stages, whose wires load stage 2
+TOP_CELL = "habchop"
 
 # cells the bench places next to stage1
 BENCH_CELLS = ("stage2", "ota_fc", "cmfb", "bias", "bandgap", "vref", "phasegen", "sh_demod",
@@ -76,6 +79,8 @@ SANE = {
     "vmid_v": (0.5, 1.2),
     "window_rc_s": (1e-6, 50e-6),
     "window_s": (1e-6, 25e-6),
+    "ota_load_f": (0.1e-12, 10e-12),
+    "stage2_load_f": (0.1e-12, 10e-12),
 }
 
 # columns of the block deck's data file
@@ -83,11 +88,16 @@ BLOCK_VECTORS = ("ota_out", "ota_in", "ota_iin", "mim1_i", "mim2_i", "pre_out", 
                  "trim_out", "dac_ref", "hold_out_i", "hold_xn_i", "hold_xn_self", "hold_xn_open", "win_i")
 
 
-# Hold windows read in the path deck's transient, (name, chopper period after
-# tstart), each from 20 to 45 us into the period, well after the bank switch at
-# count 15 of the period before. A period holds what the other bank sampled in
-# the period before. Period 0 is left to the resets.
-HOLD_WINDOWS = (("hold_a_plus", 2), ("hold_b_minus", 3), ("hold_a_minus", 4), ("hold_b_plus", 5))
+# The path deck's input is + in chopper periods 0 to 3 and - from period 4,
+# and the windows track fully in the first two periods of each sign. A period
+# holds what the other bank sampled in the period before, read from 20 to 45 us
+# into the period, well after the bank swap. Each read bank then remembers only
+# a tracked sample of its own sign.
+SIGN_PERIOD = 4
+TRACK_PERIODS = 2
+HOLD_WINDOWS = (("hold_a_plus", 3), ("hold_b_plus", 4), ("hold_a_minus", 7), ("hold_b_minus", 8))
+READ_FROM = 20e-6
+READ_TO = 45e-6
 
 
 # netlist reading
@@ -211,6 +221,72 @@ NET_LEVEL = {"sump": "cm_copy", "sumn": "cm_copy", "outp": "cm_copy", "outn": "c
 TERMINALS = ("d", "g", "s", "b")
 
 
+def own_capacitors(subckts, cell, area, edge, source):
+    """Capacitors placed in a cell itself, not in its children, as (net a, net b, farads)."""
+    if cell not in subckts:
+        raise BenchError(f"{source}: no subcircuit {cell}")
+    found = []
+    for number, words in subckts[cell].body:
+        if words[0].startswith("."):
+            continue
+        item = element(words, source, number)
+        if item.kind == "x" and item.model == MIM_MODEL:
+            found.append((item.nodes[0], item.nodes[1], mim_value(item, area, edge, source)))
+        elif item.kind == "c":
+            found.append((item.nodes[0], item.nodes[1], plain_value(item, source)))
+    return found
+
+
+def output_load(subckts, top, cell, area, edge, source, top_source):
+    """Differential load on each output of a stage, the mean of its two sides.
+
+    Each output carries its capacitors to fixed nets and twice those across
+    both outputs, from the stage's own cell and from the wires of the level
+    above. The feedback capacitors to the summing nodes and plates set the
+    feedback factor instead, and the OTA and CMFB's own capacitors are part of
+    the OTA's measured gain-bandwidth.
+    """
+    outputs = ("outp", "outn")
+    feedback = {net for nets in STAGE_NETS[cell] for net in nets if net is not None} - set(outputs)
+    ports = subckts[cell].ports if cell in subckts else None
+    if ports is None or not set(outputs) <= set(ports):
+        raise BenchError(f"{source}: {cell} has no ports outp and outn")
+    instances = [element(words, top_source, number) for number, words in top.body
+                 if not words[0].startswith(".") and words[0].startswith("x")]
+    placed = [item for item in instances if item.model == cell]
+    if len(placed) != 1:
+        raise BenchError(f"{top_source}: expected one instance of {cell}, found {len(placed)}")
+    wires = dict(zip(ports, placed[0].nodes))
+    top_caps = [(a, b, plain_value(item, top_source)) for number, words in top.body
+                if words[0].startswith("c")
+                for item in [element(words, top_source, number)] for a, b in [item.nodes]]
+
+    def side(net_inside, net_outside, partner_inside, partner_outside):
+        fixed = across = 0.0
+        for a, b, value in own_capacitors(subckts, cell, area, edge, source):
+            if net_inside not in (a, b):
+                continue
+            far = b if a == net_inside else a
+            if far == partner_inside:
+                across += value
+            elif far not in feedback and far != net_inside:
+                fixed += value
+        for a, b, value in top_caps:
+            if net_outside not in (a, b):
+                continue
+            far = b if a == net_outside else a
+            if far == partner_outside:
+                across += value
+            elif far != net_outside:
+                fixed += value
+        return fixed + 2 * across
+
+    loads = [side("outp", wires["outp"], "outn", wires["outn"]), side("outn", wires["outn"], "outp", wires["outp"])]
+    if not min(loads) > 0:
+        raise BenchError(f"{source}: {cell} has no capacitance on its outputs")
+    return sum(loads) / 2
+
+
 def switches(flat, cell):
     """MOS devices with a drain or source on a summing node or a pseudo-resistor midpoint."""
     touched = {nets[0] for nets in STAGE_NETS[cell]} | set(FLOATING)
@@ -273,6 +349,46 @@ def chain_sweep(prefix, data):
     """Control lines that sweep the output of one chain and write the summing node's current."""
     low, high, step = CHAIN_SWEEP
     return [f"dc v{prefix}_out {low} {high} {step}", f"wrdata {data} v{prefix}_sum#branch"]
+
+
+def opaque_sized_cells(subckts, source):
+    """The subcircuits with parameters (the OTA and CMFB take their sizes so) as empty stubs.
+
+    Flattening cannot carry parameters, and the counts here need neither cell's
+    inside, because the OTA's gate capacitance is measured in the block deck.
+    A stub is allowed only where the cell has no capacitor and no drain or
+    source on a port that a stage ties to a summing node or a midpoint.
+    """
+    stubbed, touched = dict(subckts), {}
+    for name, cell in subckts.items():
+        if not cell.params:
+            continue
+        ports = set()
+        for number, words in cell.body:
+            if words[0].startswith("."):
+                continue
+            item = element(words, source, number)
+            if item.kind == "c" or (item.kind == "x" and item.model == MIM_MODEL):
+                ports.update(item.nodes[:2])
+            elif is_mos(item):
+                ports.update((item.nodes[0], item.nodes[2]))
+        touched[name] = ports & set(cell.ports)
+        stubbed[name] = Subckt(name, cell.ports, {}, [], cell.text)
+    for stage in STAGE_NETS:
+        if stage not in subckts:
+            continue
+        watched = {nets[0] for nets in STAGE_NETS[stage]} | set(FLOATING)
+        for number, words in subckts[stage].body:
+            if words[0].startswith(".") or not words[0].startswith("x"):
+                continue
+            item = element(words, source, number)
+            if item.model not in touched:
+                continue
+            for port, net in zip(subckts[item.model].ports, item.nodes):
+                if net in watched and port in touched[item.model]:
+                    raise BenchError(f"{source}: {item.name} in {stage} has a capacitor or a switch on {net}, "
+                                     f"inside a cell with parameters")
+    return stubbed
 
 
 def stage_caps(subckts, cell, area, edge, source, switch_caps=()):
@@ -609,20 +725,39 @@ def blocks(netlist, folder, subckts, extra, constants, stage_switches):
     return out, switch_caps
 
 
-def path_run(folder, extra):
+def stimulus(timing):
+    """Deck lines of the input's sign and of the logic signals on the logic's counts."""
+    flip = f"tstart + {16 * SIGN_PERIOD}*tclk"
+    track_end = f"{16 * TRACK_PERIODS}*tclk"
+    return [
+        f"vsig det_s inn pwl(0 {{vsig}} {{{flip}}} {{vsig}} {{{flip} + 1u}} {{-vsig}})",
+        f"vchop chop_s 0 pulse(0 {{vdd}} {{tstart + {timing['chop']}*tclk}} 150p 150p {{8*tclk - 150e-12}} {{16*tclk}})",
+        f"vsa sa_s 0 pulse(0 {{vdd}} {{tstart + {timing['sa']}*tclk}} 150p 150p "
+        f"{{{timing['width']}*tclk - 150e-12}} {{16*tclk}})",
+        f"vsb sb_s 0 pulse(0 {{vdd}} {{tstart + {timing['sb']}*tclk}} 150p 150p "
+        f"{{{timing['width']}*tclk - 150e-12}} {{16*tclk}})",
+        f"vbank bank_s 0 pulse(0 {{vdd}} {{tstart + {timing['bank']}*tclk}} 150p 150p {{16*tclk - 150e-12}} {{32*tclk}})",
+        f"vtrack track_s 0 pwl(0 {{vdd}} {{tstart + {track_end}}} {{vdd}} {{tstart + {track_end} + 150p}} 0 "
+        f"{{{flip}}} 0 {{{flip} + 150p}} {{vdd}} {{{flip} + {track_end}}} {{vdd}} {{{flip} + {track_end} + 150p}} 0)",
+    ]
+
+
+def path_run(folder, extra, timing):
     """Runs the short chopped transient; returns the hold readings in volts."""
     params = deck_params("path")
     period = 1 / CHOP_HZ
     start = params["tstart"]
+    if start + HOLD_WINDOWS[-1][1] * period + READ_TO > params["tstop"] + 1e-12:
+        raise BenchError("the path deck stops before its last read")
     reads = []
     for name, number in HOLD_WINDOWS:
-        begin = start + number * period + 20e-6
-        stop = start + number * period + 45e-6
+        begin = start + number * period + READ_FROM
+        stop = start + number * period + READ_TO
         reads.append(f"meas tran {name} avg dout from={begin:.6e} to={stop:.6e}")
         reads.append(f'echo "figure {name} $&{name}"')
     cells = folder / "model_path_cells.spice"
     cells.write_text(cell_text(extra, sorted(extra)))
-    figures = run_deck("path", folder, cells, {"reads": reads})
+    figures = run_deck("path", folder, cells, {"reads": reads, "stimulus": stimulus(timing)})
     return {name: loops.figure(figures, name) for name, _ in HOLD_WINDOWS}
 
 
@@ -658,19 +793,59 @@ def run_deck(name, folder, cells, parts):
     return loops.simulate(deck, folder, f"model_{name}", env)
 
 
-def logic_window(text, source):
-    """Sample window in clk periods from the logic's SA and SB counts, which must agree."""
+WINDOW_COUNTS = ("SA_FIRST", "SA_LAST", "SB_FIRST", "SB_LAST")
+
+
+def logic_counts(text, source, names):
+    """Counts of the logic, by their localparam names."""
     counts = {}
-    for name in ("SA_FIRST", "SA_LAST", "SB_FIRST", "SB_LAST"):
+    for name in names:
         match = re.search(rf"localparam\s+logic\s*\[3:0\]\s*{name}\s*=\s*4'd(\d+)\s*;", text)
         if match is None:
             raise BenchError(f"{source}: no count {name}")
         counts[name] = int(match.group(1))
+    return counts
+
+
+def logic_window(text, source):
+    """Sample window in clk periods from the logic's SA and SB counts, which must agree."""
+    counts = logic_counts(text, source, WINDOW_COUNTS)
     sa = counts["SA_LAST"] - counts["SA_FIRST"] + 1
     sb = counts["SB_LAST"] - counts["SB_FIRST"] + 1
     if sa != sb or sa < 1:
         raise BenchError(f"{source}: the sa and sb windows span {sa} and {sb} clk periods")
     return sa
+
+
+# the chopper phase register: its clk edge, and the count bit it takes
+CHOP_REGISTER = re.compile(r"always_ff\s*@\(\s*(posedge|negedge)\s+clk\b[^)]*\)\s*begin"
+                           r"(?:(?!always_ff).)*?\bchop\s*<=\s*~\s*count\[3\]\s*;", re.S)
+
+
+def logic_timing(text, source):
+    """Window and bank times in clk periods from count 0's rising edge, and the chopper edge.
+
+    The bench knows one chopper register, chop <= ~count[3] on a clk edge,
+    which flips in counts 0 and 8, half a clk period in when it runs on the
+    falling edge. Each window must lie inside its half period, sb half a
+    chopper period after sa.
+    """
+    counts = logic_counts(text, source, WINDOW_COUNTS + ("BANK_COUNT",))
+    width = logic_window(text, source)
+    register = CHOP_REGISTER.search(text)
+    if register is None:
+        raise BenchError(f"{source}: no chopper register of the form chop <= ~count[3] on a clk edge")
+    edge = 0.5 if register.group(1) == "negedge" else 0.0
+    if counts["SB_FIRST"] - counts["SA_FIRST"] != 8:
+        raise BenchError(f"{source}: sb opens {counts['SB_FIRST'] - counts['SA_FIRST']} clk periods after sa, not 8")
+    opening = counts["SA_FIRST"] - edge
+    if opening <= 0 or opening + width > 8:
+        raise BenchError(f"{source}: the sa window at counts {counts['SA_FIRST']} to {counts['SA_LAST']} "
+                         f"crosses a chopper edge")
+    if any(first <= counts["BANK_COUNT"] < first + width for first in (counts["SA_FIRST"], counts["SB_FIRST"])):
+        raise BenchError(f"{source}: the bank swaps at count {counts['BANK_COUNT']}, inside a window")
+    return {"chop": edge, "sa": counts["SA_FIRST"], "sb": counts["SB_FIRST"], "width": width,
+            "bank": counts["BANK_COUNT"], "open": opening}
 
 
 def run_model(parameters):
@@ -712,18 +887,31 @@ def parameters(header, netlist, folder):
     extra = loops.missing_cells(subckts, Path.cwd() / "cells", BENCH_CELLS)
     everything = dict(subckts)
     everything.update(extra)
+    everything = opaque_sized_cells(everything, source)
     constants = kit_mismatch(header)
     stage_switches = {cell: switches(flatten(everything, cell, source), cell) for cell in STAGE_NETS}
 
     measured, switch_caps = blocks(netlist, folder, subckts, extra, constants, stage_switches)
     if not RTL.is_file():
         raise BenchError(f"no logic source {RTL}")
-    window = sane("window_s", logic_window(RTL.read_text(), str(RTL)) * CLK_PERIOD)
+    timing = logic_timing(RTL.read_text(), str(RTL))
+    window = sane("window_s", timing["width"] * CLK_PERIOD)
     bits = math.log2(measured["dac_units"])
     if bits != int(bits):
         raise BenchError(f"the DAC has {measured['dac_units']} units, not a power of two")
     bits = int(bits)
     area, edge = measured["mim_area_f_um2"], measured["mim_edge_um"]
+
+    # The block deck loads the OTA as stage 1 is loaded, and stage 2 carries its own load.
+    ota_load = sane("ota_load_f", deck_params("blocks").get("cl_ota", math.nan))
+    top_path = Path.cwd() / "cells" / f"{TOP_CELL}.spice"
+    if not top_path.is_file():
+        raise BenchError(f"no top cell {top_path}")
+    top = parse_netlist(top_path.read_text(), str(top_path))
+    if TOP_CELL not in top:
+        raise BenchError(f"{top_path} does not define {TOP_CELL}")
+    stage2_load = sane("stage2_load_f", output_load(everything, top[TOP_CELL], "stage2", area, edge, source,
+                                                    str(top_path)))
     temp = os.environ.get("SIGNOFF_TEMP")
     corner = {"name": os.environ.get("SIGNOFF_CORNER", ""), "vdd_v": measured["vdd_v"],
               "temp_c": float(temp) if temp else None}
@@ -732,11 +920,13 @@ def parameters(header, netlist, folder):
         "chopper": {"frequency_hz": CHOP_HZ, "clock_hz": 1 / CLK_PERIOD, "input_v": deck_params("path")["vsig"]},
         "stage1": {"sides": stage_caps(everything, "stage1", area, edge, source, switch_caps["stage1"]),
                    "ota_gain": measured["ota_gain"], "ota_gbw_hz": measured["ota_gbw_hz"],
+                   "ota_load_f": ota_load, "load_f": ota_load,
                    "gate_f": measured["ota_gate_f"], "plates_in_loop": False,
                    "switch_volts": measured["stage1_chain_v"], "switch_amps": measured["stage1_chain_a"],
                    "ota_out_v": measured["ota_split_out_v"], "ota_in_v": measured["ota_split_in_v"]},
         "stage2": {"sides": stage_caps(everything, "stage2", area, edge, source, switch_caps["stage2"]),
                    "ota_gain": measured["ota_gain"], "ota_gbw_hz": measured["ota_gbw_hz"],
+                   "ota_load_f": ota_load, "load_f": stage2_load,
                    "gate_f": measured["ota_gate_f"], "plates_in_loop": False,
                    "switch_volts": measured["stage2_chain_v"], "switch_amps": measured["stage2_chain_a"],
                    "ota_out_v": measured["ota_split_out_v"], "ota_in_v": measured["ota_split_in_v"]},
@@ -748,7 +938,8 @@ def parameters(header, netlist, folder):
                    "load_gm_s": measured["buffer_load_gm_s"], "tail_gm_s": measured["buffer_tail_gm_s"]},
         "trim": {"bits": bits, "unit_a": measured["dac_unit_a"], "units": measured["dac_units"],
                  "unit_gm_s": measured["dac_unit_gm_s"]},
-        "demod": {"window_s": window, "tau_s": measured["window_rc_s"]},
+        "demod": {"window_s": window, "open_s": timing["open"] * CLK_PERIOD, "tau_s": measured["window_rc_s"]},
+        "logic": timing,
         "comparator": {"preamp_gain": measured["preamp_gain"], "preamp_noise_v": measured["preamp_noise_v"]},
         "noise": {"ota_white_v2_hz": measured["ota_white_v2_hz"], "ota_corner_hz": measured["ota_corner_hz"]},
         "mismatch": {name[len("sigma_vt_"):]: value for name, value in measured.items()
@@ -773,7 +964,7 @@ def run():
         raise BenchError("a parameter is not finite, so no parameter file is written") from None
 
     model = run_model(parameter_file)
-    holds = path_run(folder, extra)
+    holds = path_run(folder, extra, params["logic"])
     gain_db, bank_a_db, bank_b_db = transistor_gain(holds, params["chopper"]["input_v"])
 
     out = {
@@ -789,13 +980,18 @@ def run():
         "cf2_units": fewest(params["stage2"]["sides"], "cf_units"),
     }
     out["window_us"] = 1e6 * params["demod"]["window_s"]
+    out["window_open_us"] = 1e6 * params["demod"]["open_s"]
     out["window_rc_us"] = 1e6 * params["demod"]["tau_s"]
+    out["stage2_load_pf"] = 1e12 * params["stage2"]["load_f"]
     for name in ("stage1_gain_db", "stage2_gain_db", "hold_gain_db", "trim_step_uv", "trim_span_uv",
                  "offset_sigma_uv", "comparator_offset_sigma_uv", "decision_noise_uv", "ripple_mv",
                  "corner_hz", "noise_nv_rthz", "white_nv_rthz", "held_noise_ratio", "held_density_nv_rthz",
-                 "hold_beta", "step_periods", "injection_offset_uv"):
-        if name in model:
-            out[name] = model[name]
+                 "hold_beta", "step_periods", "injection_offset_uv", "held_noise_ratio_g40",
+                 "flicker_20k_nv_rthz", "flicker_weight", "flicker_weight_plain", "delivered_nv",
+                 "stage2_bandwidth_khz"):
+        if name not in model:
+            raise BenchError(f"the model printed no {name}")
+        out[name] = model[name]
     loops.print_figures(out)
 
 

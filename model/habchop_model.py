@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """habchop channel model: gain, trim, offsets, ripple and noise from a bench's parameter file."""
 
+import cmath
 import json
 import math
 import sys
@@ -12,23 +13,23 @@ import numpy as np
 REQUIRED = {
     "corner": ("vdd_v",),
     "chopper": ("frequency_hz", "clock_hz", "input_v"),
-    "stage1": ("sides", "ota_gain", "ota_gbw_hz", "gate_f", "plates_in_loop", "switch_volts", "switch_amps",
-               "ota_out_v", "ota_in_v"),
-    "stage2": ("sides", "ota_gain", "ota_gbw_hz", "gate_f", "plates_in_loop", "switch_volts", "switch_amps",
-               "ota_out_v", "ota_in_v"),
+    "stage1": ("sides", "ota_gain", "ota_gbw_hz", "ota_load_f", "load_f", "gate_f", "plates_in_loop",
+               "switch_volts", "switch_amps", "ota_out_v", "ota_in_v"),
+    "stage2": ("sides", "ota_gain", "ota_gbw_hz", "ota_load_f", "load_f", "gate_f", "plates_in_loop",
+               "switch_volts", "switch_amps", "ota_out_v", "ota_in_v"),
     "hold": ("bank_f", "bottom_f", "top_f", "xn_f", "load_f", "vcm_v", "ref_v"),
     "buffer": ("gain", "gbw_hz", "trim_transresistance_ohm", "load_gm_s", "tail_gm_s"),
     "trim": ("bits", "unit_a", "units", "unit_gm_s"),
     "comparator": ("preamp_gain", "preamp_noise_v"),
     "noise": ("ota_white_v2_hz", "ota_corner_hz"),
-    "demod": ("window_s", "tau_s"),
+    "demod": ("window_s", "open_s", "tau_s"),
     "mismatch": ("buffer_pair_v", "buffer_load_v", "buffer_tail_v", "preamp_v", "latch_v", "dac_unit_v"),
 }
 SIDE_KEYS = ("cin_f", "cin_units", "cross_in_f", "cf_f", "cf_units", "cross_f_f", "partner_f",
              "plate_f", "plate_units", "ground_f")
 
-# the sample window of each phase ends at count 7 of the 16 in a chopper half period
-SAMPLE_END_COUNTS = 7
+# points of the window at which the gain is weighted
+WINDOW_POINTS = 64
 
 # frequency grid of the held-output noise, fine enough for the 10 kHz ripple of the
 # two-period bank memory and wide enough for the stages' tails
@@ -90,6 +91,8 @@ def check(params):
     for section in ("stage1", "stage2"):
         if params[section]["ota_gain"] <= 1:
             raise ModelError(f"{section}.ota_gain must be above 1")
+        if params[section]["ota_load_f"] <= 0 or params[section]["load_f"] <= 0:
+            raise ModelError(f"{section}: the OTA's load and the stage's own must be positive")
     if params["hold"]["bank_f"] <= 0 or params["trim"]["units"] < 2:
         raise ModelError("the hold bank and the DAC must not be empty")
 
@@ -193,7 +196,8 @@ def stage(params, name, settle_s, input_v):
     halves = half_circuits(ota_gain, switch_conductance(table, swing) * tilt_s)
     gain = sum(half[0] for half in halves) / 2
     beta = sum(half[2] for half in halves) / 2
-    bandwidth = beta * table["ota_gbw_hz"]
+    # the OTA's gain-bandwidth scales from the load it was measured with to the stage's own
+    bandwidth = beta * table["ota_gbw_hz"] * table["ota_load_f"] / table["load_f"]
     settled = 1 - math.exp(-2 * math.pi * bandwidth * settle_s)
     ratios = [half[1] for half in halves]
     return {
@@ -221,14 +225,40 @@ def hold_gain(params):
     return sharing / (1 + 1 / (params["buffer"]["gain"] * beta))
 
 
+def window_weights(params, points=WINDOW_POINTS):
+    """Times after the chopper edge across the sample window, and the weight of each in the held value.
+
+    A hold capacitor charges through the window's RC, so what it keeps of the
+    output at time t decays as exp(-(end - t) / RC) to the window's close.
+    """
+    demod = params["demod"]
+    window, opening, tau = demod["window_s"], demod["open_s"], demod["tau_s"]
+    if not (window > 0 and tau > 0):
+        raise ModelError("the demodulator's window and RC must be positive")
+    half = 1 / (2 * params["chopper"]["frequency_hz"])
+    if opening + window > half:
+        raise ModelError(f"the window closes {1e6 * (opening + window - half):.3g} us after the next chopper edge")
+    times = [opening + (index + 0.5) * window / points for index in range(points)]
+    weights = [math.exp(-(opening + window - time) / tau) for time in times]
+    total = sum(weights)
+    return times, [weight / total for weight in weights]
+
+
 def gain(params):
-    settle = SAMPLE_END_COUNTS / params["chopper"]["clock_hz"]
+    """Gain through both stages and the hold, weighted over the sample window."""
     signal = params["chopper"]["input_v"]
-    first = stage(params, "stage1", settle, signal)
-    second = stage(params, "stage2", settle, signal * first["gain"])
+    times, weights = window_weights(params)
+    first_gain = second_gain = total = 0.0
+    for time, weight in zip(times, weights):
+        first = stage(params, "stage1", time, signal)
+        second = stage(params, "stage2", time, signal * first["gain"])
+        first_gain += weight * first["gain"]
+        second_gain += weight * second["gain"]
+        total += weight * first["gain"] * second["gain"]
+    first = dict(first, gain=first_gain)
+    second = dict(second, gain=second_gain)
     held = hold_gain(params)
-    return {"stage1": first, "stage2": second, "hold": held,
-            "total": first["gain"] * second["gain"] * held}
+    return {"stage1": first, "stage2": second, "hold": held, "total": total * held}
 
 
 # trim and offset
@@ -291,6 +321,11 @@ def noise(params, stage1, stage2):
     e^(-j 4 pi f T)|^2. The white density that the held output carries at low
     frequency is sqrt(T var_new) / (1 - beta), where var_new is the fresh
     white noise of one sample; we give it over the first stage's white floor.
+
+    The first stage's flicker near the chopper frequency is demodulated to DC
+    by the window's fundamental. A window that weights the output by k(t),
+    normalised to one, passes it with 2 |K(f_chop)|^2, where K is the Fourier
+    transform of k, and adds that to the white part of what out delivers.
     """
     gain_ratio = 1 / (stage1["beta"] * stage1["ratio"])
     white = params["noise"]["ota_white_v2_hz"] * gain_ratio ** 2
@@ -314,6 +349,9 @@ def noise(params, stage1, stage2):
     held_white = float(np.sum(white * shape)) * NOISE_STEP_HZ
     held_flicker = float(np.sum(white * corner / freqs * shape)) * NOISE_STEP_HZ
     held_density = math.sqrt(period * fresh) / (1 - beta)
+    flicker_at_chop = white * corner / chop
+    weight = flicker_weight(window, tau, chop)
+    delivered = math.sqrt(held_density ** 2 + weight * flicker_at_chop)
     return {
         "white_v2_hz": white,
         "corner_hz": corner,
@@ -323,8 +361,28 @@ def noise(params, stage1, stage2):
         "held_ratio": held_density / math.sqrt(white),
         "held_v": math.sqrt(held_white + held_flicker),
         "held_flicker_v": math.sqrt(held_flicker),
+        "flicker_at_chop": math.sqrt(flicker_at_chop),
+        "flicker_weight": weight,
+        "flicker_weight_plain": flicker_weight(window, math.inf, chop),
+        "delivered": delivered,
         "step_periods": 2 * math.ceil(math.log(SETTLED) / math.log(beta)) if beta > 0 else 2,
     }
+
+
+def flicker_weight(window, tau, frequency):
+    """2 |K(f)|^2 of the window's RC kernel exp(-(Tw - t) / tau) / (tau (1 - beta)) over 0..Tw.
+
+    An infinite tau is the plain window, 2 sinc^2(f Tw), 1.23 for 6 of the 16
+    clk periods.
+    """
+    if not (window > 0 and tau > 0 and frequency > 0):
+        raise ModelError("the window, its RC and the chopper frequency must be positive")
+    omega = 2 * math.pi * frequency
+    if math.isinf(tau):
+        return 2 * (math.sin(omega * window / 2) / (omega * window / 2)) ** 2
+    beta = math.exp(-window / tau)
+    transform = (cmath.exp(-1j * omega * window) - beta) / ((1 - beta) * (1 - 1j * omega * tau))
+    return 2 * abs(transform) ** 2
 
 
 def ripple(params, total_gain):
@@ -352,12 +410,22 @@ def ripple_lines(params, total_gain, harmonics):
             for k in range(1, harmonics + 1)]
 
 
+def stage2_at_40db(params, first, signal):
+    """Stage 2 with its switched plates in the feedback, as g20 low sets it, at the window's close."""
+    table = dict(params)
+    table["stage2"] = dict(params["stage2"], plates_in_loop=True)
+    demod = params["demod"]
+    return stage(table, "stage2", demod["open_s"] + demod["window_s"], signal * first["gain"])
+
+
 def evaluate(params):
     found = gain(params)
     total = found["total"]
     steps = trim(params, total)
     offset = offsets(params, total)
     density = noise(params, found["stage1"], found["stage2"])
+    density_40 = noise(params, found["stage1"],
+                       stage2_at_40db(params, found["stage1"], params["chopper"]["input_v"]))
     comparator_noise = params["comparator"]["preamp_noise_v"] / total
     decision = math.sqrt(density["held_v"] ** 2 + comparator_noise ** 2)
     return {
@@ -381,6 +449,12 @@ def evaluate(params):
         "noise_nv_rthz": 1e9 * density["density_at_chop"],
         "white_nv_rthz": 1e9 * math.sqrt(density["white_v2_hz"]),
         "held_noise_ratio": density["held_ratio"],
+        "held_noise_ratio_g40": density_40["held_ratio"],
+        "flicker_20k_nv_rthz": 1e9 * density["flicker_at_chop"],
+        "flicker_weight": density["flicker_weight"],
+        "flicker_weight_plain": density["flicker_weight_plain"],
+        "delivered_nv": 1e9 * density["delivered"],
+        "stage2_bandwidth_khz": found["stage2"]["bandwidth_hz"] / 1e3,
         "held_density_nv_rthz": 1e9 * density["held_density"],
         "held_flicker_uv": 1e6 * density["held_flicker_v"],
         "hold_beta": density["beta"],

@@ -80,8 +80,33 @@ def test_feedback_leak_tilts_the_gain():
     table = params()
     table["stage1"]["switch_amps"] = [-3e-12, -1e-12, 1e-12, 3e-12]
     figures = model.evaluate(table)
-    # 10 pS across 100 fF, sampled 9.375 us past the middle of the half period
-    assert figures["stage1_gain_db"] == pytest.approx(40 + 20 * math.log10(1 - 1e-11 * 9.375e-6 / 1e-13), abs=1e-6)
+    # 10 pS across 100 fF, weighted over the window: its RC kernel has its mean
+    # tau - Tw beta / (1 - beta) before the close at 23.4375 us, 4.93 us past the
+    # middle of the half period
+    beta = math.exp(-18.75 / 8)
+    past_middle = (23.4375 - 8 + 18.75 * beta / (1 - beta) - 12.5) * 1e-6
+    assert past_middle == pytest.approx(4.928e-6, abs=1e-9)
+    assert figures["stage1_gain_db"] == pytest.approx(40 + 20 * math.log10(1 - 1e-11 * past_middle / 1e-13), abs=1e-5)
+
+
+def test_settling_weighted_over_the_window():
+    table = params()
+    table["stage1"]["ota_gbw_hz"] = 1e7
+    found = model.gain(table)
+    # the settled fraction 1 - exp(-a t) under the kernel exp(-(end - t) / tau) / (tau (1 - beta))
+    rate = 2 * math.pi * found["stage1"]["bandwidth_hz"]
+    opening, end, tau = 4.6875e-6, 23.4375e-6, 8e-6
+    beta = math.exp(-(end - opening) / tau)
+    left = (math.exp(-rate * end) - beta * math.exp(-rate * opening)) / ((1 - beta) * (1 - rate * tau))
+    assert left > 1e-3
+    assert found["stage1"]["gain"] == pytest.approx(100 * (1 - left), rel=1e-4)
+
+
+def test_window_past_the_chopper_edge_refused():
+    table = params()
+    table["demod"]["open_s"] = 7e-6
+    with pytest.raises(model.ModelError, match="after the next chopper edge"):
+        model.evaluate(table)
 
 
 def test_hold_charge_sharing_known_answer():
@@ -202,7 +227,7 @@ def test_window_average_known_answer():
     table = params()
     wide_stages(table)
     tau, window, period = 8e-6, 15.625e-6, 50e-6
-    table["demod"] = {"window_s": window, "tau_s": tau}
+    table["demod"] = {"window_s": window, "open_s": 4.6875e-6, "tau_s": tau}
     table["noise"]["ota_corner_hz"] = 0.0
     found = model.gain(table)
     density = model.noise(table, found["stage1"], found["stage2"])
@@ -220,8 +245,72 @@ def test_longer_rc_lowers_the_ratio_and_slows_the_step():
     first, second = model.evaluate(short), model.evaluate(long)
     assert second["held_noise_ratio"] < first["held_noise_ratio"]
     assert second["step_periods"] > first["step_periods"]
-    # beta = exp(-15.625 / 8) = 0.142, so four samples of a bank reach 0.1 %
-    assert first["step_periods"] == 8
+    # beta = exp(-18.75 / 8) = 0.096, so three samples of a bank reach 0.1 %
+    assert first["step_periods"] == 6
+
+
+def test_flicker_weight_of_the_plain_window():
+    # 2 sinc^2 of 6 of 16 clk periods at the chopper frequency
+    assert model.flicker_weight(18.75e-6, math.inf, 20e3) == pytest.approx(1.2300, abs=1e-4)
+    # a point sample at the close passes the fundamental's full amplitude
+    assert model.flicker_weight(18.75e-6, 1e-12, 20e3) == pytest.approx(2.0, rel=1e-6)
+    # a very long RC weights the window evenly
+    assert model.flicker_weight(18.75e-6, 1.0, 20e3) == pytest.approx(1.2300, abs=1e-4)
+
+
+def test_flicker_weight_with_the_window_rc():
+    # by quadrature of the kernel exp(-(Tw - t) / tau) over the window
+    window, tau, omega = 18.75e-6, 7e-6, 2 * math.pi * 20e3
+    points = 20000
+    step = window / points
+    kernel = [math.exp(-(window - (k + 0.5) * step) / tau) for k in range(points)]
+    total = sum(kernel)
+    real = sum(w * math.cos(omega * (k + 0.5) * step) for k, w in enumerate(kernel)) / total
+    imag = sum(w * math.sin(omega * (k + 0.5) * step) for k, w in enumerate(kernel)) / total
+    assert model.flicker_weight(window, tau, 20e3) == pytest.approx(2 * (real ** 2 + imag ** 2), rel=1e-5)
+    assert model.flicker_weight(window, tau, 20e3) == pytest.approx(1.434, abs=2e-3)
+
+
+def test_flicker_weight_refuses_an_empty_window():
+    with pytest.raises(model.ModelError, match="must be positive"):
+        model.flicker_weight(0.0, 7e-6, 20e3)
+
+
+def test_delivered_density_known_answer():
+    table = params()
+    wide_stages(table)
+    figures = model.evaluate(table)
+    # 4e-16 V^2/Hz through a noise gain of 1.01: 20.2 nV/rtHz white, with a 3 kHz corner
+    white = 20e-9 * 1.01
+    assert figures["white_nv_rthz"] == pytest.approx(1e9 * white, rel=1e-9)
+    flicker = white * math.sqrt(3000 / 20e3)
+    assert figures["flicker_20k_nv_rthz"] == pytest.approx(1e9 * flicker, rel=1e-9)
+    weight = model.flicker_weight(18.75e-6, 8e-6, 20e3)
+    assert figures["flicker_weight"] == pytest.approx(weight)
+    ratio = figures["held_noise_ratio"]
+    expected = math.sqrt((white * ratio) ** 2 + weight * flicker ** 2)
+    assert figures["delivered_nv"] == pytest.approx(1e9 * expected, rel=1e-9)
+    # with the flicker gone only the held white density is left
+    table["noise"]["ota_corner_hz"] = 0.0
+    quiet = model.evaluate(table)
+    assert quiet["delivered_nv"] == pytest.approx(quiet["held_density_nv_rthz"], rel=1e-9)
+    assert quiet["delivered_nv"] < figures["delivered_nv"]
+
+
+def test_held_ratio_at_40_db_is_higher():
+    table = params()
+    table["stage1"]["ota_gbw_hz"] = 1e9
+    table["stage2"]["ota_gbw_hz"] = 1e8
+    for side in table["stage2"]["sides"]:
+        side["plate_f"] = 9e-13
+        side["plate_units"] = 9
+    figures = model.evaluate(table)
+    # the plates in the loop raise stage 2's feedback factor and with it its band
+    assert figures["held_noise_ratio_g40"] > figures["held_noise_ratio"]
+    for side in table["stage2"]["sides"]:
+        side["plate_f"] = 0.0
+    same = model.evaluate(table)
+    assert same["held_noise_ratio_g40"] == pytest.approx(same["held_noise_ratio"])
 
 
 def test_demod_window_must_be_positive():
@@ -362,6 +451,59 @@ def test_kit_matching_constants(tmp_path):
         bench.kit_mismatch(header)
 
 
+# cells with parameters
+
+def test_sized_cells_flatten_as_stubs():
+    subckts, source = read("model_sized_cells.spice")
+    with pytest.raises(bench.BenchError, match="parameters"):
+        bench.flatten(subckts, "stage1", source)
+    sump, sumn = bench.stage_caps(bench.opaque_sized_cells(subckts, source), "stage1", 2e-15, 0.15, source)
+    assert sump["cin_units"] == 1 and sumn["cf_units"] == 1
+    assert sump["ground_f"] == 0
+
+
+def test_sized_cell_with_a_switch_on_a_summing_node_fails():
+    text = (CASES / "model_sized_cells.spice").read_text().replace("foldn inp tail", "inp foldn tail")
+    subckts = bench.parse_netlist(text, "case")
+    with pytest.raises(bench.BenchError, match="xota in stage1 has a capacitor or a switch on sump"):
+        bench.opaque_sized_cells(subckts, "case")
+
+
+# stage 2's own load
+
+def test_stage2_load_from_its_netlist():
+    subckts, source = read("model_stage2_load.spice")
+    # 0.6 pF to vss, 1 pF across counted twice and a 15 fF wire; the feedback unit does not count
+    load = bench.output_load(subckts, subckts["top"], "stage2", 2e-15, 0.0, source, source)
+    assert load == pytest.approx(0.6e-12 + 2 * 1.0e-12 + 15e-15, rel=1e-3)
+
+
+def test_stage2_load_needs_its_instance():
+    subckts, source = read("model_stage2_load.spice")
+    text = (CASES / "model_stage2_load.spice").read_text().replace("xs2 ", "* xs2 ")
+    with pytest.raises(bench.BenchError, match="expected one instance of stage2, found 0"):
+        bench.output_load(bench.parse_netlist(text, "case"), bench.parse_netlist(text, "case")["top"], "stage2",
+                          2e-15, 0.0, "case", "case")
+
+
+def test_stage2_bandwidth_scales_with_its_load():
+    table = params()
+    table["stage2"]["ota_gbw_hz"] = 1e8
+    narrow = copy.deepcopy(table)
+    narrow["stage2"]["load_f"] = 2.6e-12
+    wide, slow = model.gain(table)["stage2"], model.gain(narrow)["stage2"]
+    assert slow["bandwidth_hz"] == pytest.approx(wide["bandwidth_hz"] / 2.6)
+    # beta of stage 2 is 100 / 1100 with ideal capacitors
+    assert wide["bandwidth_hz"] == pytest.approx(1e8 / 11)
+
+
+def test_stage_load_must_be_positive():
+    table = params()
+    table["stage2"]["load_f"] = 0.0
+    with pytest.raises(model.ModelError, match="stage2: the OTA's load"):
+        model.check(table)
+
+
 # the transistor run
 
 def test_transistor_gain_from_four_holds():
@@ -381,10 +523,13 @@ def test_inverted_path_fails():
 # decks and logic counts
 
 def test_plain_decks_carry_their_parameters():
-    assert bench.deck_params("blocks") == {"side1": 6.92, "side2": 22.21}
+    blocks = bench.deck_params("blocks")
+    assert blocks == {"side1": 6.92, "side2": 22.21, "cl_ota": pytest.approx(1.015e-12)}
     path = bench.deck_params("path")
     assert path["vsig"] == pytest.approx(0.32e-3)
     assert path["tstart"] == pytest.approx(6e-6)
+    # the last read ends 45 us into period 8
+    assert path["tstop"] >= path["tstart"] + 8 * 50e-6 + 45e-6 - 1e-12
 
 
 def test_missing_deck_fails():
@@ -392,8 +537,56 @@ def test_missing_deck_fails():
         bench.deck_params("nodeck")
 
 
+LOGIC_CASE = """localparam logic [3:0] SA_FIRST = 4'd2;
+localparam logic [3:0] SA_LAST = 4'd7;
+localparam logic [3:0] SB_FIRST = 4'd10;
+localparam logic [3:0] SB_LAST = 4'd15;
+localparam logic [3:0] BANK_COUNT = 4'd1;
+always_ff @(negedge clk or negedge arst_n) begin
+    if (!arst_n)
+        chop <= 1'b0;
+    else if (run && count[2:0] == 3'd0)
+        chop <= ~count[3];
+end
+"""
+
+
+def test_logic_timing_known_answer():
+    timing = bench.logic_timing(LOGIC_CASE, "case")
+    # windows open one and a half clk periods after the falling edge in count 0
+    assert timing == {"chop": 0.5, "sa": 2, "sb": 10, "width": 6, "bank": 1, "open": 1.5}
+    assert bench.logic_timing(bench.RTL.read_text(), "rtl") == timing
+    rising = bench.logic_timing(LOGIC_CASE.replace("negedge clk", "posedge clk"), "case")
+    assert rising["open"] == 2.0
+
+
+def test_logic_timing_refuses_what_it_cannot_place():
+    with pytest.raises(bench.BenchError, match="no chopper register"):
+        bench.logic_timing(LOGIC_CASE.replace("~count[3]", "count[3]"), "case")
+    with pytest.raises(bench.BenchError, match="sb opens 7 clk periods after sa"):
+        bench.logic_timing(LOGIC_CASE.replace("4'd10", "4'd9").replace("SB_LAST = 4'd15", "SB_LAST = 4'd14"), "case")
+    with pytest.raises(bench.BenchError, match="crosses a chopper edge"):
+        bench.logic_timing(LOGIC_CASE.replace("4'd2;", "4'd0;").replace("4'd10;", "4'd8;"), "case")
+    with pytest.raises(bench.BenchError, match="swaps at count 4, inside a window"):
+        bench.logic_timing(LOGIC_CASE.replace("BANK_COUNT = 4'd1", "BANK_COUNT = 4'd4"), "case")
+    with pytest.raises(bench.BenchError, match="no count BANK_COUNT"):
+        bench.logic_timing(LOGIC_CASE.replace("BANK_COUNT", "BANK_AT"), "case")
+
+
+def test_stimulus_follows_the_counts():
+    lines = bench.stimulus({"chop": 0.5, "sa": 2, "sb": 10, "width": 6, "bank": 1, "open": 1.5})
+    text = "\n".join(lines)
+    assert "vchop chop_s 0 pulse(0 {vdd} {tstart + 0.5*tclk}" in text
+    assert "vsa sa_s 0 pulse(0 {vdd} {tstart + 2*tclk} 150p 150p {6*tclk - 150e-12}" in text
+    assert "vsb sb_s 0 pulse(0 {vdd} {tstart + 10*tclk}" in text
+    assert "vbank bank_s 0 pulse(0 {vdd} {tstart + 1*tclk}" in text
+    # the sign flips at the start of period 4, and track is high in periods 0, 1, 4 and 5
+    assert "{tstart + 64*tclk + 1u} {-vsig}" in text
+    assert "{tstart + 32*tclk + 150p} 0 {tstart + 64*tclk} 0" in text
+
+
 def test_logic_window_from_the_counts():
-    assert bench.logic_window(bench.RTL.read_text(), "rtl") == 5
+    assert bench.logic_window(bench.RTL.read_text(), "rtl") == 6
     text = ("localparam logic [3:0] SA_FIRST = 4'd2;\nlocalparam logic [3:0] SA_LAST = 4'd6;\n"
             "localparam logic [3:0] SB_FIRST = 4'd10;\nlocalparam logic [3:0] SB_LAST = 4'd13;\n")
     with pytest.raises(bench.BenchError, match="span 5 and 4"):

@@ -7,6 +7,9 @@ model blocks: OTA, buffer, DAC, hold bank, MIM units and preamplifier at the cor
 .param side1 = 6.92
 .param side2 = 22.21
 
+* the OTA's load on each output, as stage 1 carries it (stage 2's Cin and a wire)
+.param cl_ota = 1.015p
+
 vdd vdd 0 {vdd}
 
 * bias and references
@@ -28,8 +31,8 @@ cacp oin_p oac_p 1
 cacn oin_n oac_n 1
 voac_p oac_p 0 dc 0 ac 0
 voac_n oac_n 0 dc 0 ac 0 180
-cl_p oout_p 0 1.015p
-cl_n oout_n 0 1.015p
+cl_p oout_p 0 {cl_ota}
+cl_n oout_n 0 {cl_ota}
 
 * buffer, open loop the same way, with the DAC at 1000000 and the half cell on
 xbuf vdd 0 vmid bin bout ib_buf btl btr buf_miller

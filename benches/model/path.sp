@@ -1,16 +1,15 @@
-model path: stage 1, stage 2, phasegen, sh_demod and buf_miller, chopped, trim at mid code, track on
+model path: stage 1, stage 2, phasegen, sh_demod and buf_miller, chopped on the logic's counts, trim at mid code
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $MODEL_CELLS
 
-* The input runs + - - + over periods 1 to 4 after the chopping starts, so both
-* banks see both signs and a linear drift after the resets cancels.
+* The input is + for chopper periods 0 to 3 and - for periods 4 to 7, so each
+* bank holds both signs. The windows track fully in the first two periods of
+* each sign, which leaves each read bank remembering only its own sign.
 .param vsig = 0.32m
 .param tclk = 3.125u
 .param tstart = 6u
-.param tflip = {tstart + 100u}
-.param tback = {tstart + 200u}
-.param tstop = {tstart + 300u}
+.param tstop = 456u
 .csparam tstop = {tstop}
 
 vsup vdd_s 0 {vdd}
@@ -24,22 +23,18 @@ xbandgap vdd 0 en itrim bg_ok bandgap
 xref vdd 0 vcm ref vref
 rpre ib_pre vdd 1k
 
-* sensor: detector response behind the 5/1.2 um channel, +vsig, -vsig for two
-* periods, then +vsig again
+* sensor: detector response behind the 5/1.2 um channel, its source vsig from
+* det_s to inn in the stimulus
 vinn inn_s 0 0
 rinn inn_s inn 20
-vsig det_s inn pwl(0 {vsig} {tflip} {vsig} {tflip + 1u} {-vsig} {tback} {-vsig} {tback + 1u} {vsig})
 xdet inp vg det_s 0 sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vgate vg_s 0 0.9
 rgate vg_s vg 10k
 
 * logic signals through 1 kOhm with 150 ps edges: resets released before the
-* chopping starts, chop high for counts 0 to 7, sa at 5 and 6, sb at 13 and 14,
-* bank toggling at count 15
-vchop chop_s 0 pulse(0 {vdd} {tstart} 150p 150p {8*tclk - 150e-12} {16*tclk})
-vsa sa_s 0 pulse(0 {vdd} {tstart + 5*tclk} 150p 150p {2*tclk - 150e-12} {16*tclk})
-vsb sb_s 0 pulse(0 {vdd} {tstart + 13*tclk} 150p 150p {2*tclk - 150e-12} {16*tclk})
-vbank bank_s 0 pulse(0 {vdd} {tstart + 15*tclk} 150p 150p {16*tclk - 150e-12} {32*tclk})
+* chopping starts at tstart, count 0's rising clk edge. chop, sa, sb, bank and
+* track follow the logic's counts in the stimulus.
+.include $MODEL_STIMULUS
 vrst1 rst1_s 0 pwl(0 {vdd} 2u {vdd} 2.00015u 0)
 vrst2 rst2_s 0 pwl(0 {vdd} 4u {vdd} 4.00015u 0)
 vhi hi_s 0 {vdd}
@@ -53,7 +48,7 @@ rrst2 rst2_s rst2 1k
 rdet hi_s det_on 1k
 rshort lo_s short_in 1k
 rg20 hi_s g20 1k
-rtrack hi_s track 1k
+rtrack track_s track 1k
 r6 hi_s t6 1k
 r5 lo_s t5 1k
 r4 lo_s t4 1k
