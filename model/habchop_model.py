@@ -239,7 +239,8 @@ def window_weights(params, points=WINDOW_POINTS):
     if opening + window > half:
         raise ModelError(f"the window closes {1e6 * (opening + window - half):.3g} us after the next chopper edge")
     times = [opening + (index + 0.5) * window / points for index in range(points)]
-    weights = [math.exp(-(opening + window - time) / tau) for time in times]
+    # relative to the last point, so that a short RC cannot underflow every weight
+    weights = [math.exp(-(times[-1] - time) / tau) for time in times]
     total = sum(weights)
     return times, [weight / total for weight in weights]
 

@@ -102,6 +102,14 @@ def test_settling_weighted_over_the_window():
     assert found["stage1"]["gain"] == pytest.approx(100 * (1 - left), rel=1e-4)
 
 
+def test_short_rc_weights_only_the_close():
+    table = params()
+    table["demod"]["tau_s"] = 1e-12
+    times, weights = model.window_weights(table)
+    assert weights[-1] == pytest.approx(1.0)
+    assert times[-1] == pytest.approx(23.4375e-6 - 18.75e-6 / 128)
+
+
 def test_window_past_the_chopper_edge_refused():
     table = params()
     table["demod"]["open_s"] = 7e-6

@@ -16,13 +16,19 @@ Each summing node is a half circuit. We sort every capacitor on it by what its f
     beta = Cf / Ctot
     G    = (Cin / Cf) (1 - Gleak t / Cf) / (1 + 1 / (A beta))
 
-A stage's gain is the mean of its two half circuits. At 20 dB the nine switched units of Cf2 are parked at vcm, so they count as ground. The pseudo-resistors and reset switches across Cf make a high-pass, and since the demodulator samples each chopped half period t = 9.4 us past its middle, the tilt costs Gleak t / Cf. Gleak is the large-signal conductance of those switches at the stage's output swing, and A is the OTA's gain over that swing.
+A stage's gain is the mean of its two half circuits. At 20 dB the nine switched units of Cf2 are parked at vcm, so they count as ground. The pseudo-resistors and reset switches across Cf make a high-pass, so a point t past the middle of the chopped half period loses Gleak t / Cf. Gleak is the large-signal conductance of those switches at the stage's output swing, and A is the OTA's gain over that swing. Each stage also settles as a single pole at beta times the OTA's gain-bandwidth, so at a time t after the chopper edge it has reached 1 - exp(-2 pi beta GBW t) of G.
+
+The demodulator does not take a point sample. Each hold capacitor charges through the window resistors while its window is open, so what it keeps of the output at time t decays as exp(-(t_close - t) / RC) to the window's close. We weight the gain of both stages with that kernel over the window:
+
+    G12 = sum over the window of k(t) G1(t) G2(t),   k(t) = exp(-(t_close - t) / RC) / sum of the same
+
+The window's times come from the logic, rtl/habchop_ctrl.sv. sa is high for counts SA_FIRST to SA_LAST (2 to 7) and the chopper phase flips on the falling clk edge in counts 0 and 8, so the window opens 1.5 clk periods (4.69 us) after the chopper edge and closes 7.5 clk periods (23.4 us) after it, half a clk period before the next edge. The bench reads SA_FIRST, SA_LAST, SB_FIRST, SB_LAST and BANK_COUNT, and it stops if the chopper register is not `chop <= ~count[3]` on a clk edge, if sb does not open 8 counts after sa, or if a window or the bank swap would cross a chopper edge.
 
 The demodulator's bottom plates sampled the negative output, half a signal below the common mode, and are dragged to the buffer's virtual ground at xn. Their charge adds to the held value, and the buffer closes the loop through the bank:
 
     Ghold = (1 + Cbottom / (2 Cbank)) / (1 + 1 / (Abuf Cbank / (Cbank + Cbottom + Cxn)))
 
-The channel's gain is G1 G2 Ghold. For the extracted first stage at tt this is 40.21 dB, 19.87 dB and +0.01 dB. The capacitor ratio of stage 1 is 103.3 rather than 104. On each side Magic finds 573 fF of wiring alongside the 104 units of Cin1 and 6.6 fF across Cf1, and the reset switch and pseudo-resistors add about 1 fF more across Cf1. The two sides' ratios differ by 0.8 %, from the cross capacitors of the array. The loop gain of 42 dB costs another 0.07 dB.
+The channel's gain is G12 Ghold. For the extracted first stage at tt this is 40.21 dB, 19.87 dB and +0.015 dB (model bench at tt, commit df2cba3). The capacitor ratio of stage 1 is 103.3 rather than 104. On each side Magic finds 573 fF of wiring alongside the 104 units of Cin1 and 6.6 fF across Cf1, and the reset switch and pseudo-resistors add about 1 fF more across Cf1. The two sides' ratios differ by 0.8 %, from the cross capacitors of the array. The loop gain of 42 dB costs another 0.07 dB.
 
 ## Trim, offset, ripple and noise
 
@@ -41,7 +47,7 @@ Each sV is the kit's threshold matching constant over the root of the device's a
 
 The ripple is the step at out when a bank's top plates, which left stage 2's positive output at vcm plus half the signal, meet out at vref plus the whole signal, before the buffer recovers: Ctop |vref - vcm + u/2| / (Cload + Ctop). It recurs once a period and decays with the buffer's closed-loop time constant, which sets its lines.
 
-The noise at the input is the OTA's own noise times the first stage's noise gain Ctot / Cin. Its white floor and 1/f corner come from a .noise run of ota_fc (the density at 100 kHz, and the excess at 100 Hz). Devices are silent in the transient, so the channel bench cannot show what the held output carries, and the model works it out. Each hold capacitor samples its phase through the window resistors for Tw (five clk periods, read from the logic's SA and SB counts) and starts from what it held two periods before, so each sample keeps beta = exp(-Tw / RC) of the old value. A sample sees the input noise S(f) through both stages' band limits H1 and H2 (single poles at beta times the OTA's gain-bandwidth) and the window's kernel
+The noise at the input is the OTA's own noise times the first stage's noise gain Ctot / Cin. Its white floor and 1/f corner come from a .noise run of ota_fc (the density at 100 kHz, and the excess at 100 Hz). Devices are silent in the transient, so the channel bench cannot show what the held output carries, and the model works it out. Each hold capacitor samples its phase through the window resistors for Tw (six clk periods, 18.75 us, read from the logic's SA and SB counts) and starts from what it held two periods before, so each sample keeps beta = exp(-Tw / RC) of the old value. A sample sees the input noise S(f) through both stages' band limits H1 and H2 and the window's kernel
 
     |K(f)|^2 = |1 - beta exp(j 2 pi f Tw)|^2 / (1 + (2 pi f RC)^2)
 
@@ -49,7 +55,31 @@ The white density that the held output carries at low frequency, referred to the
 
     S_held = T var_new / (1 - beta)^2,   var_new = integral of S_white |H1 H2|^2 |K|^2 df
 
-and held_noise_ratio is its root over the first stage's white floor. With RC going to zero this is the point sample's sqrt(Bn T), 3.6 at tt for the landed channel before the window resistors, and with RC large against Tw it falls towards sqrt(T / (2 Tw)) = 1.26. A comparator decision sees half the difference of the A and B samples half a period apart, so the 1/f part passes sin^2(pi f T / 2), and the bank memory adds 1 / |1 - beta exp(-j 4 pi f T)|^2. Its rms, with the preamplifier's noise over the channel gain, is decision_noise_uv. RC is measured on a block run of sh_demod: bank 0 samples phase A with track low, and the series impedance of that loop, driven differentially at 10 kHz, gives R and C.
+and held_noise_ratio is its root over the first stage's white floor. With RC going to zero this is the point sample's sqrt(Bn T), 3.6 at tt for the channel before the window resistors, and with RC large against Tw it falls towards sqrt(T / (2 Tw)) = 1.15.
+
+The band limits H1 and H2 are single poles at beta times the OTA's gain-bandwidth. The block run measures that gain-bandwidth with 1.015 pF on each output, which is stage 1's load (stage 2's input units and a wire). Stage 2 carries more, so its gain-bandwidth is scaled by 1.015 pF over its own load, which the bench reads from the netlists. Each output of stage 2 carries its own capacitors to fixed nets (0.6 pF to vss), twice the capacitor across both outputs (1 pF), and the wire at the level above (15 fF in cells/habchop.spice), 2.63 pF at tt with the MIM capacitance of that corner. The feedback capacitors set beta instead, and the OTA's and CMFB's own capacitors are part of the measured gain-bandwidth. Stage 2's pole is then at 324 kHz at tt, 252 kHz at ss_cold and 420 kHz at ff_hot. A comparator decision sees half the difference of the A and B samples half a period apart, so the 1/f part passes sin^2(pi f T / 2), and the bank memory adds 1 / |1 - beta exp(-j 4 pi f T)|^2. Its rms, with the preamplifier's noise over the channel gain, is decision_noise_uv. RC is measured on a block run of sh_demod: bank 0 samples phase A with track low, and the series impedance of that loop, driven differentially at 10 kHz, gives R and C.
+
+## Noise that out delivers
+
+What out delivers at 60 dB, referred to the input, has two parts. The first stage's white floor Fw reaches out times the held-output ratio r. Its flicker at the chopper frequency, Ff, is demodulated to DC by the window's fundamental, with the weight w = 2 |K(20 kHz)|^2 of the window's kernel normalised to one. The two add as
+
+    delivered = sqrt((Fw r)^2 + w Ff^2)
+
+For a plain window of 6 of the 16 clk periods w is 2 sinc^2(f Tw) = 1.23. The window RC weights the end of the window more, which narrows the kernel, so w is 1.39 to 1.53 with the measured RC. We use the kernel with its RC, because r comes from the same kernel, and the bench prints both (flicker_weight and flicker_weight_plain). Fw is the OTA's white floor times the noise gain, and Ff is Fw sqrt(fc / 20 kHz) with the 1/f corner fc, both from the block runs at the corner. The project row delivered_noise holds the figure to the specification's 30 nV/rtHz at every corner.
+
+The figures are from `signoff sim signoff/habchop.toml model --corner X --samples 0` at commit df2cba3 (model, parameters from the extracted first stage and the schematics of the other blocks):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| first stage's white floor Fw | 23.77 nV/rtHz | 22.12 nV/rtHz | 24.14 nV/rtHz |
+| its flicker at 20 kHz, Ff | 9.57 nV/rtHz | 9.48 nV/rtHz | 9.57 nV/rtHz |
+| window RC, beta | 6.67 us, 0.060 | 8.01 us, 0.096 | 5.37 us, 0.031 |
+| held-output ratio r (held_noise_ratio) | 1.358 | 1.282 | 1.469 |
+| flicker weight w (plain window) | 1.448 (1.230) | 1.393 (1.230) | 1.526 (1.230) |
+| delivered density (delivered_nv) | 34.28 nV/rtHz | 30.48 nV/rtHz | 37.38 nV/rtHz |
+| held-output ratio at 40 dB (held_noise_ratio_g40) | 1.377 | 1.302 | 1.488 |
+
+delivered_noise misses the specification's 30 nV/rtHz at every corner, by 0.5 nV/rtHz at ss_cold and 7.4 nV/rtHz at ff_hot, and it is listed in signoff/pending. The six-clk windows have brought r down from 1.42, 1.36 and 1.52 with five, but the first stage's floor is still the larger term. A floor near 19 nV/rtHz at ff_hot would bring the delivered density to about 29 there with today's r and w. At 40 dB stage 2's gain is 1 and its feedback factor about ten times larger, so its band limit no longer narrows the noise, and r is 1 to 1.5 % higher than at 60 dB.
 
 ## Parameters
 
@@ -59,37 +89,42 @@ and held_noise_ratio is its root over the first stage's white floor. With RC goi
 | Cin, Cf, cross, partner and ground capacitance of each summing node | MIM devices and wiring capacitors counted by their nets in the netlist that `signoff` supplies (stage 1 extracted and flat, stage 2 its schematic), the pseudo-resistor midpoints folded into their neighbours |
 | junction and overlap capacitance of the switches on the summing nodes | .ac of a copy of each such device, found by its nets, at its operating point |
 | large-signal conductance of the feedback switches | DC sweep of one side's switches from -0.3 to 0.3 V |
-| OTA gain, gain-bandwidth, gate capacitance | .ac of ota_fc with cmfb in open loop (held by 1 GOhm), loaded by 1.015 pF a side |
+| OTA gain, gain-bandwidth, gate capacitance | .ac of ota_fc with cmfb in open loop (held by 1 GOhm), loaded by 1.015 pF a side (cl_ota in blocks.sp), which is stage 1's load |
+| stage 2's load | its capacitors on outp and outn to fixed nets, twice those across, and the wires of cells/habchop.spice on its outputs, counted by their nets |
 | OTA gain over the output swing | DC sweep of the same OTA with its outputs held up to 0.5 V apart |
 | OTA white noise and 1/f corner | .noise of the same OTA |
 | bank capacitance, bottom-plate, top-plate and xn capacitance | .ac of sh_demod with bank 0 in hold, driven from out, then from xn, then with the bank open |
 | buffer gain and gain-bandwidth | .ac of buf_miller in open loop with 10 pF |
 | trim transresistance | .ac of buf_miller in unity gain with a test current into tl, DAC at 1000000 with the half cell on |
 | window RC of the demodulator | .ac of sh_demod with bank 0 sampling phase A through its window resistors, track low |
-| window length | SA_FIRST, SA_LAST, SB_FIRST and SB_LAST of rtl/habchop_ctrl.sv, times the clk period |
+| window length and opening | SA_FIRST, SA_LAST, SB_FIRST and SB_LAST of rtl/habchop_ctrl.sv, and its chopper register on the falling clk edge, times the clk period |
 | DAC unit current and gm | .op and .ac of trim_dac (steered current, and the reference diode's conductance) |
 | preamplifier gain and noise | .ac and .noise of comp_pre on the latch's inputs |
 | threshold matching constants | the kit's global model file |
 
 ## Gain against the transistors
 
-The bench's transistor run holds stage 1 (extracted), stage 2, phasegen, sh_demod, buf_miller, trim_dac at 100000 with the half cell on, and the references, with every logic signal from a bench source through 1 kOhm. The 0.32 mV detector response reaches the input through the 5/1.2 um channel as in the channel bench. The resets are released before the chopping starts, and the input runs +, -, -, + over chopper periods 1 to 4, so each bank holds both signs and a drift after the resets cancels. The gain is the mean held step over the four holds.
+The bench's transistor run holds stage 1 (extracted), stage 2, phasegen, sh_demod, buf_miller, trim_dac at 1000000 with the half cell on, and the references, with every logic signal from a bench source through 1 kOhm. The 0.32 mV detector response reaches the input through the 5/1.2 um channel as in the channel bench. The demodulator runs as built, with its window resistors. chop, sa, sb and bank follow the logic's counts (the chopper phase on the falling clk edge in counts 0 and 8, sa at 2 to 7, sb at 10 to 15, the bank swap at count 1), which benches/model.py reads from rtl/habchop_ctrl.sv and writes into the deck as $MODEL_STIMULUS.
 
-The figures are from `signoff sim CONFIG model --corner X --samples 0` on 2026-12-22, where CONFIG adds the bench and the row model_gain_predicted to signoff/habchop.toml, so stage 1 is its extracted netlist:
+The resets are released before the chopping starts. The input is + for chopper periods 0 to 3 and - for periods 4 to 7, and track is high in the first two periods of each sign, so the first window of each bank tracks fully, as after a release of the stages. Each bank is read in the period after its second averaged window, 20 to 45 us into the period, when it remembers beta of a tracked sample of its own sign and nothing of the other. The gain is the mean held step over the four holds, and a drift after the resets cancels between the banks. A run is 456 us of transient.
 
-| corner | model (dB) | transistors (dB) | gain_error_db | run time (CPU) |
-|---|---|---|---|---|
-| tt | 60.089 | 60.076 | 0.013 | 96 s |
-| ss_cold | 60.090 | 60.056 | 0.033 | 96 s |
-| ff_hot | 60.053 | 59.959 | 0.094 | 75 s |
+The figures are from `signoff sim signoff/habchop.toml model --corner X --samples 0` at commit df2cba3, where stage 1 is its extracted netlist:
 
-The two banks agree within 0.03 dB at every corner. At ff_hot the transistor run reads about 0.09 dB below the channel bench (60.05 dB after 1.6 ms in the clean-clone CI run of commit a0b8978, which also gives the channel and trim figures below). At 85 C the feedback switches leak enough that stage 2's differential output is still drifting by about 20 mV a period in the first six periods, and the tilt within each half period is larger than in the steady state. The model, which takes the steady state, reads 60.05 dB there.
+| corner | model (dB) | transistors (dB) | gain_error_db | bank A, bank B (dB) | run time (CPU) |
+|---|---|---|---|---|---|
+| tt | 60.094 | 60.085 | 0.009 | 60.085, 60.084 | 149 s |
+| ss_cold | 60.094 | 60.075 | 0.019 | 60.077, 60.073 | 188 s |
+| ff_hot | 60.067 | 60.071 | 0.004 | 60.086, 60.055 | 160 s |
 
-The same holds give the offset at code 100000 with the half cell on: -3.4, -3.0 and -0.9 uV at tt, ss_cold and ff_hot, where the channel bench reads -3.48, -2.62 and -6.21 uV before trim. The model's static term accounts for +0.8 uV of it. The rest is not in the model, and the search removes it with everything else in its range.
+On the earlier bench, with track high and two-clk windows at counts 5 to 6 and 13 to 14, the transistor run read 60.076, 60.056 and 59.959 dB, and the model took its gain at the close of a five-clk window. The windows now open 4.69 us after the chopper edge, by which time both stages have settled. The weighting raises the model's gain by 0.001 dB at tt and ss_cold and 0.011 dB at ff_hot against a point at the window's close, because the feedback switches' leak tilts each half period down and the kernel also weights earlier points.
 
-The same runs print the trim step and span (4.87 and 153.3 uV at tt, 4.92 and 154.9 uV at ss_cold, 4.81 and 151.4 uV at ff_hot), which the trim bench measures as 4.91, 4.98 and 4.82 uV for the largest step and 154.1, 156.3 and 151.1 uV for the smaller range end. The model's ripple is 1.20, 1.04 and 1.25 mV, against 0.92, 1.09 and 0.92 mV in the channel bench, because the model leaves out how far the buffer recovers within the peak.
+The same holds give the offset at code 1000000 with the half cell on: -1.49, -1.38 and +0.84 uV at tt, ss_cold and ff_hot. The model's static term (injection_offset_uv) accounts for +0.83, +0.57 and +1.03 uV of it. The rest is not in the model, and the search removes it with everything else in its range.
+
+The same runs print the trim step and span of the seven-bit DAC (2.98 and 189.1 uV at tt, 3.01 and 191.1 uV at ss_cold, 2.93 and 186.3 uV at ff_hot) and the model's ripple (1.20, 1.04 and 1.26 mV), which leaves out how far the buffer recovers within the peak.
 
 ## Output spectra
+
+The spectra and the calibration over mismatch draws below were made at commit 7dc0fc9, with five-clk windows and stage 2's band limit at 1.015 pF a side. They are rerun on the present model after the merge.
 
 `make model-spectra` reads the parameter file of a model bench run at tt (by default `signoff sim signoff/habchop.toml model --corner tt --samples 0 --out build/model/tt`, made when it is missing) and draws doc/model_spectra.png. The figures below are from the run at commit 7dc0fc9 (model, parameters from the extracted first stage and the schematics of the other blocks at tt).
 
