@@ -160,7 +160,7 @@ Every draw ends within 20 uV with the decision noise counted, and the worst at 9
 
 ## Planted faults
 
-tests/faults/window_resistor_bypassed.patch swaps the gates of the bypass switch across the inp line's window resistor, so it conducts whenever track is low. The model's block run of the sampling loop then reads an RC of 2.58 us at ff_hot in place of 5.37 us, and held_noise_ratio reads 1.97 against at most 1.6 (`signoff sim signoff/habchop.toml model --corner ff_hot --samples 0` on a patched clone of commit ae23516).
+tests/faults/window_resistor_bypassed.patch swaps the gates of the bypass switch across the inp line's window resistor, so it conducts whenever track is low. The model's block run of the sampling loop then reads an RC of 2.58 us at ff_hot in place of 5.37 us, and held_noise_ratio reads 1.93 against at most 1.6 (`signoff sim signoff/habchop.toml model --corner ff_hot --samples 0` on a patched copy of commit 8072e8f; 1.97 on commit ae23516, before stage 2's band limit took its own load).
 
 tests/faults/cf2_unit_doubled.patch draws the fixed Cf2 unit of stage 2 at twice its area (9.79 um on a side). Stage 2 is simulated from its schematic, so the patch reaches every bench. `signoff run CONFIG --only faults` on 2026-12-22, where CONFIG holds only the corners, the model bench, the project row model_gain_predicted (59 to 61 dB) and the fault, ran the row on a clean copy (60.05 to 60.09 dB) and on the patched one:
 
