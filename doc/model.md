@@ -2,7 +2,9 @@
 
 model/habchop_model.py writes the channel as a handful of equations: the gain of both stages from their capacitors and loop gains, the demodulator's hold, the trim step and span, the offsets that the calibration sees, the ripple and the noise. It reads its parameters from a JSON file that the command bench `model` (benches/model.py) writes at one corner, from block runs through the PDK header and the netlists that `signoff` supplies. The bench then runs its own short transistor run of the signal path and prints `gain_error_db`, the distance between the two gains, which the specification holds to 0.3 dB at every corner.
 
-The block, switch and path runs are plain decks under benches/model (blocks.sp, switches.sp, path.sp). Each includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST as signoff sets them, $MODEL_CELLS for the cells the netlist lacks, and a few files that benches/model.py writes into the run folder for the parts that depend on the netlist (the copies of the switches on the summing nodes, their probes and the hold windows' measures), reached as $MODEL_PARTS, $MODEL_OP, $MODEL_DRIVE, $MODEL_READS and $MODEL_SWEEPS. With those variables set to the files of a run folder, each deck runs by hand with `ngspice -b`.
+The block, switch and path runs are plain decks under benches/model (blocks.sp, switches.sp, path.sp). Each includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST as signoff sets them, $MODEL_CELLS for the cells the netlist lacks, and a few files that benches/model.py writes into the run folder for the parts that depend on the netlist (the copies of the switches on the summing nodes, their probes, the hold windows' measures and the path run's stimulus on the logic's counts), reached as $MODEL_PARTS, $MODEL_OP, $MODEL_DRIVE, $MODEL_READS, $MODEL_SWEEPS and $MODEL_STIMULUS. With those variables set to the files of a run folder, each deck runs by hand with `ngspice -b`.
+
+ota_fc and cmfb take their sizes from instance parameters, which the bench's netlist reader cannot flatten. The capacitor and switch counts need neither cell's inside, because the OTA's gate capacitance is measured in the block run, so both flatten as empty cells. The bench checks first that neither has a capacitor, drain or source on a port that a stage ties to a summing node or a pseudo-resistor midpoint.
 
 The model refuses a parameter file that is missing, is not JSON, lacks a key or holds a value that is not a number, with a message and exit code 1. The bench stops the same way when a simulation, a measure or a netlist read fails, or when a parameter leaves its sane range.
 
