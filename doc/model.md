@@ -81,7 +81,7 @@ The figures are from `signoff sim signoff/habchop.toml model --corner X --sample
 | delivered density (delivered_nv) | 34.28 nV/rtHz | 30.48 nV/rtHz | 37.38 nV/rtHz |
 | held-output ratio at 40 dB (held_noise_ratio_g40) | 1.377 | 1.302 | 1.488 |
 
-delivered_noise misses the specification's 30 nV/rtHz at every corner, by 0.5 nV/rtHz at ss_cold and 7.4 nV/rtHz at ff_hot, and it is listed in signoff/pending. The six-clk windows have brought r down from 1.42, 1.36 and 1.52 with five, but the first stage's floor is still the larger term. A floor near 19 nV/rtHz at ff_hot would bring the delivered density to about 29 there with today's r and w. At 40 dB stage 2's gain is 1 and its feedback factor about ten times larger, so its band limit no longer narrows the noise, and r is 1 to 1.5 % higher than at 60 dB.
+delivered_noise misses the specification's 30 nV/rtHz at every corner, by 0.5 nV/rtHz at ss_cold and 7.4 nV/rtHz at ff_hot, and it is listed in signoff/pending. On the same parameter files, five-clk windows and stage 2's band limit at 1.015 pF a side give r = 1.423, 1.359 and 1.519 at tt, ss_cold and ff_hot, as the model read before. The six-clk windows bring that to 1.373, 1.299 and 1.483, and stage 2's own load to the figures above. The first stage's floor is still the larger term. A floor near 19 nV/rtHz at ff_hot would bring the delivered density to about 29 there with today's r and w. At 40 dB stage 2's gain is 1 and its feedback factor about ten times larger, so its band limit no longer narrows the noise, and r is 1.3 to 1.6 % higher than at 60 dB.
 
 ## Parameters
 
