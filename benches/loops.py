@@ -1,7 +1,9 @@
 """Loop-gain probes for the amplifier stages: netlist splice, Tian's formula and margins."""
 
+import ast
 import cmath
 import math
+import operator
 import os
 import re
 import subprocess
@@ -156,17 +158,59 @@ def element(words, source, number):
 
 # flattening
 
+BRACED = re.compile(r"\{([^}]*)\}")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def evaluate(expression, values, source):
+    """Value of an arithmetic expression over a cell's parameters."""
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in values:
+            return values[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise BenchError(f"{source}: cannot evaluate {{{expression}}}")
+    try:
+        tree = ast.parse(expression, mode="eval")
+    except SyntaxError:
+        raise BenchError(f"{source}: cannot evaluate {{{expression}}}") from None
+    return walk(tree)
+
+
+def written_out(word, values, source):
+    """A word with each braced expression replaced by its value."""
+    return BRACED.sub(lambda found: f"{evaluate(found.group(1), values, source):.6g}", word)
+
+
+def parameter_values(words, values, source):
+    """Parameter words name=value as numbers, values in braces taken over the given parameters."""
+    out = {}
+    for word in words:
+        name, _, value = word.partition("=")
+        try:
+            out[name] = float(written_out(value, values, source))
+        except ValueError:
+            raise BenchError(f"{source}: parameter {word} is not a number") from None
+    return out
+
+
 def flatten(subckts, top, source="netlist"):
-    """Elements of one subcircuit, its own subcircuits expanded; inner net n of x1 becomes x1_n."""
+    """Elements of one subcircuit, its own subcircuits expanded; inner net n of x1 becomes x1_n.
+    Instance parameters are carried, so every size comes out as a number."""
     if top not in subckts:
         raise BenchError(f"{source}: no subcircuit {top}")
     flat = []
 
-    def expand(cell, nets, prefix, stack):
+    def expand(cell, nets, prefix, stack, values):
         if cell.name in stack:
             raise BenchError(f"{source}: {cell.name} instantiates itself")
-        if cell.params:
-            raise BenchError(f"{source}: {cell.name} has parameters, which the probe cannot carry")
 
         def net(node):
             if node in nets:
@@ -186,8 +230,16 @@ def flatten(subckts, top, source="netlist"):
                 if len(item.nodes) != len(child.ports):
                     raise BenchError(f"{source}:{number}: {item.name} has {len(item.nodes)} nodes, "
                                      f"{child.name} has {len(child.ports)} ports")
-                expand(child, dict(zip(child.ports, nodes)), path + "_", stack + [cell.name])
+                inner = parameter_values(child.params, {}, source)
+                given = parameter_values(item.rest[1:], values, source)
+                unknown = sorted(set(given) - set(inner))
+                if unknown:
+                    raise BenchError(f"{source}:{number}: {item.name} sets {' '.join(unknown)}, "
+                                     f"which {child.name} does not take")
+                inner.update(given)
+                expand(child, dict(zip(child.ports, nodes)), path + "_", stack + [cell.name], inner)
                 continue
+            item.rest = [written_out(word, values, source) for word in item.rest]
             if item.kind == "x" and not item.model.startswith(KIT_PREFIX):
                 raise BenchError(f"{source}:{number}: {item.name} instantiates {item.model}, "
                                  f"which is neither in the netlist nor a device of the kit")
@@ -195,7 +247,7 @@ def flatten(subckts, top, source="netlist"):
             flat.append(Element(name, nodes, item.rest))
 
     cell = subckts[top]
-    expand(cell, {port: port for port in cell.ports}, "", [])
+    expand(cell, {port: port for port in cell.ports}, "", [], parameter_values(cell.params, {}, source))
     names = [item.name for item in flat]
     if len(set(names)) != len(names):
         raise BenchError(f"{source}: flattening {top} gives two elements of one name")

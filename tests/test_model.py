@@ -463,8 +463,6 @@ def test_kit_matching_constants(tmp_path):
 
 def test_sized_cells_flatten_as_stubs():
     subckts, source = read("model_sized_cells.spice")
-    with pytest.raises(bench.BenchError, match="parameters"):
-        bench.flatten(subckts, "stage1", source)
     sump, sumn = bench.stage_caps(bench.opaque_sized_cells(subckts, source), "stage1", 2e-15, 0.15, source)
     assert sump["cin_units"] == 1 and sumn["cf_units"] == 1
     assert sump["ground_f"] == 0
