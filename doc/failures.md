@@ -217,3 +217,43 @@ The stage-2 loop bench loaded the outputs with the old demodulator's 1 pF sampli
 ## The ripple counted the banks' settling
 
 With the averaging windows, the channel bench first read its output over the seventh and eighth periods after the source's step, where one bank has taken three samples of the new level and the other four. Their held values then differ by (beta^3 - beta^4) of the 320 mV step, about 1.1 mV at ss_cold, and the ripple row read 1.33 mV there (0.995 mV at tt, 1.77 mV at the crossing ff, 1.98 V, 85 C with res and cap high, where beta is largest). The readout window now holds the eleventh and twelfth periods after the step, where the banks differ by 0.03 mV at ss_cold, at the cost of 0.2 ms more in every channel run.
+
+## The first quiet stage sat at 0.40 V of common mode
+
+With the sinks moved to a high overdrive, the first cut's sink reference was not one sink finger at the sinks' density, so the folding sinks carried more than the pair and the top sources supply and the CMFB ran out of range. The common mode fell to 0.40 V. The reference is now exactly one sink finger (6.5/20) carrying 3.3 uA, and the CMFB sinks and cascode bias legs run at the same density, which centres the common mode within 52 mV of vcm at every corner (noise bench, extracted).
+
+## Hand decks gave the wrong mirror ratios
+
+Scratch decks run by hand, outside signoff, lacked the `.spiceinit` that signoff writes (ngbehavior=hsa), which changes how ngspice scales multi-finger devices, so the mirror ratios of the resized first stage came out wrong. Every scratch run now uses the same `.spiceinit`, and sizes are only trusted from `signoff sim`.
+
+## The quiet sinks took the cascode out of saturation
+
+At ff, 1.62 V and 85 C the first cut's sinks (Vdsat about 0.40 V) lifted the fold node to 0.60 V, the NMOS cascodes left saturation and stage 1's gain fell to 38.06 dB. Wider sinks (39/20, Vdsat 0.353 V there) and a lower cascode bias (xnbnc 0.42/9.5) leave the cascodes 154 mV of margin at that crossing (schematic).
+
+## The faster first stage raised the gain at 20 kHz
+
+The 40 uA pair gave stage 1 more bandwidth, and the gain at 20 kHz rose by up to 0.078 dB at ss_cold against the previous design. A 1 pF MIM capacitor from each output to vss brings the gain back within 0.04 dB of the earlier figures, so Cin1 keeps its 104 units.
+
+## The high-overdrive CMFB sinks cost the CMFB its margin
+
+With CMFB sinks of 4.9/20 the pole at cmc moved down, and the first cut's CMFB loop read 43.7 degrees at ff_hot. The output capacitors above slow the CMFB loop, and CMFB tails of 1.25 uA with 150 kOhm of degeneration bring it to 64.3 to 70.7 degrees at the three corners and 65.6 to 70.5 degrees at the four crossings (stage1_loops, extracted).
+
+## The drawn first stage could not follow a size change
+
+The wiring of layout/stage1.tcl had been frozen at fixed coordinates, so the new sizes left wires where the devices were no longer. The script finds its wiring by its track search again, so a size in the table at its top redraws its own wires. The wider tail then ran into the CMFB's degeneration resistors (DRC errors and a vdd to ib_ota short in LVS), and the resistors are now placed from the pair row's width with the tail started below them.
+
+## A planted fault of the sink geometry alone broke the operating point
+
+The first cut of the planted fault changed only the sinks of stage 1 back to stage 2's geometry. Its bias legs no longer matched, stage 1's gain fell to 5 dB and the noise row read 17.5 nV/rtHz, which says nothing of noise. With the bias legs kept in step the noise row read 19.5, which no row catches. The fault now puts stage 1 back on stage 2's sizes as a whole (schematic and layout table), which is the slip it stands for, and the noise row reads 27.05 / 25.57 / 27.37 nV/rtHz there, within its 30, so the delivered-density row is the one that must catch it.
+
+## chop flipped while both windows were open after a release
+
+The falling-edge register of chop ran as soon as the reset was released, while the windows' registers still held both windows open from reset, so chop flipped with both banks tracking in count 0 of the first period. chop now moves only in counts 0 and 8 with both windows closed, so it first rises in period 1, while the stages are still held in reset.
+
+## The model bench stopped on the sized OTA and CMFB
+
+Once ota_fc and cmfb took their sizes from instance parameters, benches/loops.py refused to flatten them, and the model bench, stage2_loops and stage1_loops on the schematic stopped. The flattening now carries instance parameters and evaluates the sizes, with tests.
+
+## The window weights underflowed with a short RC
+
+The model weights the gain over the window by the bank's RC kernel. With a very short RC the kernel's early weights underflowed and the normalisation divided by zero. The weights are now taken relative to the window's last point, with a test.
