@@ -44,6 +44,9 @@ CHAIN_SWEEP = (-0.3, 0.3, 0.01)
 # how far apart the OTA's outputs must reach in the split sweep of the switch deck
 SPLIT_REACH_V = 0.5
 
+# the kit's typical MIM area capacitance (F/um^2) and edge (um), for the OTA runs' loads
+NOMINAL_MIM = (2.0e-15, 0.15)
+
 # least MIM units between a summing node and each of its input and output
 MIN_UNITS = 1
 
@@ -80,11 +83,12 @@ SANE = {
     "window_rc_s": (1e-6, 50e-6),
     "window_s": (1e-6, 25e-6),
     "ota_load_f": (0.1e-12, 10e-12),
+    "stage1_load_f": (0.1e-12, 10e-12),
     "stage2_load_f": (0.1e-12, 10e-12),
 }
 
 # columns of the block deck's data file
-BLOCK_VECTORS = ("ota_out", "ota_in", "ota_iin", "mim1_i", "mim2_i", "pre_out", "buf_out", "buf_in",
+BLOCK_VECTORS = ("ota1_out", "ota1_in", "ota1_iin", "ota2_out", "ota2_in", "ota2_iin", "mim1_i", "mim2_i", "pre_out", "buf_out", "buf_in",
                  "trim_out", "dac_ref", "hold_out_i", "hold_xn_i", "hold_xn_self", "hold_xn_open", "win_i")
 
 
@@ -237,15 +241,21 @@ def own_capacitors(subckts, cell, area, edge, source):
     return found
 
 
-def output_load(subckts, top, cell, area, edge, source, top_source):
+def output_load(subckts, top, cell, area, edge, source, top_source, loaded_by=None, private=(set(), ())):
     """Differential load on each output of a stage, the mean of its two sides.
 
     Each output carries its capacitors to fixed nets and twice those across
     both outputs, from the stage's own cell and from the wires of the level
     above. The feedback capacitors to the summing nodes and plates set the
     feedback factor instead, and the OTA and CMFB's own capacitors are part of
-    the OTA's measured gain-bandwidth.
+    the OTA's measured gain-bandwidth. loaded_by names the stage that the
+    outputs drive, whose own capacitors on its inputs count whole, because
+    their far plates sit on its summing nodes, which the loop holds still.
+    private holds the nets and the net prefixes of the stage's own OTA and CMFB.
+    An extracted stage is flat, so the CMFB's feed-forward capacitors to cmc
+    appear in it, and they are left out because the OTA runs carry them.
     """
+    private_nets, private_prefixes = private
     outputs = ("outp", "outn")
     feedback = {net for nets in STAGE_NETS[cell] for net in nets if net is not None} - set(outputs)
     ports = subckts[cell].ports if cell in subckts else None
@@ -261,12 +271,36 @@ def output_load(subckts, top, cell, area, edge, source, top_source):
                 if words[0].startswith("c")
                 for item in [element(words, top_source, number)] for a, b in [item.nodes]]
 
+    following = []
+    if loaded_by is not None:
+        if loaded_by not in subckts:
+            raise BenchError(f"{source}: no subcircuit {loaded_by}")
+        driven = [item for item in instances if item.model == loaded_by]
+        if len(driven) != 1:
+            raise BenchError(f"{top_source}: expected one instance of {loaded_by}, found {len(driven)}")
+        inside = dict(zip(driven[0].nodes, subckts[loaded_by].ports))
+        if not {wires["outp"], wires["outn"]} <= set(inside):
+            raise BenchError(f"{top_source}: {cell}'s outputs do not reach {loaded_by}")
+        following = [(inside, value_a, value_b, value) for value_a, value_b, value
+                     in own_capacitors(subckts, loaded_by, area, edge, source)]
+
     def side(net_inside, net_outside, partner_inside, partner_outside):
         fixed = across = 0.0
+        for ports, a, b, value in following:
+            port, partner = ports[net_outside], ports[partner_outside]
+            if port not in (a, b):
+                continue
+            far = b if a == port else a
+            if far == partner:
+                across += value
+            elif far != port:
+                fixed += value
         for a, b, value in own_capacitors(subckts, cell, area, edge, source):
             if net_inside not in (a, b):
                 continue
             far = b if a == net_inside else a
+            if far in private_nets or far.startswith(private_prefixes):
+                continue
             if far == partner_inside:
                 across += value
             elif far not in feedback and far != net_inside:
@@ -285,6 +319,116 @@ def output_load(subckts, top, cell, area, edge, source, top_source):
     if not min(loads) > 0:
         raise BenchError(f"{source}: {cell} has no capacitance on its outputs")
     return sum(loads) / 2
+
+
+# the sized cells of each stage, by the instance that places them
+SIZED_CELLS = {"ota": "ota_fc", "cmfb": "cmfb"}
+
+# the stages that stand behind each OTA run, and the cells that load their outputs
+OTA_STAGES = ("stage1", "stage2")
+NEXT_STAGE = {"stage1": "stage2", "stage2": None}
+
+
+def defaults(cell, source):
+    """The parameters of a sized cell and their default values."""
+    found = {}
+    for word in cell.params:
+        key, _, value = word.partition("=")
+        number = spice_number(value)
+        if number is None:
+            raise BenchError(f"{source}: {cell.name} has a default {word} that is not a number")
+        found[key] = value
+    return found
+
+
+def instance_sizes(path, stage, cells):
+    """Sizes of the OTA and CMFB on a stage's own instance lines, read from its cell file.
+
+    Returns, for each sized cell, the parameters the instance sets (name to value
+    as written). An instance that sets none takes the cell's defaults. A stage
+    must place exactly one of each, with the cell's port count, and set only
+    parameters that the cell declares, each to a plain number.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no cell file {path}")
+    source = str(path)
+    found = parse_netlist(path.read_text(), source)
+    if stage not in found:
+        raise BenchError(f"{source} does not define {stage}")
+    sizes = {}
+    for role, model in SIZED_CELLS.items():
+        if model not in cells:
+            raise BenchError(f"no subcircuit {model} to size {stage}'s {role}")
+        declared = defaults(cells[model], source)
+        placed = [(number, item) for number, words in found[stage].body if words[0].startswith("x")
+                  for item in [element(words, source, number)] if item.model == model]
+        if len(placed) != 1:
+            raise BenchError(f"{source}: expected one instance of {model} in {stage}, found {len(placed)}")
+        number, item = placed[0]
+        if len(item.nodes) != len(cells[model].ports):
+            raise BenchError(f"{source}:{number}: {item.name} has {len(item.nodes)} nodes, "
+                             f"{model} has {len(cells[model].ports)} ports")
+        chosen = {}
+        for word in item.rest[1:]:
+            key, _, value = word.partition("=")
+            if key not in declared:
+                raise BenchError(f"{source}:{number}: {item.name} sets {key}, which {model} does not take")
+            if spice_number(value) is None or not spice_number(value) > 0:
+                raise BenchError(f"{source}:{number}: {item.name} sets {key} to {value!r}, not a positive number")
+            if key in chosen:
+                raise BenchError(f"{source}:{number}: {item.name} sets {key} twice")
+            chosen[key] = value
+        sizes[role] = chosen
+
+    # the CMFB's diode mirrors the OTA's own CMFB sinks one to one
+    ota = dict(defaults(cells[SIZED_CELLS["ota"]], source), **sizes["ota"])
+    cmfb = dict(defaults(cells[SIZED_CELLS["cmfb"]], source), **sizes["cmfb"])
+    for mine, theirs in (("load_w", "cmsink_w"), ("load_l", "cmsink_l")):
+        if mine in cmfb and theirs in ota and spice_number(cmfb[mine]) != spice_number(ota[theirs]):
+            raise BenchError(f"{source}: {stage}'s CMFB has {mine}={cmfb[mine]} but its OTA "
+                             f"{theirs}={ota[theirs]}, so the mirror is not one to one")
+    return sizes
+
+
+def private_nets(path, stage):
+    """Nets that only a stage's OTA and CMFB touch, and the prefixes of their inner nets once flattened."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no cell file {path}")
+    source = str(path)
+    found = parse_netlist(path.read_text(), source)
+    if stage not in found:
+        raise BenchError(f"{source} does not define {stage}")
+    inside, outside, names = set(), set(found[stage].ports), []
+    for number, words in found[stage].body:
+        if words[0].startswith("."):
+            continue
+        item = element(words, source, number)
+        if item.kind == "x" and item.model in SIZED_CELLS.values():
+            inside.update(item.nodes)
+            names.append(item.name + "_")
+        else:
+            outside.update(item.nodes)
+    return inside - outside, tuple(names)
+
+
+def ota_lines(sizes, loads):
+    """Deck lines of one OTA and CMFB for each stage, with the stage's sizes and load.
+
+    The OTA of stage N runs between oinN_p/n and ooutN_p/n with its CMFB on ocmcN,
+    biased from ib_otaN and ib_cmN, and cl_otaN is its load on each output.
+    """
+    lines = []
+    for stage in OTA_STAGES:
+        tag = stage[-1]
+        ota = " ".join(f"{key}={value}" for key, value in sizes[stage]["ota"].items())
+        cmfb = " ".join(f"{key}={value}" for key, value in sizes[stage]["cmfb"].items())
+        lines += [f".param cl_ota{tag} = {loads[stage]:.6e}",
+                  f"xota{tag} vdd 0 oin{tag}_p oin{tag}_n oout{tag}_p oout{tag}_n ocmc{tag} ib_ota{tag} "
+                  f"{SIZED_CELLS['ota']} {ota}".rstrip(),
+                  f"xocm{tag} vdd 0 oout{tag}_p oout{tag}_n vcm ocmc{tag} ib_cm{tag} {SIZED_CELLS['cmfb']} {cmfb}".rstrip()]
+    return lines
 
 
 def switches(flat, cell):
@@ -558,7 +702,7 @@ def cell_text(subckts, names):
     return "\n".join("\n".join(subckts[name].text) for name in names) + "\n"
 
 
-def blocks(netlist, folder, subckts, extra, constants, stage_switches):
+def blocks(netlist, folder, subckts, extra, constants, stage_switches, otas):
     """Runs the block deck; returns the measured parameters and the switches' capacitors by stage."""
     source = str(netlist)
     everything = dict(subckts)
@@ -610,8 +754,8 @@ def blocks(netlist, folder, subckts, extra, constants, stage_switches):
     reads = [f"let {vector} = ac1.{expression}" for vector, expression in replica_reads]
     reads.append(f"wrdata {replica_data.name} {' '.join(replica_names)}")
     figures = run_deck("blocks", folder, cells, {"parts": replica_lines, "op": gm_lines, "drive": replica_on,
-                                                 "reads": reads})
-    run_deck("switches", folder, cells, {"parts": chain_lines, "sweeps": sweep_lines})
+                                                 "reads": reads, "otas": otas})
+    run_deck("switches", folder, cells, {"parts": chain_lines, "sweeps": sweep_lines, "otas": otas})
     freqs, vectors = loops.read_data(data, BLOCK_VECTORS)
     replica_freqs, replica_vectors = loops.read_data(replica_data, replica_names)
     if replica_freqs != freqs:
@@ -634,12 +778,14 @@ def blocks(netlist, folder, subckts, extra, constants, stage_switches):
     out["mim_area_f_um2"] = sane("mim_area_f_um2", root_area ** 2)
     out["mim_edge_um"] = sane("mim_edge_um", math.sqrt(small) / root_area - side1)
 
-    # OTA
-    gain, _ = ratio("ota_out", "ota_in", LOW_HZ)
-    out["ota_gain"] = sane("ota_gain", gain)
-    gain_high, point = ratio("ota_out", "ota_in", GBW_HZ)
-    out["ota_gbw_hz"] = sane("ota_gbw_hz", gain_high * point)
-    out["ota_gate_f"] = sane("ota_gate_f", capacitance(freqs, vectors["ota_iin"], GATE_HZ, 0.5))
+    # each stage's OTA
+    for stage in OTA_STAGES:
+        tag = f"ota{stage[-1]}"
+        gain, _ = ratio(f"{tag}_out", f"{tag}_in", LOW_HZ)
+        out[f"{stage}_ota_gain"] = sane("ota_gain", gain)
+        gain_high, point = ratio(f"{tag}_out", f"{tag}_in", GBW_HZ)
+        out[f"{stage}_ota_gbw_hz"] = sane("ota_gbw_hz", gain_high * point)
+        out[f"{stage}_ota_gate_f"] = sane("ota_gate_f", capacitance(freqs, vectors[f"{tag}_iin"], GATE_HZ, 0.5))
     white, corner = noise_fit(noise_freqs, noise)
     out["ota_white_v2_hz"] = white
     out["ota_corner_hz"] = corner
@@ -717,11 +863,14 @@ def blocks(netlist, folder, subckts, extra, constants, stage_switches):
         out[f"{stage}_chain_v"] = [value for value, _ in rows]
         out[f"{stage}_chain_a"] = [amp for _, amp in rows]
 
-    _, (split_out, split_in) = read_sweep(split_data, ("split_out", "split_in"))
-    if max(split_out) < SPLIT_REACH_V - 0.02 or min(split_out) > -SPLIT_REACH_V + 0.02:
-        raise BenchError(f"the OTA's outputs reach only {min(split_out):.3g} to {max(split_out):.3g} V apart")
-    out["ota_split_out_v"] = split_out
-    out["ota_split_in_v"] = split_in
+    names = tuple(f"split{stage[-1]}_{end}" for stage in OTA_STAGES for end in ("out", "in"))
+    _, columns = read_sweep(split_data, names)
+    for number, stage in enumerate(OTA_STAGES):
+        split_out, split_in = columns[2 * number], columns[2 * number + 1]
+        if max(split_out) < SPLIT_REACH_V - 0.02 or min(split_out) > -SPLIT_REACH_V + 0.02:
+            raise BenchError(f"{stage}'s OTA outputs reach only {min(split_out):.3g} to {max(split_out):.3g} V apart")
+        out[f"{stage}_ota_split_out_v"] = split_out
+        out[f"{stage}_ota_split_in_v"] = split_in
     return out, switch_caps
 
 
@@ -891,7 +1040,33 @@ def parameters(header, netlist, folder):
     constants = kit_mismatch(header)
     stage_switches = {cell: switches(flatten(everything, cell, source), cell) for cell in STAGE_NETS}
 
-    measured, switch_caps = blocks(netlist, folder, subckts, extra, constants, stage_switches)
+    # each stage's OTA and CMFB sizes, from its own instance lines
+    sized = dict(subckts)
+    sized.update(extra)
+    sizes = {stage: instance_sizes(Path.cwd() / "cells" / f"{stage}.spice", stage, sized) for stage in OTA_STAGES}
+
+    # each stage's load: its own output capacitors, the wires above, and the next stage's input
+    top_path = Path.cwd() / "cells" / f"{TOP_CELL}.spice"
+    if not top_path.is_file():
+        raise BenchError(f"no top cell {top_path}")
+    top = parse_netlist(top_path.read_text(), str(top_path))
+    if TOP_CELL not in top:
+        raise BenchError(f"{top_path} does not define {TOP_CELL}")
+
+    private = {stage: private_nets(Path.cwd() / "cells" / f"{stage}.spice", stage) for stage in OTA_STAGES}
+
+    def loads(area, edge):
+        return {stage: sane(f"{stage}_load_f", output_load(everything, top[TOP_CELL], stage, area, edge, source,
+                                                           str(top_path), NEXT_STAGE[stage], private[stage]))
+                for stage in OTA_STAGES}
+
+    # The block runs take the MIM capacitance that they measure themselves, so the
+    # OTAs are loaded at the kit's typical value and the model scales each
+    # gain-bandwidth to the stage's load at the corner.
+    deck_loads = loads(*NOMINAL_MIM)
+    otas = ota_lines(sizes, deck_loads)
+
+    measured, switch_caps = blocks(netlist, folder, subckts, extra, constants, stage_switches, otas)
     if not RTL.is_file():
         raise BenchError(f"no logic source {RTL}")
     timing = logic_timing(RTL.read_text(), str(RTL))
@@ -901,35 +1076,25 @@ def parameters(header, netlist, folder):
         raise BenchError(f"the DAC has {measured['dac_units']} units, not a power of two")
     bits = int(bits)
     area, edge = measured["mim_area_f_um2"], measured["mim_edge_um"]
+    stage_loads = loads(area, edge)
 
-    # The block deck loads the OTA as stage 1 is loaded, and stage 2 carries its own load.
-    ota_load = sane("ota_load_f", deck_params("blocks").get("cl_ota", math.nan))
-    top_path = Path.cwd() / "cells" / f"{TOP_CELL}.spice"
-    if not top_path.is_file():
-        raise BenchError(f"no top cell {top_path}")
-    top = parse_netlist(top_path.read_text(), str(top_path))
-    if TOP_CELL not in top:
-        raise BenchError(f"{top_path} does not define {TOP_CELL}")
-    stage2_load = sane("stage2_load_f", output_load(everything, top[TOP_CELL], "stage2", area, edge, source,
-                                                    str(top_path)))
+    def stage_table(stage):
+        return {"sides": stage_caps(everything, stage, area, edge, source, switch_caps[stage]),
+                "ota_gain": measured[f"{stage}_ota_gain"], "ota_gbw_hz": measured[f"{stage}_ota_gbw_hz"],
+                "ota_load_f": deck_loads[stage], "load_f": stage_loads[stage],
+                "gate_f": measured[f"{stage}_ota_gate_f"], "plates_in_loop": False,
+                "switch_volts": measured[f"{stage}_chain_v"], "switch_amps": measured[f"{stage}_chain_a"],
+                "ota_out_v": measured[f"{stage}_ota_split_out_v"], "ota_in_v": measured[f"{stage}_ota_split_in_v"],
+                "ota_sizes": sizes[stage]}
+
     temp = os.environ.get("SIGNOFF_TEMP")
     corner = {"name": os.environ.get("SIGNOFF_CORNER", ""), "vdd_v": measured["vdd_v"],
               "temp_c": float(temp) if temp else None}
     params = {
         "corner": corner,
         "chopper": {"frequency_hz": CHOP_HZ, "clock_hz": 1 / CLK_PERIOD, "input_v": deck_params("path")["vsig"]},
-        "stage1": {"sides": stage_caps(everything, "stage1", area, edge, source, switch_caps["stage1"]),
-                   "ota_gain": measured["ota_gain"], "ota_gbw_hz": measured["ota_gbw_hz"],
-                   "ota_load_f": ota_load, "load_f": ota_load,
-                   "gate_f": measured["ota_gate_f"], "plates_in_loop": False,
-                   "switch_volts": measured["stage1_chain_v"], "switch_amps": measured["stage1_chain_a"],
-                   "ota_out_v": measured["ota_split_out_v"], "ota_in_v": measured["ota_split_in_v"]},
-        "stage2": {"sides": stage_caps(everything, "stage2", area, edge, source, switch_caps["stage2"]),
-                   "ota_gain": measured["ota_gain"], "ota_gbw_hz": measured["ota_gbw_hz"],
-                   "ota_load_f": ota_load, "load_f": stage2_load,
-                   "gate_f": measured["ota_gate_f"], "plates_in_loop": False,
-                   "switch_volts": measured["stage2_chain_v"], "switch_amps": measured["stage2_chain_a"],
-                   "ota_out_v": measured["ota_split_out_v"], "ota_in_v": measured["ota_split_in_v"]},
+        "stage1": stage_table("stage1"),
+        "stage2": stage_table("stage2"),
         "hold": {"bank_f": measured["hold_c_f"], "bottom_f": measured["hold_bottom_f"],
                  "top_f": measured["hold_top_f"], "xn_f": measured["hold_xn_f"],
                  "load_f": 10.03e-12, "vcm_v": measured["vcm_v"], "ref_v": measured["vmid_v"]},
@@ -982,6 +1147,7 @@ def run():
     out["window_us"] = 1e6 * params["demod"]["window_s"]
     out["window_open_us"] = 1e6 * params["demod"]["open_s"]
     out["window_rc_us"] = 1e6 * params["demod"]["tau_s"]
+    out["stage1_load_pf"] = 1e12 * params["stage1"]["load_f"]
     out["stage2_load_pf"] = 1e12 * params["stage2"]["load_f"]
     for name in ("stage1_gain_db", "stage2_gain_db", "hold_gain_db", "trim_step_uv", "trim_span_uv",
                  "offset_sigma_uv", "comparator_offset_sigma_uv", "decision_noise_uv", "ripple_mv",

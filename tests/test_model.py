@@ -532,7 +532,7 @@ def test_inverted_path_fails():
 
 def test_plain_decks_carry_their_parameters():
     blocks = bench.deck_params("blocks")
-    assert blocks == {"side1": 6.92, "side2": 22.21, "cl_ota": pytest.approx(1.015e-12)}
+    assert blocks == {"side1": 6.92, "side2": 22.21}
     path = bench.deck_params("path")
     assert path["vsig"] == pytest.approx(0.32e-3)
     assert path["tstart"] == pytest.approx(6e-6)
@@ -607,3 +607,89 @@ def test_bench_outside_signoff_exits_nonzero(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
+
+
+# each stage's own OTA sizes
+
+def sizes_case(tmp_path, old=None, new=None):
+    text = (CASES / "model_stage_sizes.spice").read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "stages.spice"
+    path.write_text(text)
+    return path, bench.parse_netlist(text, str(path))
+
+
+def test_stage_sizes_from_its_instance_lines(tmp_path):
+    path, cells = sizes_case(tmp_path)
+    first = bench.instance_sizes(path, "stage1", cells)
+    assert first["ota"] == {"tail_w": "320", "pair_w": "320", "cmsink_w": "4.9", "cmsink_l": "20"}
+    assert first["cmfb"] == {"tail_w": "10", "load_w": "4.9", "load_l": "20"}
+    # an instance that sets nothing takes the defaults
+    assert bench.instance_sizes(path, "stage2", cells) == {"ota": {}, "cmfb": {}}
+
+
+def test_stage_sizes_reach_the_deck(tmp_path):
+    path, cells = sizes_case(tmp_path)
+    sizes = {stage: bench.instance_sizes(path, stage, cells) for stage in ("stage1", "stage2")}
+    lines = bench.ota_lines(sizes, {"stage1": 2.4e-12, "stage2": 2.6e-12})
+    assert lines[0] == ".param cl_ota1 = 2.400000e-12"
+    assert lines[1].startswith("xota1 vdd 0 oin1_p oin1_n oout1_p oout1_n ocmc1 ib_ota1 ota_fc tail_w=320 pair_w=320")
+    assert lines[2].endswith("ib_cm1 cmfb tail_w=10 load_w=4.9 load_l=20")
+    assert lines[4] == "xota2 vdd 0 oin2_p oin2_n oout2_p oout2_n ocmc2 ib_ota2 ota_fc"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xota vdd vss sump sumn outp outn cmc ib_ota ota_fc\n+ tail_w", "xota vdd vss sump sumn outp outn cmc ib_ota ota_fx\n+ tail_w",
+     "expected one instance of ota_fc in stage1, found 0"),
+    ("tail_w=320 pair_w=320", "tail_w=320 pair_w=wide", "sets pair_w to 'wide', not a positive number"),
+    ("tail_w=320 pair_w=320", "tail_w=320 pair_w=", "sets pair_w to 'cmsink_w=4.9'"),
+    ("tail_w=320 pair_w=320", "tail_w=320 pairw=320", "sets pairw, which ota_fc does not take"),
+    ("tail_w=320 pair_w=320", "tail_w=320 pair_w=320 tail_w=300", "sets tail_w twice"),
+    ("cmfb tail_w=10 load_w=4.9", "cmfb tail_w=10 load_w=12.7", "the mirror is not one to one"),
+    ("xcmfb vdd vss outp outn vcm cmc", "xcmfb vdd vss outp outn cmc", "xcmfb has 6 nodes, cmfb has 7 ports"),
+])
+def test_garbled_stage_sizes_fail(tmp_path, old, new, message):
+    path, cells = sizes_case(tmp_path, old, new)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.instance_sizes(path, "stage1", cells)
+
+
+def test_second_instance_of_a_sized_cell_fails(tmp_path):
+    extra = "xota2 vdd vss sump sumn outp outn cmc ib_ota ota_fc\n.ends\n\n.subckt stage2"
+    path, cells = sizes_case(tmp_path, ".ends\n\n.subckt stage2", extra)
+    with pytest.raises(bench.BenchError, match="expected one instance of ota_fc in stage1, found 2"):
+        bench.instance_sizes(path, "stage1", cells)
+
+
+def test_missing_stage_file_fails(tmp_path):
+    _, cells = sizes_case(tmp_path)
+    with pytest.raises(bench.BenchError, match="no cell file"):
+        bench.instance_sizes(tmp_path / "none.spice", "stage1", cells)
+
+
+def test_stage1_load_counts_the_next_input(tmp_path):
+    path, cells = sizes_case(tmp_path)
+    unit = 2e-15 * 10 * 10
+    # its own 1 unit to vss, stage 2's two input units, twice the unit across them, a 15 fF wire
+    load = bench.output_load(cells, cells["top"], "stage1", 2e-15, 0.0, str(path), str(path), "stage2")
+    assert load == pytest.approx(unit + 2 * unit + 2 * unit + 15e-15)
+    alone = bench.output_load(cells, cells["top"], "stage1", 2e-15, 0.0, str(path), str(path))
+    assert alone == pytest.approx(unit + 15e-15)
+
+
+def test_cmfb_capacitors_of_a_flat_stage_are_not_its_load(tmp_path):
+    text = (CASES / "model_stage_sizes.spice").read_text()
+    path, cells = sizes_case(tmp_path)
+    assert bench.private_nets(path, "stage1") == ({"cmc"}, ("xota_", "xcmfb_"))
+    # the flattened CMFB's feed-forward unit to cmc and a wire to an inner net stay out
+    flat = text.replace("xccmn outn vss", "xcffp cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n"
+                        "cw1 outp xcmfb_s1 5f\nxccmn outn vss")
+    flat_path = tmp_path / "flat.spice"
+    flat_path.write_text(flat)
+    flat_cells = bench.parse_netlist(flat, str(flat_path))
+    args = (flat_cells, flat_cells["top"], "stage1", 2e-15, 0.0, str(flat_path), str(flat_path), "stage2")
+    unit = 2e-15 * 10 * 10
+    assert bench.output_load(*args, bench.private_nets(path, "stage1")) == pytest.approx(5 * unit + 15e-15)
+    assert bench.output_load(*args) == pytest.approx(5 * unit + 15e-15 + (unit + 5e-15) / 2)

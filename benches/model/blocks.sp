@@ -1,4 +1,4 @@
-model blocks: OTA, buffer, DAC, hold bank, MIM units and preamplifier at the corner
+model blocks: both stages' OTAs, buffer, DAC, hold bank, MIM units and preamplifier at the corner
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $MODEL_CELLS
@@ -7,32 +7,43 @@ model blocks: OTA, buffer, DAC, hold bank, MIM units and preamplifier at the cor
 .param side1 = 6.92
 .param side2 = 22.21
 
-* the OTA's load on each output, as stage 1 carries it (stage 2's Cin and a wire)
-.param cl_ota = 1.015p
-
 vdd vdd 0 {vdd}
 
 * bias and references
 ven en_s 0 {vdd}
 ren en_s en 1k
-xbias vdd 0 en bg_ok ib_ota ib_cm ib_tbuf ib_spare ib_buf ib_pre bias_ok bias
+xbias vdd 0 en bg_ok ib_ota1 ib_cm1 ib_ota2 ib_cm2 ib_buf ib_pre bias_ok bias
+xbias2 vdd 0 en bg_ok ib_spare1 ib_spare2 ib_tbuf ib_spare3 ib_spare4 ib_spare5 bias_ok2 bias
 xbandgap vdd 0 en itrim bg_ok bandgap
 xbandgap2 vdd 0 en itrim2 bg_ok2 bandgap
 xref vdd 0 vcm vmid vref
-rspare ib_spare vdd 1k
+rspare1 ib_spare1 vdd 1k
+rspare2 ib_spare2 vdd 1k
+rspare3 ib_spare3 vdd 1k
+rspare4 ib_spare4 vdd 1k
+rspare5 ib_spare5 vdd 1k
 
-* OTA with its CMFB, each output back to the input it inverts through 1 GOhm for
-* the DC point, so it runs open loop above a millihertz; loaded as stage 1 is
-xota vdd 0 oin_p oin_n oout_p oout_n ocmc ib_ota ota_fc
-xocm vdd 0 oout_p oout_n vcm ocmc ib_cm cmfb
-rfbp oout_n oin_p 1g
-rfbn oout_p oin_n 1g
-cacp oin_p oac_p 1
-cacn oin_n oac_n 1
-voac_p oac_p 0 dc 0 ac 0
-voac_n oac_n 0 dc 0 ac 0 180
-cl_p oout_p 0 {cl_ota}
-cl_n oout_n 0 {cl_ota}
+* each stage's OTA with its CMFB, sized and loaded as the stage is (xota1, xota2)
+.include $MODEL_OTAS
+
+* each output back to the input it inverts through 1 GOhm for the DC point, so
+* both run open loop above a millihertz
+rfbp1 oout1_n oin1_p 1g
+rfbn1 oout1_p oin1_n 1g
+cacp1 oin1_p oac1_p 1
+cacn1 oin1_n oac1_n 1
+voac1_p oac1_p 0 dc 0 ac 0
+voac1_n oac1_n 0 dc 0 ac 0 180
+cl1_p oout1_p 0 {cl_ota1}
+cl1_n oout1_n 0 {cl_ota1}
+rfbp2 oout2_n oin2_p 1g
+rfbn2 oout2_p oin2_n 1g
+cacp2 oin2_p oac2_p 1
+cacn2 oin2_n oac2_n 1
+voac2_p oac2_p 0 dc 0 ac 0
+voac2_n oac2_n 0 dc 0 ac 0 180
+cl2_p oout2_p 0 {cl_ota2}
+cl2_n oout2_n 0 {cl_ota2}
 
 * buffer, open loop the same way, with the DAC at 1000000 and the half cell on
 xbuf vdd 0 vmid bin bout ib_buf btl btr buf_miller
@@ -113,9 +124,11 @@ echo "figure vmid_v $&vmid_v"
 echo "figure dac_tl_a $&dac_tl"
 echo "figure dac_tr_a $&dac_tr"
 .include $MODEL_OP
-* OTA, MIM units and preamplifier
-alter @voac_p[acmag]=0.5
-alter @voac_n[acmag]=0.5
+* OTAs, MIM units and preamplifier
+alter @voac1_p[acmag]=0.5
+alter @voac1_n[acmag]=0.5
+alter @voac2_p[acmag]=0.5
+alter @voac2_n[acmag]=0.5
 alter @vmim1[acmag]=1
 alter @vmim2[acmag]=1
 alter @vpin[acmag]=1
@@ -123,8 +136,10 @@ alter @vwin_p[acmag]=0.5
 alter @vwin_n[acmag]=0.5
 .include $MODEL_DRIVE
 ac dec 10 1 100meg
-alter @voac_p[acmag]=0
-alter @voac_n[acmag]=0
+alter @voac1_p[acmag]=0
+alter @voac1_n[acmag]=0
+alter @voac2_p[acmag]=0
+alter @voac2_n[acmag]=0
 alter @vmim1[acmag]=0
 alter @vmim2[acmag]=0
 alter @vpin[acmag]=0
@@ -156,9 +171,12 @@ alter vh0b dc = $&vsupply
 ac dec 10 1 100meg
 alter @vhxn[acmag]=0
 
-let ota_out = ac1.v(oout_p) - ac1.v(oout_n)
-let ota_in = ac1.v(oin_p) - ac1.v(oin_n)
-let ota_iin = ac1.voac_p#branch
+let ota1_out = ac1.v(oout1_p) - ac1.v(oout1_n)
+let ota1_in = ac1.v(oin1_p) - ac1.v(oin1_n)
+let ota1_iin = ac1.voac1_p#branch
+let ota2_out = ac1.v(oout2_p) - ac1.v(oout2_n)
+let ota2_in = ac1.v(oin2_p) - ac1.v(oin2_n)
+let ota2_iin = ac1.voac2_p#branch
 let mim1_i = ac1.vmim1#branch
 let mim2_i = ac1.vmim2#branch
 let pre_out = ac1.v(cp) - ac1.v(cn)
@@ -173,14 +191,14 @@ let hold_xn_self = ac5.vhxn_i#branch
 let hold_xn_open = ac6.vhxn_i#branch
 set wr_singlescale
 set wr_vecnames
-wrdata model_blocks.txt ota_out ota_in ota_iin mim1_i mim2_i pre_out buf_out buf_in trim_out dac_ref hold_out_i hold_xn_i hold_xn_self hold_xn_open win_i
+wrdata model_blocks.txt ota1_out ota1_in ota1_iin ota2_out ota2_in ota2_iin mim1_i mim2_i pre_out buf_out buf_in trim_out dac_ref hold_out_i hold_xn_i hold_xn_self hold_xn_open win_i
 .include $MODEL_READS
 
 
-* noise of the OTA, and of the preamplifier over the latch's band
+* noise of stage 1's OTA, and of the preamplifier over the latch's band
 * Noise plots are numbered on from the ac plots, so they are reached relative
 * to the current plot, which is the integrated one after each noise run.
-noise v(oout_p, oout_n) voac_p dec 10 10 10meg
+noise v(oout1_p, oout1_n) voac1_p dec 10 10 10meg
 setplot previous
 wrdata model_noise.txt inoise_spectrum
 noise v(cp, cn) vpin dec 10 1k 1g
