@@ -18,7 +18,7 @@ MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 TOP_CELL = "habchop"
 
 # cells the bench places next to stage1
-BENCH_CELLS = ("stage2", "ota_fc", "cmfb", "bias", "bandgap", "vref", "phasegen", "sh_demod",
+BENCH_CELLS = ("stage2", "chopper_in", "ota_fc", "cmfb", "bias", "bandgap", "vref", "phasegen", "sh_demod",
                "buf_miller", "trim_dac", "comp_pre", "strongarm")
 
 # the block, switch and path decks
@@ -81,6 +81,7 @@ SANE = {
     "vcm_v": (0.4, 1.0),
     "vmid_v": (0.5, 1.2),
     "window_rc_s": (1e-6, 50e-6),
+    "switch_v2_hz": (1e-19, 1e-16),
     "window_s": (1e-6, 25e-6),
     "ota_load_f": (0.1e-12, 10e-12),
     "stage1_load_f": (0.1e-12, 10e-12),
@@ -747,7 +748,8 @@ def blocks(netlist, folder, subckts, extra, constants, stage_switches, otas):
     data = folder / "model_blocks.txt"
     replica_data = folder / "model_replicas.txt"
     noise_data = folder / "model_noise.txt"
-    for path in (data, replica_data, noise_data, split_data, *chain_data.values()):
+    chopper_data = folder / "model_chopper_noise.txt"
+    for path in (data, replica_data, noise_data, chopper_data, split_data, *chain_data.values()):
         if path.exists():
             path.unlink()
 
@@ -789,6 +791,11 @@ def blocks(netlist, folder, subckts, extra, constants, stage_switches, otas):
     white, corner = noise_fit(noise_freqs, noise)
     out["ota_white_v2_hz"] = white
     out["ota_corner_hz"] = corner
+    out["ota_chop_v2_hz"] = at(noise_freqs, noise, CHOP_HZ)[1] ** 2
+
+    # the chopper's switches, thermal only, read at the chopper frequency
+    chopper_freqs, chopper = read_real(chopper_data, "inoise_spectrum")
+    out["switch_v2_hz"] = sane("switch_v2_hz", at(chopper_freqs, chopper, CHOP_HZ)[1] ** 2)
 
     # buffer and DAC
     gain, _ = ratio("buf_out", "buf_in", LOW_HZ)
@@ -1106,7 +1113,8 @@ def parameters(header, netlist, folder):
         "demod": {"window_s": window, "open_s": timing["open"] * CLK_PERIOD, "tau_s": measured["window_rc_s"]},
         "logic": timing,
         "comparator": {"preamp_gain": measured["preamp_gain"], "preamp_noise_v": measured["preamp_noise_v"]},
-        "noise": {"ota_white_v2_hz": measured["ota_white_v2_hz"], "ota_corner_hz": measured["ota_corner_hz"]},
+        "noise": {"ota_white_v2_hz": measured["ota_white_v2_hz"], "ota_corner_hz": measured["ota_corner_hz"],
+                  "ota_chop_v2_hz": measured["ota_chop_v2_hz"], "switch_v2_hz": measured["switch_v2_hz"]},
         "mismatch": {name[len("sigma_vt_"):]: value for name, value in measured.items()
                      if name.startswith("sigma_vt_")},
         "mim": {"area_f_um2": area, "edge_um": edge},
@@ -1151,7 +1159,7 @@ def run():
     out["stage2_load_pf"] = 1e12 * params["stage2"]["load_f"]
     for name in ("stage1_gain_db", "stage2_gain_db", "hold_gain_db", "trim_step_uv", "trim_span_uv",
                  "offset_sigma_uv", "comparator_offset_sigma_uv", "decision_noise_uv", "ripple_mv",
-                 "corner_hz", "noise_nv_rthz", "white_nv_rthz", "held_noise_ratio", "held_density_nv_rthz",
+                 "corner_hz", "noise_nv_rthz", "white_nv_rthz", "switch_nv_rthz", "held_noise_ratio", "held_density_nv_rthz",
                  "hold_beta", "step_periods", "injection_offset_uv", "held_noise_ratio_g40",
                  "flicker_20k_nv_rthz", "flicker_weight", "flicker_weight_plain", "delivered_nv",
                  "stage2_bandwidth_khz"):

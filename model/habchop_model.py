@@ -21,7 +21,7 @@ REQUIRED = {
     "buffer": ("gain", "gbw_hz", "trim_transresistance_ohm", "load_gm_s", "tail_gm_s"),
     "trim": ("bits", "unit_a", "units", "unit_gm_s"),
     "comparator": ("preamp_gain", "preamp_noise_v"),
-    "noise": ("ota_white_v2_hz", "ota_corner_hz"),
+    "noise": ("ota_white_v2_hz", "ota_corner_hz", "ota_chop_v2_hz", "switch_v2_hz"),
     "demod": ("window_s", "open_s", "tau_s"),
     "mismatch": ("buffer_pair_v", "buffer_load_v", "buffer_tail_v", "preamp_v", "latch_v", "dac_unit_v"),
 }
@@ -313,7 +313,11 @@ def noise(params, stage1, stage2):
     """Input-referred noise of the first stage and what the held output carries.
 
     The OTA's noise reaches the input multiplied by the stage's noise gain,
-    total over input capacitance. Each hold capacitor averages its phase through
+    total over input capacitance, and the chopper's switches add their own
+    thermal noise there. We take the OTA's density at the chopper frequency
+    as simulated, because its flicker falls more slowly than 1/f, so the
+    corner fitted at 100 Hz would read about 4 % low at 20 kHz. The corner
+    still shapes the flicker below the chopper frequency. Each hold capacitor averages its phase through
     the window's RC, starting from what it held two periods before, so a sample
     is beta times the old value plus the new phase weighted by the window kernel
     K(f), after both stages' band limits H(f). A held value is half the
@@ -329,9 +333,14 @@ def noise(params, stage1, stage2):
     transform of k, and adds that to the white part of what out delivers.
     """
     gain_ratio = 1 / (stage1["beta"] * stage1["ratio"])
-    white = params["noise"]["ota_white_v2_hz"] * gain_ratio ** 2
-    corner = params["noise"]["ota_corner_hz"]
+    table = params["noise"]
+    ota_white = table["ota_white_v2_hz"] * gain_ratio ** 2
+    white = ota_white + table["switch_v2_hz"]
+    corner = table["ota_corner_hz"]
     chop = params["chopper"]["frequency_hz"]
+    if table["ota_chop_v2_hz"] < table["ota_white_v2_hz"]:
+        raise ModelError("noise.ota_chop_v2_hz is below the OTA's white floor")
+    flicker_at_chop = (table["ota_chop_v2_hz"] - table["ota_white_v2_hz"]) * gain_ratio ** 2
     period = 1 / chop
     window = params["demod"]["window_s"]
     tau = params["demod"]["tau_s"]
@@ -348,15 +357,15 @@ def noise(params, stage1, stage2):
     fresh = float(np.sum(white * stages * kernel)) * NOISE_STEP_HZ
     shape = stages * kernel * memory * difference
     held_white = float(np.sum(white * shape)) * NOISE_STEP_HZ
-    held_flicker = float(np.sum(white * corner / freqs * shape)) * NOISE_STEP_HZ
+    held_flicker = float(np.sum(ota_white * corner / freqs * shape)) * NOISE_STEP_HZ
     held_density = math.sqrt(period * fresh) / (1 - beta)
-    flicker_at_chop = white * corner / chop
     weight = flicker_weight(window, tau, chop)
     delivered = math.sqrt(held_density ** 2 + weight * flicker_at_chop)
     return {
         "white_v2_hz": white,
         "corner_hz": corner,
-        "density_at_chop": math.sqrt(white * (1 + corner / chop)),
+        "density_at_chop": math.sqrt(white + flicker_at_chop),
+        "switch_v2_hz": table["switch_v2_hz"],
         "beta": beta,
         "held_density": held_density,
         "held_ratio": held_density / math.sqrt(white),
@@ -449,6 +458,7 @@ def evaluate(params):
         "decision_noise_uv": 1e6 * decision,
         "noise_nv_rthz": 1e9 * density["density_at_chop"],
         "white_nv_rthz": 1e9 * math.sqrt(density["white_v2_hz"]),
+        "switch_nv_rthz": 1e9 * math.sqrt(density["switch_v2_hz"]),
         "held_noise_ratio": density["held_ratio"],
         "held_noise_ratio_g40": density_40["held_ratio"],
         "flicker_20k_nv_rthz": 1e9 * density["flicker_at_chop"],

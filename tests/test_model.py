@@ -237,6 +237,7 @@ def test_window_average_known_answer():
     tau, window, period = 8e-6, 15.625e-6, 50e-6
     table["demod"] = {"window_s": window, "open_s": 4.6875e-6, "tau_s": tau}
     table["noise"]["ota_corner_hz"] = 0.0
+    table["noise"]["ota_chop_v2_hz"] = 4e-16
     found = model.gain(table)
     density = model.noise(table, found["stage1"], found["stage2"])
     beta = math.exp(-window / tau)
@@ -300,6 +301,7 @@ def test_delivered_density_known_answer():
     assert figures["delivered_nv"] == pytest.approx(1e9 * expected, rel=1e-9)
     # with the flicker gone only the held white density is left
     table["noise"]["ota_corner_hz"] = 0.0
+    table["noise"]["ota_chop_v2_hz"] = 4e-16
     quiet = model.evaluate(table)
     assert quiet["delivered_nv"] == pytest.approx(quiet["held_density_nv_rthz"], rel=1e-9)
     assert quiet["delivered_nv"] < figures["delivered_nv"]
@@ -693,3 +695,25 @@ def test_cmfb_capacitors_of_a_flat_stage_are_not_its_load(tmp_path):
     unit = 2e-15 * 10 * 10
     assert bench.output_load(*args, bench.private_nets(path, "stage1")) == pytest.approx(5 * unit + 15e-15)
     assert bench.output_load(*args) == pytest.approx(5 * unit + 15e-15 + (unit + 5e-15) / 2)
+
+
+def test_switch_noise_adds_to_the_floor():
+    table = params()
+    wide_stages(table)
+    plain = model.evaluate(table)
+    # 2.4 kOhm of switches at 300 K, 6.3 nV/rtHz, beside 20.2 nV/rtHz from the OTA
+    table["noise"]["switch_v2_hz"] = 4 * 1.380649e-23 * 300 * 2400
+    noisy = model.evaluate(table)
+    assert noisy["switch_nv_rthz"] == pytest.approx(6.31, abs=0.01)
+    assert noisy["white_nv_rthz"] == pytest.approx(math.hypot(20.2, 6.31), abs=0.01)
+    # the flicker at 20 kHz is the OTA's excess there, 0.6e-16 V^2/Hz through the noise gain
+    assert noisy["flicker_20k_nv_rthz"] == pytest.approx(plain["flicker_20k_nv_rthz"])
+    assert plain["flicker_20k_nv_rthz"] == pytest.approx(1e9 * math.sqrt(0.6e-16) * 1.01)
+    assert noisy["noise_nv_rthz"] == pytest.approx(math.hypot(noisy["white_nv_rthz"], noisy["flicker_20k_nv_rthz"]))
+
+
+def test_chopper_density_below_the_floor_refused():
+    table = params()
+    table["noise"]["ota_chop_v2_hz"] = 3e-16
+    with pytest.raises(model.ModelError, match="below the OTA's white floor"):
+        model.evaluate(table)

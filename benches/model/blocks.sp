@@ -45,6 +45,14 @@ voac2_n oac2_n 0 dc 0 ac 0 180
 cl2_p oout2_p 0 {cl_ota2}
 cl2_n oout2_n 0 {cl_ota2}
 
+* the first stage's chopper held in phase c1, inputs at 0.15 V as in the noise
+* bench, each output on stage 1's input capacitance
+xchp vdd 0 chp_ip chp_in hi lo hi lo lo hi chp_p chp_n chopper_in
+vchp chp_ip chp_in dc 0 ac 0
+vchp_n chp_in 0 0.15
+cchp_p chp_p 0 11p
+cchp_n chp_n 0 11p
+
 * buffer, open loop the same way, with the DAC at 1000000 and the half cell on
 xbuf vdd 0 vmid bin bout ib_buf btl btr buf_miller
 xdac vdd 0 hi lo lo lo lo lo lo hi biref dtl dtr trim_dac
@@ -204,6 +212,9 @@ wrdata model_noise.txt inoise_spectrum
 noise v(cp, cn) vpin dec 10 1k 1g
 let pre_noise = onoise_total
 echo "figure preamp_output_noise_v $&pre_noise"
+noise v(chp_p, chp_n) vchp dec 10 1k 1meg
+setplot previous
+wrdata model_chopper_noise.txt inoise_spectrum
 echo "figure done 1"
 .endc
 .end
