@@ -83,14 +83,14 @@ SANE = {
     "window_rc_s": (1e-6, 50e-6),
     "switch_v2_hz": (1e-19, 1e-16),
     "window_s": (1e-6, 25e-6),
-    "ota_load_f": (0.1e-12, 10e-12),
     "stage1_load_f": (0.1e-12, 10e-12),
     "stage2_load_f": (0.1e-12, 10e-12),
 }
 
 # columns of the block deck's data file
-BLOCK_VECTORS = ("ota1_out", "ota1_in", "ota1_iin", "ota2_out", "ota2_in", "ota2_iin", "mim1_i", "mim2_i", "pre_out", "buf_out", "buf_in",
-                 "trim_out", "dac_ref", "hold_out_i", "hold_xn_i", "hold_xn_self", "hold_xn_open", "win_i")
+BLOCK_VECTORS = ("ota1_out", "ota1_in", "ota1_iin", "ota2_out", "ota2_in", "ota2_iin", "mim1_i", "mim2_i",
+                 "pre_out", "buf_out", "buf_in", "trim_out", "dac_ref", "hold_out_i", "hold_xn_i", "hold_xn_self",
+                 "hold_xn_open", "win_i")
 
 
 # The path deck's input is + in chopper periods 0 to 3 and - from period 4,
@@ -272,23 +272,22 @@ def output_load(subckts, top, cell, area, edge, source, top_source, loaded_by=No
                 if words[0].startswith("c")
                 for item in [element(words, top_source, number)] for a, b in [item.nodes]]
 
-    following = []
+    next_caps, next_ports = [], {}
     if loaded_by is not None:
         if loaded_by not in subckts:
             raise BenchError(f"{source}: no subcircuit {loaded_by}")
         driven = [item for item in instances if item.model == loaded_by]
         if len(driven) != 1:
             raise BenchError(f"{top_source}: expected one instance of {loaded_by}, found {len(driven)}")
-        inside = dict(zip(driven[0].nodes, subckts[loaded_by].ports))
-        if not {wires["outp"], wires["outn"]} <= set(inside):
+        next_ports = dict(zip(driven[0].nodes, subckts[loaded_by].ports))
+        if not {wires["outp"], wires["outn"]} <= set(next_ports):
             raise BenchError(f"{top_source}: {cell}'s outputs do not reach {loaded_by}")
-        following = [(inside, value_a, value_b, value) for value_a, value_b, value
-                     in own_capacitors(subckts, loaded_by, area, edge, source)]
+        next_caps = own_capacitors(subckts, loaded_by, area, edge, source)
 
     def side(net_inside, net_outside, partner_inside, partner_outside):
         fixed = across = 0.0
-        for ports, a, b, value in following:
-            port, partner = ports[net_outside], ports[partner_outside]
+        for a, b, value in next_caps:
+            port, partner = next_ports[net_outside], next_ports[partner_outside]
             if port not in (a, b):
                 continue
             far = b if a == port else a
@@ -428,7 +427,8 @@ def ota_lines(sizes, loads):
         lines += [f".param cl_ota{tag} = {loads[stage]:.6e}",
                   f"xota{tag} vdd 0 oin{tag}_p oin{tag}_n oout{tag}_p oout{tag}_n ocmc{tag} ib_ota{tag} "
                   f"{SIZED_CELLS['ota']} {ota}".rstrip(),
-                  f"xocm{tag} vdd 0 oout{tag}_p oout{tag}_n vcm ocmc{tag} ib_cm{tag} {SIZED_CELLS['cmfb']} {cmfb}".rstrip()]
+                  f"xocm{tag} vdd 0 oout{tag}_p oout{tag}_n vcm ocmc{tag} ib_cm{tag} "
+                  f"{SIZED_CELLS['cmfb']} {cmfb}".rstrip()]
     return lines
 
 
@@ -875,7 +875,8 @@ def blocks(netlist, folder, subckts, extra, constants, stage_switches, otas):
     for number, stage in enumerate(OTA_STAGES):
         split_out, split_in = columns[2 * number], columns[2 * number + 1]
         if max(split_out) < SPLIT_REACH_V - 0.02 or min(split_out) > -SPLIT_REACH_V + 0.02:
-            raise BenchError(f"{stage}'s OTA outputs reach only {min(split_out):.3g} to {max(split_out):.3g} V apart")
+            raise BenchError(f"{stage}'s OTA outputs reach only {min(split_out):.3g} to "
+                             f"{max(split_out):.3g} V apart")
         out[f"{stage}_ota_split_out_v"] = split_out
         out[f"{stage}_ota_split_in_v"] = split_in
     return out, switch_caps
@@ -1159,7 +1160,8 @@ def run():
     out["stage2_load_pf"] = 1e12 * params["stage2"]["load_f"]
     for name in ("stage1_gain_db", "stage2_gain_db", "hold_gain_db", "trim_step_uv", "trim_span_uv",
                  "offset_sigma_uv", "comparator_offset_sigma_uv", "decision_noise_uv", "ripple_mv",
-                 "corner_hz", "noise_nv_rthz", "white_nv_rthz", "switch_nv_rthz", "held_noise_ratio", "held_density_nv_rthz",
+                 "corner_hz", "noise_nv_rthz", "white_nv_rthz", "switch_nv_rthz", "held_noise_ratio",
+                 "held_density_nv_rthz",
                  "hold_beta", "step_periods", "injection_offset_uv", "held_noise_ratio_g40",
                  "flicker_20k_nv_rthz", "flicker_weight", "flicker_weight_plain", "delivered_nv",
                  "stage2_bandwidth_khz"):

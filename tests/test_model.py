@@ -643,8 +643,7 @@ def test_stage_sizes_reach_the_deck(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("xota vdd vss sump sumn outp outn cmc ib_ota ota_fc\n+ tail_w", "xota vdd vss sump sumn outp outn cmc ib_ota ota_fx\n+ tail_w",
-     "expected one instance of ota_fc in stage1, found 0"),
+    ("cmc ib_ota ota_fc\n+ tail_w", "cmc ib_ota ota_fx\n+ tail_w", "expected one instance of ota_fc in stage1, found 0"),
     ("tail_w=320 pair_w=320", "tail_w=320 pair_w=wide", "sets pair_w to 'wide', not a positive number"),
     ("tail_w=320 pair_w=320", "tail_w=320 pair_w=", "sets pair_w to 'cmsink_w=4.9'"),
     ("tail_w=320 pair_w=320", "tail_w=320 pairw=320", "sets pairw, which ota_fc does not take"),
