@@ -4,7 +4,7 @@ model/habchop_model.py writes the channel as a handful of equations: the gain of
 
 The block, switch and path runs are plain decks under benches/model (blocks.sp, switches.sp, path.sp). Each includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST as signoff sets them, $MODEL_CELLS for the cells the netlist lacks, and a few files that benches/model.py writes into the run folder for the parts that depend on the netlist (the copies of the switches on the summing nodes, their probes, the hold windows' measures and the path run's stimulus on the logic's counts), reached as $MODEL_PARTS, $MODEL_OP, $MODEL_DRIVE, $MODEL_READS, $MODEL_SWEEPS and $MODEL_STIMULUS. With those variables set to the files of a run folder, each deck runs by hand with `ngspice -b`.
 
-ota_fc and cmfb take their sizes from instance parameters, which the bench's netlist reader cannot flatten. The capacitor and switch counts need neither cell's inside, because the OTA's gate capacitance is measured in the block run, so both flatten as empty cells. The bench checks first that neither has a capacitor, drain or source on a port that a stage ties to a summing node or a pseudo-resistor midpoint.
+ota_fc and cmfb take their sizes from instance parameters, and each stage sets its own on its `xota ... ota_fc` and `xcmfb ... cmfb` lines. The bench reads those lines from cells/stage1.spice and cells/stage2.spice and writes one OTA with its CMFB for each stage into $MODEL_OTAS (xota1 and xocm1 for stage 1, xota2 and xocm2 for stage 2), with the stage's own load on each output. An instance that sets no parameter takes the cell's defaults. The bench stops when a stage places no OTA or CMFB or more than one, when an instance has the wrong node count, sets a parameter that the cell does not declare or sets one to something that is not a positive number, or when the CMFB's load_w and load_l differ from the OTA's cmsink_w and cmsink_l. The netlist reader cannot flatten cells with parameters. The capacitor and switch counts need neither cell's inside, because the OTA's gate capacitance is measured in the block run, so both flatten as empty cells. The bench checks first that neither has a capacitor, drain or source on a port that a stage ties to a summing node or a pseudo-resistor midpoint.
 
 The model refuses a parameter file that is missing, is not JSON, lacks a key or holds a value that is not a number, with a message and exit code 1. The bench stops the same way when a simulation, a measure or a netlist read fails, or when a parameter leaves its sane range.
 
@@ -49,7 +49,7 @@ Each sV is the kit's threshold matching constant over the root of the device's a
 
 The ripple is the step at out when a bank's top plates, which left stage 2's positive output at vcm plus half the signal, meet out at vref plus the whole signal, before the buffer recovers: Ctop |vref - vcm + u/2| / (Cload + Ctop). It recurs once a period and decays with the buffer's closed-loop time constant, which sets its lines.
 
-The noise at the input is the OTA's own noise times the first stage's noise gain Ctot / Cin. Its white floor and 1/f corner come from a .noise run of ota_fc (the density at 100 kHz, and the excess at 100 Hz). Devices are silent in the transient, so the channel bench cannot show what the held output carries, and the model works it out. Each hold capacitor samples its phase through the window resistors for Tw (six clk periods, 18.75 us, read from the logic's SA and SB counts) and starts from what it held two periods before, so each sample keeps beta = exp(-Tw / RC) of the old value. A sample sees the input noise S(f) through both stages' band limits H1 and H2 and the window's kernel
+The noise at the input is the noise of stage 1's OTA times the first stage's noise gain Ctot / Cin, plus the thermal noise of the chopper's switches. The OTA's white floor and 1/f corner come from a .noise run of stage 1's OTA with stage 1's sizes and load (the density at 100 kHz, and the excess at 100 Hz), and its flicker at 20 kHz is the excess of the density simulated at 20 kHz over that floor. Its flicker falls more slowly than 1/f, so the corner read at 100 Hz would put the density at 20 kHz about 4 % low. The corner still shapes the flicker that reaches a decision. The switches come from a .noise run of chopper_in held in phase c1 with its inputs at 0.15 V, as in the noise bench, and add about 4 nV/rtHz (a series switch and a modulator switch on each side, about 0.95 kOhm in all). Devices are silent in the transient, so the channel bench cannot show what the held output carries, and the model works it out. Each hold capacitor samples its phase through the window resistors for Tw (six clk periods, 18.75 us, read from the logic's SA and SB counts) and starts from what it held two periods before, so each sample keeps beta = exp(-Tw / RC) of the old value. A sample sees the input noise S(f) through both stages' band limits H1 and H2 and the window's kernel
 
     |K(f)|^2 = |1 - beta exp(j 2 pi f Tw)|^2 / (1 + (2 pi f RC)^2)
 
@@ -59,7 +59,7 @@ The white density that the held output carries at low frequency, referred to the
 
 and held_noise_ratio is its root over the first stage's white floor. With RC going to zero this is the point sample's sqrt(Bn T), 3.6 at tt for the channel before the window resistors, and with RC large against Tw it falls towards sqrt(T / (2 Tw)) = 1.15.
 
-The band limits H1 and H2 are single poles at beta times the OTA's gain-bandwidth. The block run measures that gain-bandwidth with 1.015 pF on each output, which is stage 1's load (stage 2's input units and a wire). Stage 2 carries more, so its gain-bandwidth is scaled by 1.015 pF over its own load, which the bench reads from the netlists. Each output of stage 2 carries its own capacitors to fixed nets (0.6 pF to vss), twice the capacitor across both outputs (1 pF), and the wire at the level above (15 fF in cells/habchop.spice), 2.63 pF at tt with the MIM capacitance of that corner. The feedback capacitors set beta instead, and the OTA's and CMFB's own capacitors are part of the measured gain-bandwidth. Stage 2's pole is then at 324 kHz at tt, 252 kHz at ss_cold and 420 kHz at ff_hot. A comparator decision sees half the difference of the A and B samples half a period apart, so the 1/f part passes sin^2(pi f T / 2), and the bank memory adds 1 / |1 - beta exp(-j 4 pi f T)|^2. Its rms, with the preamplifier's noise over the channel gain, is decision_noise_uv. RC is measured on a block run of sh_demod: bank 0 samples phase A with track low, and the series impedance of that loop, driven differentially at 10 kHz, gives R and C.
+The band limits H1 and H2 are single poles at beta times each stage's OTA gain-bandwidth, and each stage's OTA run carries that stage's load, read from the netlists. Each output carries the stage's own capacitors to fixed nets, twice any capacitor across both outputs, and the wire at the level above (15 fF in cells/habchop.spice). Stage 1's outputs also drive stage 2's input units, whose far plates sit on stage 2's summing nodes and count whole. Stage 1's load is its 1 pF MIM to vss and the extracted wiring, 40 fF across its outputs counted twice, stage 2's ten input units and the wire, 2.17 pF at tt. Stage 2's is its 0.6 pF to vss, twice the 1 pF across its outputs and the wire, 2.63 pF at tt. The feedback capacitors set beta instead, and the OTA's and CMFB's own capacitors are part of the measured gain-bandwidth. Because the extracted first stage is flat, its CMFB feed-forward units (outp and outn to cmc) show up in it, and the bench leaves out every capacitor to a net that only the OTA and CMFB touch. The block run measures the MIM capacitance of the corner itself, so the OTAs are loaded at the kit's typical MIM value, and the model scales each gain-bandwidth to the stage's load at the corner. Stage 2's pole is then at 371 kHz at tt, 293 kHz at ss_cold and 476 kHz at ff_hot. A comparator decision sees half the difference of the A and B samples half a period apart, so the 1/f part passes sin^2(pi f T / 2), and the bank memory adds 1 / |1 - beta exp(-j 4 pi f T)|^2. Its rms, with the preamplifier's noise over the channel gain, is decision_noise_uv. RC is measured on a block run of sh_demod: bank 0 samples phase A with track low, and the series impedance of that loop, driven differentially at 10 kHz, gives R and C.
 
 ## Noise that out delivers
 
@@ -67,21 +67,36 @@ What out delivers at 60 dB, referred to the input, has two parts. The first stag
 
     delivered = sqrt((Fw r)^2 + w Ff^2)
 
-For a plain window of 6 of the 16 clk periods w is 2 sinc^2(f Tw) = 1.23. The window RC weights the end of the window more, which narrows the kernel, so w is 1.39 to 1.53 with the measured RC. We use the kernel with its RC, because r comes from the same kernel, and the bench prints both (flicker_weight and flicker_weight_plain). Fw is the OTA's white floor times the noise gain, and Ff is Fw sqrt(fc / 20 kHz) with the 1/f corner fc, both from the block runs at the corner. The project row delivered_noise holds the figure to the specification's 30 nV/rtHz at every corner.
+For a plain window of 6 of the 16 clk periods w is 2 sinc^2(f Tw) = 1.23. The window RC weights the end of the window more, which narrows the kernel, so w is 1.39 to 1.53 with the measured RC. We use the kernel with its RC, because r comes from the same kernel, and the bench prints both (flicker_weight and flicker_weight_plain). Fw is the white floor of stage 1's OTA times the noise gain, with the chopper's switches added, and Ff is the OTA's excess over its floor at 20 kHz times the noise gain, both from the block runs at the corner. The project row delivered_noise holds the figure to the specification's 30 nV/rtHz at every corner.
 
-The figures are from `signoff sim signoff/habchop.toml model --corner X --samples 0` at commit df2cba3 (model, parameters from the extracted first stage and the schematics of the other blocks):
+The figures are from `signoff sim signoff/habchop.toml model --corner X --samples 0` at commit 2d5ac50 (model, parameters from the extracted first stage and the schematics of the other blocks, each stage's OTA with its own sizes):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| first stage's white floor Fw | 23.77 nV/rtHz | 22.12 nV/rtHz | 24.14 nV/rtHz |
-| its flicker at 20 kHz, Ff | 9.57 nV/rtHz | 9.48 nV/rtHz | 9.57 nV/rtHz |
+| first stage's white floor Fw (white_nv_rthz) | 16.37 nV/rtHz | 15.47 nV/rtHz | 16.66 nV/rtHz |
+| of which the chopper's switches (switch_nv_rthz) | 3.94 nV/rtHz | 3.57 nV/rtHz | 4.29 nV/rtHz |
+| its flicker at 20 kHz, Ff (flicker_20k_nv_rthz) | 8.12 nV/rtHz | 8.09 nV/rtHz | 8.09 nV/rtHz |
+| floor with flicker at 20 kHz (noise_nv_rthz) | 18.27 nV/rtHz | 17.46 nV/rtHz | 18.52 nV/rtHz |
 | window RC, beta | 6.67 us, 0.060 | 8.01 us, 0.096 | 5.37 us, 0.031 |
-| held-output ratio r (held_noise_ratio) | 1.358 | 1.282 | 1.469 |
+| held-output ratio r (held_noise_ratio) | 1.345 | 1.265 | 1.461 |
 | flicker weight w (plain window) | 1.448 (1.230) | 1.393 (1.230) | 1.526 (1.230) |
-| delivered density (delivered_nv) | 34.28 nV/rtHz | 30.48 nV/rtHz | 37.38 nV/rtHz |
-| held-output ratio at 40 dB (held_noise_ratio_g40) | 1.377 | 1.302 | 1.488 |
+| delivered density (delivered_nv) | 24.08 nV/rtHz | 21.77 nV/rtHz | 26.30 nV/rtHz |
+| held-output ratio at 40 dB (held_noise_ratio_g40) | 1.357 | 1.277 | 1.474 |
+| decision noise (decision_noise_uv) | 2.25 uV | 1.95 uV | 2.53 uV |
 
-delivered_noise misses the specification's 30 nV/rtHz at every corner, by 0.5 nV/rtHz at ss_cold and 7.4 nV/rtHz at ff_hot, and it is listed in signoff/pending. On the same parameter files, five-clk windows and stage 2's band limit at 1.015 pF a side give r = 1.423, 1.359 and 1.519 at tt, ss_cold and ff_hot, as the model read before. The six-clk windows bring that to 1.373, 1.299 and 1.483, and stage 2's own load to the figures above. The first stage's floor is still the larger term. A floor near 19 nV/rtHz at ff_hot would bring the delivered density to about 29 there with today's r and w. At 40 dB stage 2's gain is 1 and its feedback factor about ten times larger, so its band limit no longer narrows the noise, and r is 1.3 to 1.6 % higher than at 60 dB.
+delivered_noise meets the specification's 30 nV/rtHz at every corner, with 3.7 nV/rtHz to spare at ff_hot. At commit df2cba3 the model ran stage 1's OTA with stage 2's sizes and read a floor of 22.1 to 24.1 nV/rtHz and a delivered density of 30.5 to 37.4 nV/rtHz. The first stage's own sizes (a 40 uA tail and quiet sinks) bring the floor down to 15.5 to 16.7 nV/rtHz. The held-output ratio moved little (1.358 to 1.345 at tt, 1.469 to 1.461 at ff_hot). Stage 1's band limit is now 164 kHz at tt (127 kHz at ss_cold, 215 kHz at ff_hot), from its OTA on its own load, and stage 2's is 371 kHz at tt, from its OTA run on its own load rather than scaled from 1.015 pF. At 40 dB stage 2's gain is 1 and its feedback factor about ten times larger, so its band limit no longer narrows the noise, and r is about 1 % higher than at 60 dB.
+
+### The floor against the first stage's .noise
+
+The noise bench holds the first stage in one static chopper phase and reads its input-referred density at 20 kHz, vn_nv, with stage 2 and a sampling capacitor as its load. The model's noise_nv_rthz is the same quantity, built from the block runs:
+
+| corner | model, noise_nv_rthz (model bench) | .noise, vn_nv (noise bench) | difference |
+|---|---|---|---|
+| tt | 18.27 nV/rtHz | 18.27 nV/rtHz | -0.02 % |
+| ss_cold | 17.46 nV/rtHz | 17.53 nV/rtHz | -0.43 % |
+| ff_hot | 18.52 nV/rtHz | 18.49 nV/rtHz | +0.17 % |
+
+The model figures are from the runs above, and the .noise figures from `signoff sim signoff/habchop.toml noise --corner X --samples 0` on the extracted first stage at commit 7d3b284 (ss_cold at 2d5ac50; the first stage, stage 2 and the bench are the same at both). With each stage's OTA split out but without the switches and with the flicker extrapolated as 1/f from 100 Hz, a model bench run at tt read 17.13 nV/rtHz, 6.2 % low. The OTA's density at 20 kHz on that run was 15.24 nV/rtHz against 14.64 from the 1/f fit, which made 4 % of the gap, and the chopper's switches (3.9 nV/rtHz in quadrature) the rest.
 
 ## Parameters
 
@@ -91,10 +106,12 @@ delivered_noise misses the specification's 30 nV/rtHz at every corner, by 0.5 nV
 | Cin, Cf, cross, partner and ground capacitance of each summing node | MIM devices and wiring capacitors counted by their nets in the netlist that `signoff` supplies (stage 1 extracted and flat, stage 2 its schematic), the pseudo-resistor midpoints folded into their neighbours |
 | junction and overlap capacitance of the switches on the summing nodes | .ac of a copy of each such device, found by its nets, at its operating point |
 | large-signal conductance of the feedback switches | DC sweep of one side's switches from -0.3 to 0.3 V |
-| OTA gain, gain-bandwidth, gate capacitance | .ac of ota_fc with cmfb in open loop (held by 1 GOhm), loaded by 1.015 pF a side (cl_ota in blocks.sp), which is stage 1's load |
+| OTA gain, gain-bandwidth, gate capacitance, for each stage | .ac of ota_fc with cmfb in open loop (held by 1 GOhm), with the stage's own sizes from its instance lines and its own load on each output |
+| stage 1's load | its capacitors on outp and outn to fixed nets, twice those across, stage 2's input units and the wires of cells/habchop.spice, counted by their nets |
 | stage 2's load | its capacitors on outp and outn to fixed nets, twice those across, and the wires of cells/habchop.spice on its outputs, counted by their nets |
-| OTA gain over the output swing | DC sweep of the same OTA with its outputs held up to 0.5 V apart |
-| OTA white noise and 1/f corner | .noise of the same OTA |
+| OTA gain over the output swing, for each stage | DC sweep of the same OTAs with their outputs held up to 0.5 V apart |
+| OTA white noise, 1/f corner and density at 20 kHz | .noise of stage 1's OTA |
+| chopper switches' noise | .noise of chopper_in held in phase c1, read at 20 kHz |
 | bank capacitance, bottom-plate, top-plate and xn capacitance | .ac of sh_demod with bank 0 in hold, driven from out, then from xn, then with the bank open |
 | buffer gain and gain-bandwidth | .ac of buf_miller in open loop with 10 pF |
 | trim transresistance | .ac of buf_miller in unity gain with a test current into tl, DAC at 1000000 with the half cell on |
@@ -110,19 +127,21 @@ The bench's transistor run holds stage 1 (extracted), stage 2, phasegen, sh_demo
 
 The resets are released before the chopping starts. The input is + for chopper periods 0 to 3 and - for periods 4 to 7, and track is high in the first two periods of each sign, so the first window of each bank tracks fully, as after a release of the stages. Each bank is read in the period after its second averaged window, 20 to 45 us into the period, when it remembers beta of a tracked sample of its own sign and nothing of the other. The gain is the mean held step over the four holds, and a drift after the resets cancels between the banks. A run is 456 us of transient.
 
-The figures are from `signoff sim signoff/habchop.toml model --corner X --samples 0` at commit df2cba3, where stage 1 is its extracted netlist:
+The figures are from `signoff sim signoff/habchop.toml model --corner X --samples 0` at commit 2d5ac50, where stage 1 is its extracted netlist and each stage's OTA runs with its own sizes:
 
-| corner | model (dB) | transistors (dB) | gain_error_db | bank A, bank B (dB) | run time (CPU) |
-|---|---|---|---|---|---|
-| tt | 60.094 | 60.085 | 0.009 | 60.085, 60.084 | 149 s |
-| ss_cold | 60.094 | 60.075 | 0.019 | 60.077, 60.073 | 188 s |
-| ff_hot | 60.067 | 60.071 | 0.004 | 60.086, 60.055 | 160 s |
+| corner | model (model_gain_db) | transistors (dB) | gain_error_db | bank A, bank B (dB) |
+|---|---|---|---|---|
+| tt | 60.087 | 60.071 | 0.016 | 60.072, 60.071 |
+| ss_cold | 60.099 | 60.073 | 0.027 | 60.072, 60.073 |
+| ff_hot | 60.044 | 60.043 | 0.001 | 60.058, 60.027 |
+
+At commit df2cba3, with stage 2's sizes in stage 1's OTA run, the model read 60.094, 60.094 and 60.067 dB and the transistors 60.085, 60.075 and 60.071 dB at tt, ss_cold and ff_hot. Each run takes about 150 to 190 s of CPU.
 
 On the earlier bench, with track high and two-clk windows at counts 5 to 6 and 13 to 14, the transistor run read 60.076, 60.056 and 59.959 dB, and the model took its gain at the close of a five-clk window. The windows now open 4.69 us after the chopper edge, by which time both stages have settled. The weighting raises the model's gain by 0.001 dB at tt and ss_cold and 0.011 dB at ff_hot against a point at the window's close, because the feedback switches' leak tilts each half period down and the kernel also weights earlier points.
 
-The same holds give the offset at code 1000000 with the half cell on: -1.49, -1.38 and +0.84 uV at tt, ss_cold and ff_hot. The model's static term (injection_offset_uv) accounts for +0.83, +0.57 and +1.03 uV of it. The rest is not in the model, and the search removes it with everything else in its range.
+The same holds give the offset at code 1000000 with the half cell on: -1.54, -1.17 and +0.79 uV at tt, ss_cold and ff_hot. The model's static term (injection_offset_uv) accounts for +0.83, +0.57 and +1.03 uV of it. The rest is not in the model, and the search removes it with everything else in its range.
 
-The same runs print the trim step and span of the seven-bit DAC (2.98 and 189.1 uV at tt, 3.01 and 191.1 uV at ss_cold, 2.93 and 186.3 uV at ff_hot) and the model's ripple (1.20, 1.04 and 1.26 mV), which leaves out how far the buffer recovers within the peak.
+The same runs print the trim step and span of the seven-bit DAC (2.98 and 189.2 uV at tt, 3.01 and 190.9 uV at ss_cold, 2.94 and 186.8 uV at ff_hot) and the model's ripple (1.20, 1.04 and 1.25 mV), which leaves out how far the buffer recovers within the peak.
 
 ## Output spectra
 
