@@ -2,7 +2,7 @@
 
 model/habchop_model.py writes the channel as a handful of equations: the gain of both stages from their capacitors and loop gains, the demodulator's hold, the trim step and span, the offsets that the calibration sees, the ripple and the noise. It reads its parameters from a JSON file that the command bench `model` (benches/model.py) writes at one corner, from block runs through the PDK header and the netlists that `signoff` supplies. The bench then runs its own short transistor run of the signal path and prints `gain_error_db`, the distance between the two gains, which the specification holds to 0.3 dB at every corner.
 
-The block, switch and path runs are plain decks under benches/model (blocks.sp, switches.sp, path.sp). Each includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST as signoff sets them, $MODEL_CELLS for the cells the netlist lacks, and a few files that benches/model.py writes into the run folder for the parts that depend on the netlist (the copies of the switches on the summing nodes, their probes, the hold windows' measures and the path run's stimulus on the logic's counts), reached as $MODEL_PARTS, $MODEL_OP, $MODEL_DRIVE, $MODEL_READS, $MODEL_SWEEPS and $MODEL_STIMULUS. With those variables set to the files of a run folder, each deck runs by hand with `ngspice -b`.
+The block, switch and path runs are plain decks under benches/model (blocks.sp, switches.sp, path.sp). Each includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST as signoff sets them, $MODEL_CELLS for the cells the netlist lacks, and a few files that benches/model.py writes into the run folder for the parts that depend on the netlist (each stage's OTA and CMFB with its sizes and load, the copies of the switches on the summing nodes, their probes, the hold windows' measures and the path run's stimulus on the logic's counts), reached as $MODEL_OTAS, $MODEL_PARTS, $MODEL_OP, $MODEL_DRIVE, $MODEL_READS, $MODEL_SWEEPS and $MODEL_STIMULUS. With those variables set to the files of a run folder, each deck runs by hand with `ngspice -b`.
 
 ota_fc and cmfb take their sizes from instance parameters, and each stage sets its own on its `xota ... ota_fc` and `xcmfb ... cmfb` lines. The bench reads those lines from cells/stage1.spice and cells/stage2.spice and writes one OTA with its CMFB for each stage into $MODEL_OTAS (xota1 and xocm1 for stage 1, xota2 and xocm2 for stage 2), with the stage's own load on each output. An instance that sets no parameter takes the cell's defaults. The bench stops when a stage places no OTA or CMFB or more than one, when an instance has the wrong node count, sets a parameter that the cell does not declare or sets one to something that is not a positive number, or when the CMFB's load_w and load_l differ from the OTA's cmsink_w and cmsink_l. The netlist reader cannot flatten cells with parameters. The capacitor and switch counts need neither cell's inside, because the OTA's gate capacitance is measured in the block run, so both flatten as empty cells. The bench checks first that neither has a capacitor, drain or source on a port that a stage ties to a summing node or a pseudo-resistor midpoint.
 
@@ -145,39 +145,37 @@ The same runs print the trim step and span of the seven-bit DAC (2.98 and 189.2 
 
 ## Output spectra
 
-The spectra and the calibration over mismatch draws below were made at commit 7dc0fc9, with five-clk windows and stage 2's band limit at 1.015 pF a side. They are rerun on the present model after the merge.
-
-`make model-spectra` reads the parameter file of a model bench run at tt (by default `signoff sim signoff/habchop.toml model --corner tt --samples 0 --out build/model/tt`, made when it is missing) and draws doc/model_spectra.png. The figures below are from the run at commit 7dc0fc9 (model, parameters from the extracted first stage and the schematics of the other blocks at tt).
+`make model-spectra` reads the parameter file of a model bench run at tt (by default `signoff sim signoff/habchop.toml model --corner tt --samples 0 --out build/model/tt`, made when it is missing) and draws doc/model_spectra.png. The figures below are from the run at commit 2d5ac50 (model, parameters from the extracted first stage and the schematics of the other blocks at tt).
 
 ![output spectra](model_spectra.png)
 
 | figure | value |
 |---|---|
-| white noise at the input, OTA times the noise gain | 23.8 nV/rtHz |
-| 1/f corner | 3.2 kHz |
-| window RC of the demodulator, window | 6.67 us, 15.6 us (beta 0.096) |
-| held-output white density over the floor | 1.42 |
-| without chopping, at out, 10 Hz and 100 Hz | 433 and 139 uV/rtHz |
-| held output, at out, below 1 kHz | 34 uV/rtHz |
+| white noise at the input, stage 1's OTA times the noise gain and the switches | 16.4 nV/rtHz |
+| 1/f corner of the OTA | 3.3 kHz |
+| window RC of the demodulator, window | 6.67 us, 18.75 us (beta 0.060) |
+| held-output white density over the floor | 1.34 |
+| without chopping, at out, 10 Hz and 100 Hz | 299 and 96 uV/rtHz |
+| held output, at out, below 1 kHz | 22 uV/rtHz |
 | ripple lines at 20 kHz to 180 kHz, at out | 10 uV peak each |
 
-Chopping removes the 1/f rise, which would reach 433 uV/rtHz at out at 10 Hz. The held output is flat at 34 uV/rtHz, 1.42 times the white floor, because each hold capacitor averages its half period through the window RC instead of taking a point sample of the stages' whole noise bandwidth (3.6 times the floor before, on the same model). The ripple's step of 1.2 mV lasts only the buffer's time constant, so its lines are small and flat.
+Chopping removes the 1/f rise, which would reach 299 uV/rtHz at out at 10 Hz. The held output is flat at 22 uV/rtHz, 1.34 times the white floor, because each hold capacitor averages its half period through the window RC instead of taking a point sample of the stages' whole noise bandwidth. The ripple's step of 1.2 mV lasts only the buffer's time constant, so its lines are small and flat. At commit 7dc0fc9, with five-clk windows and stage 2's sizes in stage 1's OTA run, the held output read 34 uV/rtHz.
 
 ## Calibration over mismatch draws
 
-`make model-mc` reads the same parameter file and runs the power-up calibration over 1,000 draws with seeds 1 to 1000. Each draw takes the offset before trim from the injection offset and a buffer offset, every one of the 128 DAC units from its own mismatch, and a comparator offset, all with the sigmas above. The search is the logic's: seven bits MSB first with the half cell on, a bit kept while out is at or below ref, and the half cell off after the last bit. It runs once with the decision noise (3.3 uV rms at the input, one independent draw for each bit) and once without it, as the transient sees it.
+`make model-mc` reads the same parameter file and runs the power-up calibration over 1,000 draws with seeds 1 to 1000. Each draw takes the offset before trim from the injection offset and a buffer offset, every one of the 128 DAC units from its own mismatch, and a comparator offset, all with the sigmas above. The search is the logic's: seven bits MSB first with the half cell on, a bit kept while out is at or below ref, and the half cell off after the last bit. It runs once with the decision noise (2.2 uV rms at the input, one independent draw for each bit) and once without it, as the transient sees it.
 
 ![offset after trim](model_offset_after_trim.png)
 
-| figure (input-referred, model at tt, commit 7dc0fc9) | with decision noise | without |
+| figure (input-referred, model at tt, commit 2d5ac50) | with decision noise | without |
 |---|---|---|
-| offset before trim, sigma and worst | 9.5 and 29.8 uV | 9.5 and 29.8 uV |
-| codes found | 54 to 75 | 54 to 74 |
-| offset after trim, sigma | 3.1 uV | 1.5 uV |
-| offset after trim, worst | 9.4 uV | 5.2 uV |
+| offset before trim, sigma and worst | 9.5 and 29.9 uV | 9.5 and 29.9 uV |
+| codes found | 54 to 74 | 54 to 74 |
+| offset after trim, sigma | 2.4 uV | 1.5 uV |
+| offset after trim, worst | 7.3 uV | 5.2 uV |
 | yield against the specification's 20 uV | 100 % | 100 % |
 
-Every draw ends within 20 uV with the decision noise counted, and the worst at 9.4 uV, against at least 99.9 % and at most 15 uV. The same record on the six-bit channel with its point-sampling demodulator read 98.9 % and 34.0 uV, with 9.8 uV of decision noise. Two things moved it: the held output's noise fell to a third, and the buffer's offset (now 5.7 mV sigma at out, from the larger mirror load) and the smaller step leave less to trim.
+Every draw ends within 20 uV with the decision noise counted, and the worst at 7.3 uV, against at least 99.9 % and at most 15 uV. At commit 7dc0fc9, with 3.3 uV of decision noise, the worst was 9.4 uV. The same record on the six-bit channel with its point-sampling demodulator read 98.9 % and 34.0 uV, with 9.8 uV of decision noise. Two things moved it: the held output's noise fell to a third, and the buffer's offset (now 5.7 mV sigma at out, from the larger mirror load) and the smaller step leave less to trim.
 
 ## Planted faults
 
