@@ -190,3 +190,12 @@ tests/faults/cf2_unit_doubled.patch draws the fixed Cf2 unit of stage 2 at twice
 | ff_hot | 54.15 | 54.14 | 0.016 |
 
 The model's gain leaves 60 +-1 dB at every corner, so the row catches the slip, while gain_error_db stays small because the transistors fall with it.
+
+tests/faults/stage1_wide_sinks.patch leaves stage 1's `xota` and `xcmfb` lines without parameters, so the first stage falls back to stage 2's sizes (the cells' defaults) and its layout follows. The model reads those lines, so its stage-1 OTA run takes the defaults too. On a patched copy of commit ac0ef8f, with its layout redrawn (`signoff sim signoff/habchop.toml model --corner X --samples 0`), the model reads:
+
+| corner | floor with flicker (noise_nv_rthz) | delivered_nv | clean copy |
+|---|---|---|---|
+| tt | 27.05 nV/rtHz | 34.81 nV/rtHz | 24.08 nV/rtHz |
+| ss_cold | 25.51 nV/rtHz | 30.95 nV/rtHz | 21.77 nV/rtHz |
+
+delivered_noise misses its 30 nV/rtHz at both corners, while the noise row alone still passes with this stage, so the fault is caught by the row it is aimed at. Before the model read the instance lines it ran every OTA with the defaults, and the clean tree read the same figures as the patched one.
