@@ -198,4 +198,4 @@ tests/faults/stage1_wide_sinks.patch leaves stage 1's `xota` and `xcmfb` lines w
 | tt | 27.05 nV/rtHz | 34.81 nV/rtHz | 24.08 nV/rtHz |
 | ss_cold | 25.51 nV/rtHz | 30.95 nV/rtHz | 21.77 nV/rtHz |
 
-delivered_noise misses its 30 nV/rtHz at both corners, while the noise row alone still passes with this stage, so the fault is caught by the row it is aimed at. Before the model read the instance lines it ran every OTA with the defaults, and the clean tree read the same figures as the patched one.
+delivered_noise misses its 30 nV/rtHz at both corners, while the noise row alone still passes with this stage, so the fault is caught by the row it is aimed at. Before the model read the instance lines, it ran every OTA with the defaults, so its noise figures could not tell the patched stage from the clean one.
