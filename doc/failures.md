@@ -257,3 +257,15 @@ Once ota_fc and cmfb took their sizes from instance parameters, benches/loops.py
 ## The window weights underflowed with a short RC
 
 The model weights the gain over the window by the bank's RC kernel. With a very short RC the kernel's early weights underflowed and the normalisation divided by zero. The weights are now taken relative to the window's last point, with a test.
+
+## The model's floor came from stage 2's OTA
+
+Once the OTA took its sizes from instance parameters, the model bench's OTA block run used the cell's defaults, which are stage 2's sizes, so its first-stage floor stayed at the old 24.2 nV/rtHz at ff_hot while the redesigned stage's own .noise read 18.49, and its delivered density could not tell a stage with stage 2's sinks from the quiet one. The bench now reads the sizes on each stage's own instance lines and runs one OTA with its CMFB a stage, each with its own load.
+
+## The model's floor read 6 % low
+
+The first split of the floor read 17.13 nV/rtHz at tt against 18.27 from the noise bench. The OTA's flicker falls more slowly than 1/f, so a fit from 100 Hz read about 4 % low at 20 kHz, and the chopper's switches (about 0.95 kOhm in all, 3.9 nV/rtHz) were missing. The bench now reads the OTA's density at 20 kHz directly and runs chopper_in held in phase c1 through .noise, which brings the model within 0.5 % of the noise bench at the three corners.
+
+## Stage 1's load counted the CMFB's feed-forward capacitors
+
+The extracted first stage is flat, so the CMFB's 0.2 pF feed-forward capacitors from the outputs to cmc showed up as load on the outputs (2.40 pF in place of 2.17 pF at tt). Capacitors to nets that only the OTA and the CMFB touch are now left out of the stage's load.
