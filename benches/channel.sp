@@ -66,13 +66,13 @@ let t_before = t_release + 170u
 meas tran v_before find dout at=$&t_before
 
 * The output shows each chopper period's samples from the next bank swap on,
-* 46.9 us into the following period (done at 0.9255 ms, periods of 50 us), and
+* 3.1 us into the following period (done at 0.9255 ms, periods of 50 us), and
 * each capacitor keeps a share beta of its old value at every sample. Each window
 * spans two periods, so it holds one swap of each bank. The offset window holds
 * periods 22 and 23, the fifth and sixth after the detector is connected at 0 V,
 * and the readout window periods 34 and 35, the eleventh and twelfth after the
 * source steps to 0.32 mV. The two banks then differ by beta^5 - beta^6 of the
-* step (0.03 mV at ss_cold), which the ripple would otherwise count.
+* step (0.04 mV at ss_cold), which the ripple would otherwise count.
 meas tran v_zero avg dout from=1.1255m to=1.2255m
 meas tran v_read avg dout from=1.7255m to=1.8255m
 meas tran v_max max dout from=1.7255m to=1.8255m

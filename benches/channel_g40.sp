@@ -65,7 +65,7 @@ meas tran code_end find code at=2.42m
 meas tran range_end find v(trim_end) at=2.42m
 
 * The output shows each chopper period's samples from the next bank swap on,
-* 46.9 us into the following period (done at 1.7255 ms, periods of 50 us), and
+* 3.1 us into the following period (done at 1.7255 ms, periods of 50 us), and
 * each capacitor keeps a share beta of its old value at every sample. Each window
 * spans two periods, so it holds one swap of each bank. The offset window holds
 * the fifth and sixth periods after the detector is connected at 0 V, and the

@@ -1,7 +1,7 @@
 demod_window: averaged sample of stage 2 through the window resistors, step answer and track
 * Stage 2 at 20 dB, driven by a chopped stand-in for stage 1, feeds sh_demod and the
 * buffer. Stage 2 is released two clk periods into period 2, with track high through
-* period 3, and the held output steps from 0.16 to 0.32 V at the start of period 8.
+* period 3, and the held output steps from 0.16 to 0.32 V at the chopper edge of period 8.
 
 .include $ROOT/cells/stage2.spice
 
@@ -9,7 +9,7 @@ demod_window: averaged sample of stage 2 through the window resistors, step answ
 .param tper = 50u
 .param tclk = 3.125u
 .param tedge = 150p
-.param tstep = {t0 + 8*tper}
+.param tstep = {t0 + 8*tper + tclk/2}
 .param trelease = {t0 + 2*tper + 2*tclk}
 
 vdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ xvref vdd 0 vcm vmid vref
 
 * stage 1 stand-in: 16 then 32 mV chopped, settling in 0.8 us like stage 1
 vamp amp 0 pwl(0 0 {t0} 0 {t0 + tedge} 16m {tstep} 16m {tstep + tedge} 32m)
-vsign sign 0 pulse(-1 1 {t0} {tedge} {tedge} {tper/2 - tedge} {tper})
+vsign sign 0 pulse(-1 1 {t0 + tclk/2} {tedge} {tedge} {tper/2 - tedge} {tper})
 bs1p s1p 0 v = 0.72 + 0.5*v(amp)*v(sign)
 bs1n s1n 0 v = 0.72 - 0.5*v(amp)*v(sign)
 rs1p s1p o1p_f 1k
@@ -43,12 +43,13 @@ xs2 vdd 0 o1p o1n rst2 g20 vcm ib_ota2 ib_cm2 o2p o2n stage2
 cw_o2p o2p 0 15f
 cw_o2n o2n 0 15f
 
-* logic phases through 1 kOhm: chop counts 0 to 7, sa 2 to 6, sb 10 to 14, bank at 15,
-* track through the end of the second period after the release
-vchop chop_s 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2 - tedge} {tper})
-vsa sa_s 0 pulse(0 {vdd} {t0 + 2*tclk} {tedge} {tedge} {5*tclk - tedge} {tper})
-vsb sb_s 0 pulse(0 {vdd} {t0 + 10*tclk} {tedge} {tedge} {5*tclk - tedge} {tper})
-vbank bank_s 0 pulse(0 {vdd} {t0 + 15*tclk} {tedge} {tedge} {tper - tedge} {2*tper})
+* logic phases through 1 kOhm: chop from the falling clk edge in count 0 to that in
+* count 8, sa counts 2 to 7, sb 10 to 15, bank at 1, track through the end of the
+* second period after the release
+vchop chop_s 0 pulse(0 {vdd} {t0 + tclk/2} {tedge} {tedge} {tper/2 - tedge} {tper})
+vsa sa_s 0 pulse(0 {vdd} {t0 + 2*tclk} {tedge} {tedge} {6*tclk - tedge} {tper})
+vsb sb_s 0 pulse(0 {vdd} {t0 + 10*tclk} {tedge} {tedge} {6*tclk - tedge} {tper})
+vbank bank_s 0 pulse(0 {vdd} {t0 + tclk} {tedge} {tedge} {tper - tedge} {2*tper})
 vtrack track_s 0 pwl(0 {vdd} {t0 + 4*tper} {vdd} {t0 + 4*tper + tedge} 0)
 rchop chop_s chop 1k
 rsa sa_s sa 1k
@@ -68,7 +69,7 @@ cload out 0 10p
 
 .control
 set num_threads=1
-save v(out) v(vmid)
+save v(out) v(vmid) v(sa0) v(sb0) v(h0) v(sa1) v(sb1) v(h1)
 tran 20n 1.052m 0 200n
 
 let t0 = 2u
@@ -78,7 +79,7 @@ let tclk = 3.125u
 let held = vector(21)*0
 let m = 1
 repeat 20
-  let t = t0 + m*tper + 25u
+  let t = t0 + m*tper + 20u
   meas tran h find v(out) at=$&t
   meas tran r find v(vmid) at=$&t
   let held[m] = h - r
@@ -115,14 +116,23 @@ repeat 12
   end
   let m = m + 1
 end
-let settle_periods = last - 8 + (15*tclk)/tper
+let settle_periods = last - 8 + 1 + tclk/(2*tper)
 
-* share kept, and the RC and noise bandwidth it stands for over the 15.6 us window
+* share kept, and the RC and noise bandwidth it stands for over the 18.75 us window.
+* A bank samples every second period, so beta^4 (8 periods) is the window's own 0.1 %.
 let beta = abs(err[9])
 let beta_next = err[11]/err[9]
-let rc_us = 5*tclk/ln(1/beta)*1e6
+let rc_us = 6*tclk/ln(1/beta)*1e6
+let beta_periods = 2*ln(1e3)/ln(1/beta)
 let bn_khz = (1 + beta)/(1 - beta)/(4*rc_us*1e-6)*1e-3
 let ratio_rc = sqrt(bn_khz*1e3*tper)
+
+* break before make: the most that a sampling gate and its bank's hold gate are both up
+let sample0 = (v(sa0) + v(sb0) + abs(v(sa0) - v(sb0)))/2
+let sample1 = (v(sa1) + v(sb1) + abs(v(sa1) - v(sb1)))/2
+let both0 = (sample0 + v(h0) - abs(sample0 - v(h0)))/2
+let both1 = (sample1 + v(h1) - abs(sample1 - v(h1)))/2
+let overlap_v = vecmax((both0 + both1 + abs(both0 - both1))/2)
 
 let held_mv = held[19]*1e3
 echo "held_mv = $&held_mv"
@@ -132,7 +142,9 @@ echo "rc_us = $&rc_us"
 echo "bn_khz = $&bn_khz"
 echo "ratio_rc = $&ratio_rc"
 echo "settle_periods = $&settle_periods"
+echo "beta_periods = $&beta_periods"
 echo "track_err_pct = $&track_err_pct"
+echo "overlap_v = $&overlap_v"
 let m = 9
 repeat 8
   let e = err[m]

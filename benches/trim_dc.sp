@@ -31,7 +31,6 @@ vinn inn 0 0
 vsig inp inn dc 0 ac 1
 xs1 vdd 0 inp inn det_on short_in c1 c1b c2 c2b rst1 vcm ib_ota1 ib_cm1 o1p o1n stage1
 xs2 vdd 0 o1p o1n rst2 g20 vcm ib_ota2 ib_cm2 o2p o2n stage2
-xcs o2p o2n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * buffer, DAC and a closed hold switch from out to xn
 xbuf vdd 0 vmid xn out ib_buf tl tr buf_miller

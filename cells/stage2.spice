@@ -91,7 +91,10 @@ xccmn outn vss sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pF
 * so the differential loop gets its own load here to keep its phase margin.
 xcdiff outp outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
 
-xota vdd vss sump sumn outp outn cmc ib_ota ota_fc
+* amplifier and CMFB, cut to 20 dB settling in the window
+* The main sinks carry only 1.5 uA, because the CMFB sinks take 4.5 uA of each side's 6.
+xota vdd vss sump sumn outp outn cmc ib_ota ota_fc tail_w=80 tail_nf=10 pair_w=50 pair_nf=5
++ sinkref_i_w=8 sinkref_w=46 pcasref_w=46 top_w=8 top_nf=1
 xcmfb vdd vss outp outn vcm cmc ib_cm cmfb
 
 * estimated wire loads

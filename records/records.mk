@@ -74,6 +74,20 @@ detector_sweep: cosim
 $(DETECTOR_RUNS): detector.vgate_%:
 	$(call tt_record,$(CHANNEL_RECORDS_CONFIG),detector_channel,$@,--at vgate=$*)
 
+# the detector rows of sign-off (0.5 MOhm at tt) at ss_cold and ff_hot, each at the
+# gate level that gives 0.5 MOhm at its corner
+DETECTOR_VGATE_ss_cold := 0.536
+DETECTOR_VGATE_ff_hot  := 0.382
+DETECTOR_CORNER_RUNS   := $(addprefix detector_500k.,ss_cold ff_hot)
+
+.PHONY: detector_corners $(DETECTOR_CORNER_RUNS)
+
+detector_corners: cosim
+	$(MAKE) --no-print-directory -k -j 2 $(DETECTOR_CORNER_RUNS)
+
+$(DETECTOR_CORNER_RUNS): detector_500k.%:
+	$(call corner_record,$(CHANNEL_RECORDS_CONFIG),detector_channel,$*,$@,--at vgate=$(DETECTOR_VGATE_$*))
+
 # The spectrum is the noise bench swept from 100 Hz to 10 MHz and written out by
 # ngspice. Its deck is made from benches/noise.sp, so its circuit is always the
 # noise bench's. The greps stop the target once that deck loses a line replaced here.

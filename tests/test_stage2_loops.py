@@ -96,6 +96,32 @@ def test_missing_stage():
         bench.probed_cell(loops.parse_netlist(small().replace("stage2", "stage3")))
 
 
+# instance parameters
+
+def test_instance_parameters_written_out():
+    ports, text, moved = probed("stage2_loops_params.spice")
+    assert moved["sump"] == ["xxa_xinp"]
+    found = devices(text)
+    assert found["xxa_xinp"][5:] == ["sky130_fd_pr__pfet_01v8_lvt", "w=2.5", "l=1"]
+    assert found["xxa_xinn"][5:] == ["sky130_fd_pr__pfet_01v8_lvt", "w=2.5", "l=1"]
+    # defaults where the instance sets nothing, expressions evaluated
+    assert found["xxa_xsinkn"][5:] == ["sky130_fd_pr__nfet_01v8", "w=2", "l=4", "ad=0.58", "pd=4.58"]
+    assert "{" not in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ota pair_w=2.5\n", "ota pair_l=2.5\n", "sets pair_l, which ota does not take"),
+    ("ota pair_w=2.5\n", "ota pair_w=wide\n", "parameter pair_w=wide is not a number"),
+    ("w={pair_w} l=1\nxinn", "w={pair_w**2} l=1\nxinn", "cannot evaluate"),
+    ("w={pair_w} l=1\nxinn", "w={size} l=1\nxinn", "cannot evaluate"),
+])
+def test_instance_parameters_refused(old, new, message):
+    text = (CASES / "stage2_loops_params.spice").read_text()
+    assert old in text
+    with pytest.raises(loops.BenchError, match=message):
+        probed_text(text.replace(old, new, 1))
+
+
 # deck
 
 def test_case_sweeps_line_up_with_readings():
