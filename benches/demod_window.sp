@@ -76,12 +76,14 @@ let t0 = 2u
 let tper = 50u
 let tclk = 3.125u
 
+* each period's held value, averaged from count 4 to count 6, clear of every edge
 let held = vector(21)*0
 let m = 1
 repeat 20
-  let t = t0 + m*tper + 20u
-  meas tran h find v(out) at=$&t
-  meas tran r find v(vmid) at=$&t
+  let t1 = t0 + m*tper + 4*tclk
+  let t2 = t0 + m*tper + 6*tclk
+  meas tran h avg v(out) from=$&t1 to=$&t2
+  meas tran r avg v(vmid) from=$&t1 to=$&t2
   let held[m] = h - r
   let m = m + 1
 end

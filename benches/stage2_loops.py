@@ -79,10 +79,10 @@ xs2 {stage2_nodes} {cell}_probed
 vtap_p o2p o2p_tap dc 0
 vtap_n o2n_tap o2n dc 0
 
-* demodulator input: 4.1 MOhm of window resistor a line, its line node, and a
+* demodulator input: 4.0 MOhm of window resistor a line, its line node, and a
 * 1 pF sampling capacitor through its switches
-xrwp o2p wp 0 sky130_fd_pr__res_high_po w=0.35 l=4120
-xrwn o2n wn 0 sky130_fd_pr__res_high_po w=0.35 l=4120
+xrwp o2p wp 0 sky130_fd_pr__res_high_po w=0.35 l=4040
+xrwn o2n wn 0 sky130_fd_pr__res_high_po w=0.35 l=4040
 cw_wp wp 0 30f
 cw_wn wn 0 30f
 xnsp wp hi_s sp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,12 +6,12 @@ L=['* two-bank sample-and-hold demodulator, each bank flipped around the buffer 
 
 # window resistor of each stage-2 output line, in legs of res_high_po
 LEGS=20
-LEG_LENGTH=206
+LEG_LENGTH=202
 def tg(name,a,b,gn,gp,wn,wp,comment):
     return [mos(name+'n',a,gn,b,'vss',NL,wn,0.15,comment=comment), mos(name+'p',a,gp,b,'vdd',PL,wp,0.35)]
 
 L.append('* window resistors, one a line, each shared by the four plates that line feeds')
-L.append('* Each capacitor averages its window through 2R, about 8.8 us with 1 pF at tt, so it keeps')
+L.append('* Each capacitor averages its window through 2R, about 8.9 us with 1 pF at tt, so it keeps')
 L.append('* exp(-18.75 us / RC) of its last value, about 0.17 at ss_cold and 0.07 at ff_hot. One resistor a')
 L.append('* line gives all four capacitors the same R, and the line node sits on R to stage 2, so it')
 L.append('* settles within a microsecond and carries nothing from one window to the next.')
@@ -19,7 +19,7 @@ for line,source in (('p','inp'),('n','inn')):
     for k in range(LEGS):
         a = source if k==0 else 'r%s%d'%(line,k)
         b = 'w%s'%line if k==LEGS-1 else 'r%s%d'%(line,k+1)
-        comment = '%d legs of 206 kOhm, 4.1 MOhm a line'%LEGS if k==0 else None
+        comment = '%d legs of 202 kOhm, 4.0 MOhm a line'%LEGS if k==0 else None
         L.append('xrw%s%d %s %s vss sky130_fd_pr__res_high_po w=0.35 l=%g'%(line,k,a,b,LEG_LENGTH)
                  + (' $ ' + comment if comment else ''))
 L.append('')
