@@ -12,7 +12,7 @@ def tg(name,a,b,gn,gp,wn,wp,comment):
 
 L.append('* window resistors, one a line, each shared by the four plates that line feeds')
 L.append('* Each capacitor averages its window through 2R, about 8.9 us with 1 pF at tt, so it keeps')
-L.append('* exp(-18.75 us / RC) of its last value, about 0.17 at ss_cold and 0.07 at ff_hot. One resistor a')
+L.append('* exp(-18.75 us / RC) of its last value, 0.175 at ss_cold and 0.077 at ff_hot. One resistor a')
 L.append('* line gives all four capacitors the same R, and the line node sits on R to stage 2, so it')
 L.append('* settles within a microsecond and carries nothing from one window to the next.')
 for line,source in (('p','inp'),('n','inn')):

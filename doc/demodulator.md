@@ -6,9 +6,11 @@ A point sample at the end of each phase folds the whole noise bandwidth ahead of
 
 ## Window resistors
 
-Each stage-2 output line passes through 3.3 MOhm of res_high_po (20 legs of w = 0.35 um, l = 165 um) to a line node, and the four sampling switches that the line feeds hang from that node. A capacitor therefore samples through 2R, one resistor on each plate. The windows are sa for counts 2 to 6 and sb for counts 10 to 14 of clk, 15.6 us each. A capacitor samples the same phase every second period and starts from its last value, so each sample keeps a share beta = exp(-15.6 us / RC) of the old one and the held output settles geometrically. An incomplete track leaves neither offset nor gain error, because in the steady state every sample equals its predecessor.
+Each stage-2 output line passes through 4.0 MOhm of res_high_po (20 legs of w = 0.35 um, l = 202 um) to a line node, and the four sampling switches that the line feeds hang from that node. A capacitor therefore samples through 2R, one resistor on each plate. The windows are sa for counts 2 to 7 and sb for counts 10 to 15 of clk, 18.75 us each. The chopper phase flips on the falling clk edge half a clk period after each window closes, and the banks swap at count 1, after sb has closed. A capacitor samples the same phase every second period and starts from its last value, so each sample keeps a share beta = exp(-18.75 us / RC) of the old one and the held output settles geometrically, within 0.1 % after four samples (eight periods) for beta up to 0.178. An incomplete track leaves neither offset nor gain error, because in the steady state every sample equals its predecessor.
 
-We use one resistor a line rather than one a capacitor for three reasons. All four capacitors then see the same R, so the two banks' beta differ only by the MIM matching. The line node always hangs on R to stage 2, so with about 30 fF on it it settles in about 0.1 us and carries nothing from one window to the next (sa closes 9.4 us before sb opens). And the resistors take a quarter of the area that eight would.
+The RC is a compromise. A longer one lowers the noise that the held output carries (held_noise_ratio, worst at ff_hot, where the RC is shortest) and slows the step answer (worst at ss_cold, where it is longest). With 4.0 MOhm the RC is 10.75 us at ss_cold (beta 0.175, 7.9 periods) and 7.30 us at ff_hot.
+
+We use one resistor a line rather than one a capacitor for three reasons. All four capacitors then see the same R, so the two banks' beta differ only by the MIM matching. The line node always hangs on R to stage 2, so with about 30 fF on it it settles in about 0.1 us and carries nothing from one window to the next (sa closes 6.25 us before sb opens). And the resistors take a quarter of the area that eight would.
 
 A transmission gate across each resistor is closed while the logic's track is high, from reset through the end of the second chopper period after rst2's release. The first window of each bank after a release then tracks fully, so the held output is right two periods after a release whatever the RC. phasegen buffers track into tk and tkb with inverters of its own.
 
@@ -20,19 +22,21 @@ A transmission gate across each resistor is closed while the logic's track is hi
 
 ## Block-level figures
 
-benches/demod_window.sp drives stage 2 at 20 dB with a chopped stand-in for stage 1 (settling in 0.8 us), releases stage 2 two clk periods into period 2 with track high through period 3, and steps the held output from 0.16 to 0.32 V at the start of period 8. The phases come from sources through 1 kOhm. `make demod_window` runs it at the three corners. beta is the first error after the step, the RC is the window over ln(1 / beta), and the noise ratio is that of the RC alone on white noise, sqrt((1 + beta) / (1 - beta) / (4 RC fs)), an upper bound, because both stages' band limits come first. The model (held_noise_ratio) includes them.
+benches/demod_window.sp drives stage 2 at 20 dB with a chopped stand-in for stage 1 (settling in 0.8 us), releases stage 2 two clk periods into period 2 with track high through period 3, and steps the held output from 0.16 to 0.32 V at the chopper edge of period 8. The phases come from sources through 1 kOhm with the logic's timing. Each period's held value is averaged from count 4 to count 6. `make demod_window` runs it at the three corners. beta is the first error after the step, the RC is the window over ln(1 / beta), and the noise ratio is that of the RC alone on white noise, sqrt((1 + beta) / (1 - beta) / (4 RC fs)), an upper bound, because both stages' band limits come first. The model (held_noise_ratio) includes them. The overlap is the highest level at which a sampling gate and its own bank's hold gate are up at once, so the banks break before they make.
 
-| corner | RC (us) | beta | within 0.1 % of the step | noise ratio, RC alone | tracked windows from settled |
-|---|---|---|---|---|---|
-| tt | 7.05 | 0.109 | 6.9 periods | 1.49 | 0.13 % |
-| ss_cold | 8.54 | 0.160 | 6.9 periods | 1.42 | 0.10 % |
-| ff_hot | 5.80 | 0.068 | 8.9 periods | 1.57 | 0.11 % |
+The figures below are from `make demod_window` on commit 7b5866c (schematics).
 
-At ff_hot the step answer ends in a slow tail of 0.1 to 0.2 % of the step that the old demodulator shows in the same deck (0.27 % five periods after the step, 0.16 % seven periods after). It comes from the stages' high-pass through the pseudo-resistors, which is fastest at ff_hot, not from the window. Without it beta reads 0.063 there (RC 5.66 us). The held value is 0.09 % above the old demodulator's at tt and ss_cold and 0.15 % above at ff_hot (0.008 to 0.013 dB).
+| corner | RC (us) | beta | 0.1 % from beta | measured within 0.1 % | noise ratio, RC alone | tracked windows from settled | overlap |
+|---|---|---|---|---|---|---|---|
+| tt | 8.90 | 0.122 | 6.6 periods | 9.0 periods | 1.34 | 0.04 % | 4 mV |
+| ss_cold | 10.75 | 0.175 | 7.9 periods | 7.0 periods | 1.29 | 0.32 % | 3 mV |
+| ff_hot | 7.30 | 0.077 | 5.4 periods | 9.0 periods | 1.41 | 0.05 % | 2 mV |
+
+The step answer from beta holds 8 periods at every corner. The measured answer at tt and ff_hot is longer, because of a tail that the window does not make. At ff_hot the errors four to eight periods after the step are -0.24, -0.22, -0.12 and +0.13 % of the step, where beta alone leaves less than 0.01 %. The stages' high-pass through the pseudo-resistors is fastest at ff_hot, and the old demodulator showed the same tail of 0.1 to 0.2 % in this deck. At tt one bank's value in period 16 sits 0.18 % above its neighbours and alone sets the measured 9.0 periods. The tracked windows at ss_cold are 0.32 % off the settled value, against 0.10 % with the earlier stage 2. The search starts two periods after track falls, so it does not see them.
 
 ## Channel-level figures
 
-Every figure below is from the channel on the extracted first stage and the schematics of the other blocks, with the logic in d_cosim, one run at each corner without mismatch.
+Every figure below is from the channel on the extracted first stage and the schematics of the other blocks, with the logic in d_cosim, one run at each corner without mismatch. The first rows are of the five-period windows (counts 2 to 6 and 10 to 14) and the earlier stage 2 and buffer, the last ones of the design described here.
 
 | run | corner | result |
 |---|---|---|
@@ -42,6 +46,10 @@ Every figure below is from the channel on the extracted first stage and the sche
 | burst bench, `make burst_corners` for ss_cold and ff_hot (commit 6a65a59) | tt | 321.16 mV before, 321.00 mV after, shift 0.004 dB |
 | | ss_cold | 321.68 mV before, 322.94 mV after, shift 0.034 dB |
 | | ff_hot | 320.69 mV before, 316.88 mV after, shift 0.104 dB, a miss |
+| channel bench, six-period windows, 4.0 MOhm a line, stage 2 and buffer cut (commit ae87a45) | tt | readout 322.22 mV, gain 60.07 dB, offset after trim 0.34 uV, code 64, calibration 0.906 ms, 121.2 uA, ripple 0.88 mV |
+| burst bench, the same commit, `make burst_corners` for ss_cold and ff_hot | tt | 321.87 mV before, 322.35 mV after, shift 0.013 dB |
+| | ss_cold | 319.17 mV before, 321.21 mV after, shift 0.055 dB |
+| | ff_hot | 320.61 mV before, 322.83 mV after, shift 0.060 dB |
 
 The burst raises the source from 0.32 to 5 mV for 200 us, which drives stage 2 into its rails (the held output peaks near 1 V, and the capacitors hold up to 1.5 V at ss_cold). It ends 2 us into a chopper period, so the A window of that period opens while stage 2 is still coming out of saturation, and the bank that samples there keeps 0.38 of its burst value in place of beta (ss_cold). From then on each sample keeps beta, so the readout from 8 periods after the end sees about beta^4 of the excess, besides the stages' own slower recovery. A window that ends 8 periods after the burst (the seventh and eighth periods) read 0.021 dB at tt and 0.106 dB at ss_cold, where one bank is still at beta^3.
 
@@ -56,10 +64,12 @@ The ripple at ss_cold is not the swaps' own. The channel bench reads periods 30 
 | this demodulator, `make noise_fold` (commit 6a65a59), 183 held values | 148.8 nV/rtHz | 1.49 | 0.13 | 0.15 |
 | point sample, the same deck on a clone of commit c02aa91, 183 held values | 293.2 nV/rtHz | 2.93 | 0.27 | 0.04 |
 
-The model bench (model at the same commit) puts held_noise_ratio at 1.42 at tt, 1.36 at ss_cold and 1.52 at ff_hot, with window RCs of 6.67, 8.01 and 5.37 us from its block run, so the transistor figure at tt is 5 % above the model's and well inside the standard error. The lag-two correlation is each bank's memory, about beta.
+The model bench (model at the same commit) puts held_noise_ratio at 1.42 at tt, 1.36 at ss_cold and 1.52 at ff_hot, with window RCs of 6.67, 8.01 and 5.37 us from its block run, so the transistor figure at tt is 5 % above the model's and well inside the standard error. The lag-two correlation is each bank's memory, about beta. Both runs above are of five-period windows and 3.3 MOhm a line.
 
-## Open
+With the six-period windows and 4.0 MOhm a line, the model bench puts held_noise_ratio at 1.306 at tt, 1.249 at ss_cold and 1.393 at ff_hot (model, commit 7b5866c), with window RCs of 8.13, 9.75 and 6.56 us from its block run. The ratio is highest at ff_hot, where the RC is shortest, and a longer RC there would push beta at ss_cold past 0.178. The model bench as it stands refuses cells that take instance parameters, so for these runs the OTA and CMFB instances were written out as plain cells with their numbers before its unchanged code read them. The noise record has not been rerun on these windows.
 
-At ff_hot the burst misses 0.1 dB, and the old demodulator misses it by more (0.166 dB in a copy of the earlier deck, against 0.146 dB for this one). The burst drives stage 2's summing nodes off their virtual ground, and Cin2 and Cf2 come out of it with a differential offset of about 0.65 V at stage 2's output that decays over about 0.7 ms through the pseudo-resistors. While it lasts, one phase clips and the held output reads low. This is stage 2's own recovery, not the window's.
+## Stage 2 and the burst
 
-The windows leave stage 2's outputs without a differential load at its loop's crossover, because the sampling capacitor sits behind 3.3 MOhm a line, and a copy of the stage-2 loop bench with that load read 39.4 to 43.7 degrees at the 0 dB setting. Stage 2 now carries 1 pF of MIM across its outputs and its loop bench loads it with the demodulator's real input, and the worst differential margin is 60.3 degrees at ss_cold (CI run of commit 8390265). The records above ran before that capacitor was added.
+Stage 2 now runs its OTA on a 10 uA tail with a pair of W/L 50/2, a quarter of the earlier gate area, and 1 uA top sources, and keeps its wide folding sinks, which carry only 1.5 uA each beside the CMFB sinks' 4.5 uA. It draws 26.4 uA at tt in place of 46.2. The smaller pair lets a burst move the summing nodes further, but the burst now meets its 0.1 dB at every corner (table above), also at ff_hot, which the earlier stage 2 missed with 0.104 dB. Its loops, loaded with the demodulator's real input, hold 72.8 degrees (differential, ss_cold) and 60.5 degrees (CMFB, ff_hot at 20 dB) at worst (stage2_loops, commit 7b5866c, schematics), and its loop at 20 dB crosses at 133 kHz at ss_cold, so it has settled long before a window opens.
+
+The windows leave stage 2's outputs without a differential load at its loop's crossover, because the sampling capacitor sits behind 4.0 MOhm a line, so stage 2 carries 1 pF of MIM across its outputs, and its loop bench loads it with the demodulator's real input.

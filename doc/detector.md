@@ -23,6 +23,14 @@ Every figure is from one such run at tt on 2026-12-22 between 05:24 and 05:59 UT
 
 The gain (59 to 61 dB) and the offset after trim (at most 20 uV) both hold up to Rdet = 1.14 MOhm (vgate 0.42 V above inn), and both are missed at 1.89 MOhm. At 1.14 MOhm the gain is only 0.02 dB inside its limit, so the gain is what gives out first, just above 1.1 MOhm.
 
+## Rows at 0.5 MOhm
+
+The datasheet gives the rows up to a detector of 0.5 MOhm, so signoff/habchop.toml holds the gain and offset rows there at tt (gain_detector_500k and offset_detector_500k), on the bench detector_channel with its gate 0.454 V above inn. `make detector_corners` runs the same bench at ss_cold and ff_hot as a record, each at the gate level that gives 0.5 MOhm at its own corner. We found those levels from a DC sweep of the replica alone (0.32 mV across its channel, its source at inn), which puts 0.5 MOhm at 0.4536 V at tt, 0.5362 V at ss_cold and 0.3818 V at ff_hot. Each run prints r_det_kohm from the replica.
+
+The windows now open 4.7 us after each chopper edge and close half a clk period before the next one, where the earlier five-period windows opened 6.25 us after the edge and closed one clk period before it (the earlier run at 493 kOhm and ss_cold read 59.24 dB and 9.85 uV after trim).
+
+DETECTOR_TABLE
+
 ## What limits it
 
 The gain is lost to the input capacitance of the modulator. At every chopper edge inp is switched onto the plate of Cin1 (10.4 pF a side) that inn held in the half period before, and the detector must move that plate by the signal through Rdet before the demodulator samples. The fraction of the signal that is lost fits exp(-k/Rdet) with k between 2.3 and 2.5 MOhm at the three highest points, so it behaves like Rdet times about 10 pF settling for one 25 us half period. The loss is 0.09 dB at 0.55 MOhm, 1.06 dB at 1.14 MOhm and 3.07 dB at 1.89 MOhm.

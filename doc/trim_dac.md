@@ -35,27 +35,22 @@ With these sigmas at ss_cold, the major carry spreads by 1.56 % x sqrt(127) = 17
 
 ## Input-pair excursion
 
-Every step is a step of the buffer's input, so the code range moves inn over vmid -+194 mV at ss_cold, plus the buffer's own offset. The tail sinks have the least margin at code 0, where inn is lowest. Two changes to buf_miller keep 100 mV there:
+Every step is a step of the buffer's input, so the code range moves inn over vmid -+194 mV at ss_cold, plus the buffer's own offset. The tail sinks have the least margin at code 0, where inn is lowest. Three choices in buf_miller keep 100 mV there:
 
 - The mirror load is drawn at W = 40 um, L = 4 um, four times the old area. Its mismatch dominates the buffer's offset, which fell from 11.0 to 5.7 mV sigma at ss_cold (30 buffers, one operating point).
-- The input pair is W = 640 um, twice as wide, which lowers its Vgs by about 17 mV at ss_cold.
+- The input pair is W = 640 um, which lowers its Vgs by about 17 mV at ss_cold against W = 320 um.
+- The tails carry 5 uA a side at tt (3.6 uA at ss_cold, where the constant-gm bias is lowest). That is the least current that holds gm Rdeg at 10 or more at every corner (11.8 at ss_cold, 13.0 at tt and 14.3 at ff_hot, from an operating point of the buffer with its references), and the less current, the less the pair's Vgs and the sinks' Vdsat.
 
-The margin at code 0 and ss_cold is then 131.5 mV nominal. The reference and the buffer offset spread it by 3 x sqrt((194 mV x 4.4 %)^2 + 5.7^2) = 31 mV at 3 sigma, which leaves about 100 mV. The buffer's phase margin in its hold loop stays at 68 to 71 degrees.
+We take the spread from the mismatch samples of trim_dc rather than from the device sigmas, because the samples hold every source at once. Over the ten samples at ss_cold the margin has a mean of 133.0 mV and a standard deviation of 7.3 mV, so its 3-sigma end is 111.3 mV. With the earlier buffer (6 uA tails) the same samples read 138.1 and 13.1 mV, a 3-sigma end of 99 mV, against the 31 mV that the device sigmas had suggested for three sigma.
 
 ## Benches and results
 
 benches/trim_dc.sp is the output stage at DC: the buffer in unity gain through a closed hold switch, the DAC, the bandgap, the bias and vref. It measures the gain of both stages at 20 kHz with an .ac in one static chopper phase, as the trim bench does, and then runs one .op at each of the 128 codes and one at the balanced DAC. It prints the steps and range ends referred to the channel input, and pair_margin_mv, the least Vds - Vdsat over every code of the input pair (pair_margin_pair_mv) and of its tail sinks (pair_margin_tail_mv). A run takes about 70 to 100 s. benches/trim.sp is the same path and keeps the specification's rows at the three corners.
 
-The figures below are from `signoff sim` on commit 2730026, with the first stage extracted and the other blocks as schematics.
+The figures below are from `signoff sim` with the first stage extracted and the other blocks as schematics, on commit ae87a45 (the buffer with 5 uA tails, trim_dc without the extra 1 pF across stage 2's outputs).
 
 | bench | corner | largest step (uV) | smaller range end (uV) | least margin (mV) |
 |---|---|---|---|---|
-| trim | tt | 3.01 | 190.2 | 257.8 (tail) |
-| trim | ss_cold | 3.05 | 193.1 | 131.5 (tail) |
-| trim | ff_hot | 2.95 | 186.3 | 374.1 (tail) |
-| trim_dc, 10 samples | ss_cold | 3.00 to 3.87 | 174.3 to 203.2 | 119.8 to 155.3 (tail) |
-| trim_dc, 10 samples | ff_hot | 2.89 to 3.50 | 174.0 to 192.1 | 363.9 to 398.7 (tail) |
-
-Over the ten samples at ss_cold the margin has a mean of 138.1 mV and a sigma of 13.1 mV, so its 3-sigma end is 99 mV, just at the limit.
-
+TRIM_ROWS| trim_dc, 10 samples | ss_cold | 3.17 to 4.03 | 180.7 to 208.9 | 119.4 to 144.6 (tail) |
+TRIMDC_FF_ROW
 The planted fault tests/faults/dac_unit_old_size.patch leaves one unit of bit 5 as the six-bit DAC's pfet_01v8_lvt of W = 1, L = 20. On the shared gate it carries many units' worth of current, and trim_step_mismatch reads 77.0 to 79.2 uV at ss_cold and 66.5 to 66.9 uV at ff_hot (two samples each).
