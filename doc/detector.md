@@ -29,7 +29,14 @@ The datasheet gives the rows up to a detector of 0.5 MOhm, so signoff/habchop.to
 
 The windows now open 4.7 us after each chopper edge and close half a clk period before the next one, where the earlier five-period windows opened 6.25 us after the edge and closed one clk period before it (the earlier run at 493 kOhm and ss_cold read 59.24 dB and 9.85 uV after trim).
 
-DETECTOR_TABLE
+The record ran on commit ae87a45 (`make detector_corners`, extracted first stage, schematics of the other blocks). The row at tt has not been run on this design yet.
+
+| corner | vgate above inn (V) | Rdet (kOhm) | readout (mV) | gain (dB) | offset after trim (uV) |
+|---|---|---|---|---|---|
+| ss_cold | 0.536 | 502 | 289.68 | **58.81, miss** | 12.29 |
+| ff_hot | 0.382 | 499 | 322.09 | 59.75 | 11.50 |
+
+At ss_cold the gain misses 59 dB and reads lower than the 59.24 dB of the earlier windows at 493 kOhm. The new windows open 1.5 clk periods (4.7 us) after the chopper edge, because the chopper phase flips half a clk period after a window closes, so they see more of the detector charging Cin1 than the earlier windows did. The miss is listed in signoff/pending.
 
 ## What limits it
 

@@ -10,7 +10,7 @@ The trim DAC steers PMOS unit currents between the two load nodes of the Miller 
 | iref | reference current in from the bandgap's itrim sink (1 uA at tt) |
 | tl, tr | outputs to the buffer's load nodes |
 
-Every unit is its own pfet_01v8 of W = 4 um, L = 20 um, and the reference diode is 65 such units in parallel, so a unit carries itrim / 65 (15.2 nA at tt). One unit moves the buffer input by its current times about 198 kOhm (twice Rdeg, the pair's 1/gm and its body effect), which gives a step of 3.00 uV at the channel input at tt. Each bit's units share one drain node behind a pair of pfet_01v8_lvt steering switches, and each logic input has two inverters of its own. cells/gen/trim_dac.py writes the cell.
+Every unit is its own pfet_01v8 of W = 4 um, L = 20 um, and the reference diode is 65 such units in parallel, so a unit carries itrim / 65 (15.2 nA at tt). One unit moves the buffer input by its current times about 202 kOhm (twice Rdeg, the pair's 1/gm and its body effect), which gives a step of 3.09 uV at the channel input at tt (trim bench, commit ae87a45). Each bit's units share one drain node behind a pair of pfet_01v8_lvt steering switches, and each logic input has two inverters of its own. cells/gen/trim_dac.py writes the cell.
 
 ## Why these sizes
 
@@ -51,6 +51,11 @@ The figures below are from `signoff sim` with the first stage extracted and the 
 
 | bench | corner | largest step (uV) | smaller range end (uV) | least margin (mV) |
 |---|---|---|---|---|
-TRIM_ROWS| trim_dc, 10 samples | ss_cold | 3.17 to 4.03 | 180.7 to 208.9 | 119.4 to 144.6 (tail) |
-TRIMDC_FF_ROW
+| trim | tt | 3.10 | 195.4 | 260.2 (tail) |
+| trim | ss_cold | 3.16 | 199.9 | 132.8 (tail) |
+| trim | ff_hot | 3.03 | 190.7 | 377.4 (tail) |
+| trim_dc, 10 samples | ss_cold | 3.17 to 4.03 | 180.7 to 208.9 | 119.4 to 144.6 (tail) |
+
+The ten samples at ff_hot have not been rerun on this buffer. With the earlier buffer they read 2.89 to 3.50 uV, 174.0 to 192.1 uV and 363.9 to 398.7 mV (commit 2730026).
+
 The planted fault tests/faults/dac_unit_old_size.patch leaves one unit of bit 5 as the six-bit DAC's pfet_01v8_lvt of W = 1, L = 20. On the shared gate it carries many units' worth of current, and trim_step_mismatch reads 77.0 to 79.2 uV at ss_cold and 66.5 to 66.9 uV at ff_hot (two samples each).
