@@ -976,23 +976,28 @@ def logic_window(text, source):
 
 # the chopper phase register: its clk edge, and the count bit it takes
 CHOP_REGISTER = re.compile(r"always_ff\s*@\(\s*(posedge|negedge)\s+clk\b[^)]*\)\s*begin"
-                           r"(?:(?!always_ff).)*?\bchop\s*<=\s*~\s*count\[3\]\s*;", re.S)
+                           r"(?:(?!always_ff).)*?\bchop\s*<=\s*~\s*(count|count_next)\[3\]\s*;", re.S)
 
 
 def logic_timing(text, source):
     """Window and bank times in clk periods from count 0's rising edge, and the chopper edge.
 
-    The bench knows one chopper register, chop <= ~count[3] on a clk edge,
-    which flips in counts 0 and 8, half a clk period in when it runs on the
-    falling edge. Each window must lie inside its half period, sb half a
-    chopper period after sa.
+    The bench knows two forms of the chopper register, both flipping in
+    counts 0 and 8: chop <= ~count_next[3] on the rising edge, which flips as
+    the count enters them, and chop <= ~count[3] on the falling edge, half a
+    clk period into them. Each window must lie inside its half period, sb
+    half a chopper period after sa.
     """
     counts = logic_counts(text, source, WINDOW_COUNTS + ("BANK_COUNT",))
     width = logic_window(text, source)
     register = CHOP_REGISTER.search(text)
     if register is None:
         raise BenchError(f"{source}: no chopper register of the form chop <= ~count[3] on a clk edge")
-    edge = 0.5 if register.group(1) == "negedge" else 0.0
+    forms = {("posedge", "count_next"): 0.0, ("negedge", "count"): 0.5}
+    if register.groups() not in forms:
+        raise BenchError(f"{source}: chop <= ~{register.group(2)}[3] on the {register.group(1)} of clk "
+                         f"does not flip as the count enters 0 and 8")
+    edge = forms[register.groups()]
     if counts["SB_FIRST"] - counts["SA_FIRST"] != 8:
         raise BenchError(f"{source}: sb opens {counts['SB_FIRST'] - counts['SA_FIRST']} clk periods after sa, not 8")
     opening = counts["SA_FIRST"] - edge

@@ -28,11 +28,8 @@ set_false_path -hold -from $asynchronous_inputs
 set_input_delay -max 1000 -clock clk [get_ports comp]
 set_input_delay -min 0 -clock clk [get_ports comp]
 
-# Every output must settle within 25 ns of the clk edge that launches it. chop
-# is launched on the falling edge, half a clk period after sa or sb closes, so
-# it is timed from that edge and kept out of the rising-edge group.
-set rising_outputs [get_ports {sa sb bank strobe rst1 rst2 short_in det_on g20 half trim* done track trim_end}]
-set_output_delay -max 3100 -clock clk $rising_outputs
-set_output_delay -min 0 -clock clk $rising_outputs
-set_output_delay -max 3100 -clock clk -clock_fall [get_ports chop]
-set_output_delay -min 0 -clock clk -clock_fall [get_ports chop]
+# Every output must settle within 25 ns of the clk edge. sa or sb closes at the
+# edge at which chop flips, and phasegen holds the chopper phases back by 71 ns
+# or more, so this skew keeps each window closed before the chopper moves.
+set_output_delay -max 3100 -clock clk [all_outputs]
+set_output_delay -min 0 -clock clk [all_outputs]

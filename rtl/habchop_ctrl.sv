@@ -2,8 +2,8 @@
 //
 // A free-running count of clk divides it by 16 into the chopper phase, the two
 // sample windows of the demodulator, the bank bit and the comparator strobe.
-// Each window ends with its half period, and the chopper phase flips on the
-// falling clk edge after it, so no window sees the edge.
+// Each window ends with its half period, at the clk edge at which the chopper
+// phase flips, and the chopper's own delay keeps the edge out of the window.
 // After each reset (en or bias_ok low) we hold the detector off and the input
 // shorted, release the stage resets one after the other, let the demodulator
 // track fully for two periods, then run a 7-bit successive-approximation search
@@ -142,15 +142,15 @@ module habchop_ctrl (
     // searched gain, so it falls at the edge at which the change is seen
     assign done_next = period_next == DONE_PERIOD && g60_sync[0] != search_40 && !gain_changed;
 
-    // Chopper phase, half a clk period after the window that ends the half
-    // period (counts 0 and 8). It moves only while both windows are closed,
-    // which holds it low through the first period after the release, when
-    // both still track.
-    always_ff @(negedge clk or negedge arst_n) begin
+    // Chopper phase, flipping entering counts 0 and 8, at the edge at which sb
+    // or sa closes. phasegen delays the chopper phases by far more than the
+    // skew of the logic's outputs, so every window is closed before the
+    // chopper moves.
+    always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n)
             chop <= 1'b0;
-        else if (run && count[2:0] == 3'd0 && sa_off && sb_off)
-            chop <= ~count[3];
+        else if (run)
+            chop <= ~count_next[3];
     end
 
     // decide the bit under test, then try the next one

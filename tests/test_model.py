@@ -563,9 +563,17 @@ def test_logic_timing_known_answer():
     timing = bench.logic_timing(LOGIC_CASE, "case")
     # windows open one and a half clk periods after the falling edge in count 0
     assert timing == {"chop": 0.5, "sa": 2, "sb": 10, "width": 6, "bank": 1, "open": 1.5}
-    assert bench.logic_timing(bench.RTL.read_text(), "rtl") == timing
-    rising = bench.logic_timing(LOGIC_CASE.replace("negedge clk", "posedge clk"), "case")
-    assert rising["open"] == 2.0
+    # and two after the rising edge that enters count 0
+    rising = bench.logic_timing(LOGIC_CASE.replace("negedge clk", "posedge clk").replace("~count[3]", "~count_next[3]"),
+                                "case")
+    assert rising == {"chop": 0.0, "sa": 2, "sb": 10, "width": 6, "bank": 1, "open": 2.0}
+    assert bench.logic_timing(bench.RTL.read_text(), "rtl") == rising
+
+
+def test_logic_timing_refuses_a_register_a_clk_period_late():
+    # ~count[3] on the rising edge flips as the count enters 1 and 9
+    with pytest.raises(bench.BenchError, match="does not flip as the count enters 0 and 8"):
+        bench.logic_timing(LOGIC_CASE.replace("negedge clk", "posedge clk"), "case")
 
 
 def test_logic_timing_refuses_what_it_cannot_place():

@@ -4,8 +4,13 @@ from devices import *
 L=['* non-overlapping chopper phases and demodulator switch controls',
 '.subckt phasegen vdd vss chop sa sb bank track c1 c1b c2 c2b sa0 sa0b sb0 sb0b h0 h0b sa1 sa1b sb1 sb1b h1 h1b tk tkb','']
 L.append('* input inverters, minimum size')
-L+=inverter('ich','chop','chopn')
-L+=inverter('ich2','chopn','chopd')
+L+=inverter('ich','chop','chopx')
+L.append('* The logic closes sa or sb at the clk edge at which chop flips, so the chopper')
+L.append("* phases wait about 80 ns here, well past the logic outputs' 25 ns of skew.")
+L.append('xrch chopx chopr vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 600 kOhm')
+L.append('xcch chopr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF')
+L+=inverter('ich2','chopr','chopd')
+L+=inverter('ich3','chopd','chopn')
 L+=inverter('isa','sa','san')
 L+=inverter('isa2','san','sad')
 L+=inverter('isb','sb','sbn')
