@@ -2,6 +2,8 @@ demod_window: averaged sample of stage 2 through the window resistors, step answ
 * Stage 2 at 20 dB, driven by a chopped stand-in for stage 1, feeds sh_demod and the
 * buffer. Stage 2 is released two clk periods into period 2, with track high through
 * period 3, and the held output steps from 0.16 to 0.32 V at the chopper edge of period 8.
+* The stand-in's sign follows the chopper phases c1 and c2 of phasegen, so it flips
+* where the real chopper does, after phasegen's delay.
 
 .include $ROOT/cells/stage2.spice
 
@@ -9,7 +11,7 @@ demod_window: averaged sample of stage 2 through the window resistors, step answ
 .param tper = 50u
 .param tclk = 3.125u
 .param tedge = 150p
-.param tstep = {t0 + 8*tper + tclk/2}
+.param tstep = {t0 + 8*tper + 0.2u}
 .param trelease = {t0 + 2*tper + 2*tclk}
 
 vdd vdd 0 {vdd}
@@ -23,9 +25,8 @@ xvref vdd 0 vcm vmid vref
 
 * stage 1 stand-in: 16 then 32 mV chopped, settling in 0.8 us like stage 1
 vamp amp 0 pwl(0 0 {t0} 0 {t0 + tedge} 16m {tstep} 16m {tstep + tedge} 32m)
-vsign sign 0 pulse(-1 1 {t0 + tclk/2} {tedge} {tedge} {tper/2 - tedge} {tper})
-bs1p s1p 0 v = 0.72 + 0.5*v(amp)*v(sign)
-bs1n s1n 0 v = 0.72 - 0.5*v(amp)*v(sign)
+bs1p s1p 0 v = 0.72 + 0.5*v(amp)*(v(c1) - v(c2))/{vdd}
+bs1n s1n 0 v = 0.72 - 0.5*v(amp)*(v(c1) - v(c2))/{vdd}
 rs1p s1p o1p_f 1k
 rs1n s1n o1n_f 1k
 cs1p o1p_f 0 800p
@@ -43,10 +44,9 @@ xs2 vdd 0 o1p o1n rst2 g20 vcm ib_ota2 ib_cm2 o2p o2n stage2
 cw_o2p o2p 0 15f
 cw_o2n o2n 0 15f
 
-* logic phases through 1 kOhm: chop from the falling clk edge in count 0 to that in
-* count 8, sa counts 2 to 7, sb 10 to 15, bank at 1, track through the end of the
+* logic phases through 1 kOhm: chop for counts 0 to 7, sa counts 2 to 7, sb 10 to 15, bank at 1, track through the end of the
 * second period after the release
-vchop chop_s 0 pulse(0 {vdd} {t0 + tclk/2} {tedge} {tedge} {tper/2 - tedge} {tper})
+vchop chop_s 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2 - tedge} {tper})
 vsa sa_s 0 pulse(0 {vdd} {t0 + 2*tclk} {tedge} {tedge} {6*tclk - tedge} {tper})
 vsb sb_s 0 pulse(0 {vdd} {t0 + 10*tclk} {tedge} {tedge} {6*tclk - tedge} {tper})
 vbank bank_s 0 pulse(0 {vdd} {t0 + tclk} {tedge} {tedge} {tper - tedge} {2*tper})
@@ -118,7 +118,7 @@ repeat 12
   end
   let m = m + 1
 end
-let settle_periods = last - 8 + 1 + tclk/(2*tper)
+let settle_periods = last - 8 + 1 + (tclk - 0.2u)/tper
 
 * share kept, and the RC and noise bandwidth it stands for over the 18.75 us window.
 * A bank samples every second period, so beta^4 (8 periods) is the window's own 0.1 %.

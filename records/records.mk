@@ -156,10 +156,18 @@ $(BURST_RUNS): burst.%:
 # The source's include is written first. The deck runs to the source's end, about
 # 10 ms of the whole channel (over half an hour), so this is not part of CI. Its
 # 180 held values put the density within about 9 % (one standard error).
+NOISE_FOLD_RUNS    := $(addprefix noise_fold.,tt ff_hot)
+
+.PHONY: $(NOISE_FOLD_RUNS)
+
+# both corners share the one seeded source, written before either starts
 noise_fold: cosim
 	python3 benches/noise_fold_source.py --start $(NOISE_FOLD_START) --stop $(NOISE_FOLD_STOP) \
 	  --out build/noise_fold/input_noise.inc
-	$(call tt_record,$(DEMOD_CONFIG),noise_fold,noise_fold,--at tstop=$(NOISE_FOLD_STOP))
+	$(MAKE) --no-print-directory -k -j 2 $(NOISE_FOLD_RUNS)
+
+$(NOISE_FOLD_RUNS): noise_fold.%:
+	$(call corner_record,$(DEMOD_CONFIG),noise_fold,$*,$@,--at tstop=$(NOISE_FOLD_STOP))
 
 # block supply currents at tt and the chopper phases' non-overlap at the three
 # corners, the figures of the README's block table
