@@ -227,10 +227,9 @@ module logic_tb;
         is_done      = period >= DONE_PERIOD && !gain_left;
         is_searching = period >= SEARCH_FIRST && period <= SEARCH_LAST;
 
-        // Phases run on from the release, through restarts. This check comes
-        // before chop flips at the same falling edge, so it sees the first half
-        // of the count.
-        expect_value(KEY_CHOP, "chop", chop, edges_since_release > 16 && count >= 1 && count <= 8);
+        // Phases run on from the release, through restarts. chop first rises as
+        // the count enters 1, at the first edge after the release.
+        expect_value(KEY_CHOP, "chop", chop, count <= 7);
         expect_value(KEY_SA,   "sa",   sa,   count >= 2 && count <= 7);
         expect_value(KEY_SB,   "sb",   sb,   count >= 10 && count <= 15);
         expect_value(KEY_BANK, "bank", bank, ((edges_since_release + 15) / 16) % 2);
@@ -293,21 +292,42 @@ module logic_tb;
     always @(negedge clk)
         check_outputs();
 
-    // Chop in the second half of each count is high from the falling edge in
-    // count 0 to the falling edge in count 8. It first rises in period 1, since
-    // both windows are open through count 0 of period 0.
-    always @(negedge clk) begin
-        #(CLK_PERIOD / 4);
-        if (running && edges_since_release > 0)
-            expect_value(KEY_CHOP, "chop in the second half of the count", chop,
-                         edges_since_release >= 16 && edges_since_release % 16 < 8);
-    end
+    // edges of the outputs that a chopper edge must line up with
+    realtime clk_rise_time = -1.0;
+    realtime sa_close_time = -1.0, sb_close_time = -1.0;
+    realtime sa_open_time = -1.0, sb_open_time = -1.0;
+    realtime bank_time = -1.0;
 
-    // no window open, and no bank swap, across a chopper edge
+    always @(posedge clk) clk_rise_time = $realtime;
+    always @(negedge sa)  sa_close_time = $realtime;
+    always @(negedge sb)  sb_close_time = $realtime;
+    always @(posedge sa)  sa_open_time = $realtime;
+    always @(posedge sb)  sb_open_time = $realtime;
+    always @(bank)        bank_time = $realtime;
+
+    // Every chopper edge comes at a rising clk edge that closes the window of
+    // the half period just ended (sb as chop rises, sa as it falls), and opens
+    // no window and swaps no bank. The records are read 1 ns later, when every
+    // output of that edge has moved.
     always @(chop) begin
+        automatic realtime edge_time = $realtime;
+        automatic logic    rising = chop;
+
         #1;
-        if (running && (sa || sb))
-            fail(KEY_CHOP_EDGE, $sformatf("chop moved with sa = %b, sb = %b, %s", sa, sb, place()));
+        if (running) begin
+            if (clk_rise_time != edge_time)
+                fail(KEY_CHOP_EDGE, $sformatf("chop moved %0.1f ns after a rising clk edge, %s",
+                                              edge_time - clk_rise_time, place()));
+            if (rising && sb_close_time != edge_time)
+                fail(KEY_CHOP_EDGE, $sformatf("chop rose without sb closing at the same edge, %s", place()));
+            if (!rising && sa_close_time != edge_time)
+                fail(KEY_CHOP_EDGE, $sformatf("chop fell without sa closing at the same edge, %s", place()));
+            if (sa || sb || sa_open_time == edge_time || sb_open_time == edge_time)
+                fail(KEY_CHOP_EDGE, $sformatf("a window open at a chop edge, sa = %b, sb = %b, %s", sa, sb,
+                                              place()));
+            if (bank_time == edge_time)
+                fail(KEY_CHOP_EDGE, $sformatf("bank swapped at a chop edge, %s", place()));
+        end
     end
 
     always @(bank) begin
