@@ -303,12 +303,16 @@ module logic_tb;
     always @(negedge sb)  sb_close_time = $realtime;
     always @(posedge sa)  sa_open_time = $realtime;
     always @(posedge sb)  sb_open_time = $realtime;
-    always @(bank)        bank_time = $realtime;
+    // Both edges are named because a bare always @(bank) is built as
+    // combinational logic here and never runs at a swap.
+    always @(posedge bank or negedge bank) bank_time = $realtime;
 
     // Every chopper edge comes at a rising clk edge that closes the window of
     // the half period just ended (sb as chop rises, sa as it falls), and opens
     // no window and swaps no bank. The records are read 1 ns later, when every
-    // output of that edge has moved.
+    // output of that edge has moved. The first rise, at the edge after the
+    // release, does come with the first bank swap, which is allowed because
+    // both stages are still held in reset and the demodulator tracks fully.
     always @(chop) begin
         automatic realtime edge_time = $realtime;
         automatic logic    rising = chop;
@@ -325,7 +329,7 @@ module logic_tb;
             if (sa || sb || sa_open_time == edge_time || sb_open_time == edge_time)
                 fail(KEY_CHOP_EDGE, $sformatf("a window open at a chop edge, sa = %b, sb = %b, %s", sa, sb,
                                               place()));
-            if (bank_time == edge_time)
+            if (bank_time == edge_time && edges_since_release > 1)
                 fail(KEY_CHOP_EDGE, $sformatf("bank swapped at a chop edge, %s", place()));
         end
     end
