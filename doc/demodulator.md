@@ -6,7 +6,7 @@ A point sample at the end of each phase folds the whole noise bandwidth ahead of
 
 ## Window resistors
 
-Each stage-2 output line passes through 4.0 MOhm of res_high_po (20 legs of w = 0.35 um, l = 202 um) to a line node, and the four sampling switches that the line feeds hang from that node. A capacitor therefore samples through 2R, one resistor on each plate. The windows are sa for counts 2 to 7 and sb for counts 10 to 15 of clk, 18.75 us each. The chopper phase flips on the falling clk edge half a clk period after each window closes, and the banks swap at count 1, after sb has closed. A capacitor samples the same phase every second period and starts from its last value, so each sample keeps a share beta = exp(-18.75 us / RC) of the old one and the held output settles geometrically, within 0.1 % after four samples (eight periods) for beta up to 0.178. An incomplete track leaves neither offset nor gain error, because in the steady state every sample equals its predecessor.
+Each stage-2 output line passes through 4.0 MOhm of res_high_po (20 legs of w = 0.35 um, l = 202 um) to a line node, and the four sampling switches that the line feeds hang from that node. A capacitor therefore samples through 2R, one resistor on each plate. The windows are sa for counts 2 to 7 and sb for counts 10 to 15 of clk, 18.75 us each. The chopper phase flips at the clk edge at which sa or sb closes (entering counts 8 and 0), and phasegen holds the chopper's switches back by 71 to 113 ns over the corners (`make phasegen_overlap`), so each window is closed before the chopper moves and opens two clk periods (6.25 us) after it. The banks swap at count 1, after sb has closed. A capacitor samples the same phase every second period and starts from its last value, so each sample keeps a share beta = exp(-18.75 us / RC) of the old one and the held output settles geometrically, within 0.1 % after four samples (eight periods) for beta up to 0.178. An incomplete track leaves neither offset nor gain error, because in the steady state every sample equals its predecessor.
 
 The RC is a compromise. A longer one lowers the noise that the held output carries (held_noise_ratio, worst at ff_hot, where the RC is shortest) and slows the step answer (worst at ss_cold, where it is longest). With 4.0 MOhm the RC is 10.75 us at ss_cold (beta 0.175, 7.9 periods) and 7.30 us at ff_hot.
 

@@ -248,7 +248,7 @@ The first cut of the planted fault changed only the sinks of stage 1 back to sta
 
 ## chop flipped while both windows were open after a release
 
-The falling-edge register of chop ran as soon as the reset was released, while the windows' registers still held both windows open from reset, so chop flipped with both banks tracking in count 0 of the first period. chop now moves only in counts 0 and 8 with both windows closed, so it first rises in period 1, while the stages are still held in reset.
+The falling-edge register of chop ran as soon as the reset was released, while the windows' registers still held both windows open from reset, so chop flipped with both banks tracking in count 0 of the first period. chop then moved only in counts 0 and 8 with both windows closed. It has since moved back to the rising clk edge, at the edge at which the ending window closes, with phasegen holding the chopper's switches back by about 90 ns (see the next notes).
 
 ## The model bench stopped on the sized OTA and CMFB
 
@@ -269,3 +269,15 @@ The first split of the floor read 17.13 nV/rtHz at tt against 18.27 from the noi
 ## Stage 1's load counted the CMFB's feed-forward capacitors
 
 The extracted first stage is flat, so the CMFB's 0.2 pF feed-forward capacitors from the outputs to cmc showed up as load on the outputs (2.40 pF in place of 2.17 pF at tt). Capacitors to nets that only the OTA and the CMFB touch are now left out of the stage's load.
+
+## Windows that opened 4.7 us after the chopper edge cost a high-resistance detector its gain
+
+The first cut of the six-clk windows moved the chopper phase to the falling clk edge half a clk period after each window closed. The windows then opened 1.5 clk periods (4.7 us) after the edge, earlier than the 6.25 us of the five-clk windows, and saw more of the detector charging Cin1 through its own resistance. The detector record at 502 kOhm and ss_cold read 58.81 dB and 12.29 uV after trim (`make detector_corners`, commit ae87a45), below the 59.24 dB of the earlier windows and the gain row's 59 dB. The chopper phase is now back on the rising clk edge, where the window of the half period closes, and phasegen holds the chopper's switches back by an RC of res_high_po and MIM (90 / 113 / 71 ns after the sampling switch opens at tt / ss_cold / ff_hot, `make phasegen_overlap`), far more than the 25 ns of skew that the flow allows the logic's outputs. The windows keep their six clk periods and open 6.25 us after the edge.
+
+## The first chopper rise falls on the first bank swap
+
+With `chop <= ~count_next[3]` the chopper phase first rises at the first clk edge after the release, as the count enters 1, which is also the edge of the first bank swap. The logic bench's check that no bank swaps at a chopper edge failed there in every case and nowhere else. At that edge both windows are closing, both stages are held in reset and track is high, so nothing is sampled, and the bench skips that one edge with its reason given beside the check.
+
+## A bank-swap check in the logic bench that never ran
+
+A bare `always @(bank)` in the logic bench, which recorded the time of each bank swap, is built by Verilator as combinational logic, so it never ran at a swap and its check could never fail. A copy of the logic with the swap moved to count 0 exposed it. The bench now names both edges, `always @(posedge bank or negedge bank)`.

@@ -24,7 +24,7 @@ The demodulator does not take a point sample. Each hold capacitor charges throug
 
     G12 = sum over the window of k(t) G1(t) G2(t),   k(t) = exp(-(t_close - t) / RC) / sum of the same
 
-The window's times come from the logic, rtl/habchop_ctrl.sv. sa is high for counts SA_FIRST to SA_LAST (2 to 7) and the chopper phase flips on the falling clk edge in counts 0 and 8, so the window opens 1.5 clk periods (4.69 us) after the chopper edge and closes 7.5 clk periods (23.4 us) after it, half a clk period before the next edge. The bench reads SA_FIRST, SA_LAST, SB_FIRST, SB_LAST and BANK_COUNT, and it stops if the chopper register is not `chop <= ~count[3]` on a clk edge, if sb does not open 8 counts after sa, or if a window or the bank swap would cross a chopper edge.
+The window's times come from the logic, rtl/habchop_ctrl.sv. sa is high for counts SA_FIRST to SA_LAST (2 to 7) and the chopper phase flips on the rising clk edge that enters counts 0 and 8, so the window opens 2 clk periods (6.25 us) after the chopper edge and closes at the next one, which phasegen holds back by about 90 ns at tt. The bench reads SA_FIRST, SA_LAST, SB_FIRST, SB_LAST and BANK_COUNT, and it stops if the chopper register is neither `chop <= ~count_next[3]` on the rising clk edge nor `chop <= ~count[3]` on the falling one, if sb does not open 8 counts after sa, or if a window or the bank swap would cross a chopper edge.
 
 The demodulator's bottom plates sampled the negative output, half a signal below the common mode, and are dragged to the buffer's virtual ground at xn. Their charge adds to the held value, and the buffer closes the loop through the bank:
 
@@ -116,14 +116,14 @@ The model figures are from the runs above, and the .noise figures from `signoff 
 | buffer gain and gain-bandwidth | .ac of buf_miller in open loop with 10 pF |
 | trim transresistance | .ac of buf_miller in unity gain with a test current into tl, DAC at 1000000 with the half cell on |
 | window RC of the demodulator | .ac of sh_demod with bank 0 sampling phase A through its window resistors, track low |
-| window length and opening | SA_FIRST, SA_LAST, SB_FIRST and SB_LAST of rtl/habchop_ctrl.sv, and its chopper register on the falling clk edge, times the clk period |
+| window length and opening | SA_FIRST, SA_LAST, SB_FIRST and SB_LAST of rtl/habchop_ctrl.sv, and its chopper register on the rising clk edge, times the clk period |
 | DAC unit current and gm | .op and .ac of trim_dac (steered current, and the reference diode's conductance) |
 | preamplifier gain and noise | .ac and .noise of comp_pre on the latch's inputs |
 | threshold matching constants | the kit's global model file |
 
 ## Gain against the transistors
 
-The bench's transistor run holds stage 1 (extracted), stage 2, phasegen, sh_demod, buf_miller, trim_dac at 1000000 with the half cell on, and the references, with every logic signal from a bench source through 1 kOhm. The 0.32 mV detector response reaches the input through the 5/1.2 um channel as in the channel bench. The demodulator runs as built, with its window resistors. chop, sa, sb and bank follow the logic's counts (the chopper phase on the falling clk edge in counts 0 and 8, sa at 2 to 7, sb at 10 to 15, the bank swap at count 1), which benches/model.py reads from rtl/habchop_ctrl.sv and writes into the deck as $MODEL_STIMULUS.
+The bench's transistor run holds stage 1 (extracted), stage 2, phasegen, sh_demod, buf_miller, trim_dac at 1000000 with the half cell on, and the references, with every logic signal from a bench source through 1 kOhm. The 0.32 mV detector response reaches the input through the 5/1.2 um channel as in the channel bench. The demodulator runs as built, with its window resistors. chop, sa, sb and bank follow the logic's counts (the chopper phase flipping as the count enters 0 and 8, sa at 2 to 7, sb at 10 to 15, the bank swap at count 1), which benches/model.py reads from rtl/habchop_ctrl.sv and writes into the deck as $MODEL_STIMULUS.
 
 The resets are released before the chopping starts. The input is + for chopper periods 0 to 3 and - for periods 4 to 7, and track is high in the first two periods of each sign, so the first window of each bank tracks fully, as after a release of the stages. Each bank is read in the period after its second averaged window, 20 to 45 us into the period, when it remembers beta of a tracked sample of its own sign and nothing of the other. The gain is the mean held step over the four holds, and a drift after the resets cancels between the banks. A run is 456 us of transient.
 
