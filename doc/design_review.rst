@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers with no part in it, who worked concrete cases through it at the worst corner and recomputed its budgets. A second reading of the plan added four cases (S1 to S4). S1 was built with its fix from the start, so its failing case was not simulated on the first plan. S2 to S4 each showed up in a block run of the first cut before its fix held (see doc/failures.md). A review of the plan for the drawn first stage, read against the first cut, added R13 to R20. A reading of the landed design against its promises on every die, with short simulations at one corner, added R21 to R23 and R29, and a review of the plan that mends them added R24 to R28. Each finding below is kept with its failing case, its severity, the fix that the design carries and the test or run that covers it. A finding whose test does not exist yet says so, and its part is listed in ``signoff/pending``.
+The plan was read by reviewers with no part in it, who worked concrete cases through it at the worst corner and recomputed its budgets. A second reading of the plan added four cases (S1 to S4). S1 was built with its fix from the start, so its failing case was not simulated on the first plan. S2 to S4 each showed up in a block run of the first cut before its fix held (see doc/failures.md). A review of the plan for the drawn first stage, read against the first cut, added R13 to R20. A reading of the landed design against its promises on every die, with short simulations at one corner, added R21 to R23 and R29, and a review of the plan that mends them added R24 to R28. A reading of the channel as it delivers its output added R30 to R34, a review of the plan for the slice's noise and current added R35 to R41, and a review of the plan for detectors up to 2 MOhm added R42 to R45, which are not built yet. Each finding below is kept with its failing case, its severity, the fix that the design carries and the test or run that covers it. A finding whose test does not exist yet says so, and its part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,83 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - serious
      - No deck sets KLU, and the logic holds sa and sb high in reset, so no hold plate floats at the operating point.
      - Every bench on the default solver; the logic bench and the reset test check the reset levels of sa and sb.
+   * - R30
+     - What out delivers was noisier than the specification's 30 nV/rtHz: a white floor of 23.77 nV/rtHz at tt and 24.14 at ff_hot times a held-output ratio of 1.42 and 1.52 is 33.8 and 36.7 nV/rtHz at the input (model, extracted first stage), while the noise row held the first stage's floor alone.
+     - serious
+     - The first stage's current moves to its pair (40 uA tail), its sinks run at a high overdrive, and the windows widen to six clk periods (R35 to R41).
+     - Project row delivered_noise at every corner (model, sqrt((Fw r)^2 + w Ff^2) from the block runs), at most 30 nV/rtHz, and the planted fault stage1_wide_sinks, which it catches. ``make noise_fold`` at tt and ff_hot against the model's ratio.
+   * - R31
+     - done stayed high for about 44 us at 40 dB with the 60 dB code after g60 fell, because g20 followed g60 two clk periods after it changed and done fell only at the next count 15.
+     - moderate
+     - done falls at the clk edge at which the logic sees the new g60, and g20 is the searched gain, so it never moves while done is high.
+     - Logic bench (row logic_bench), a g60 change at every count of a period after done.
+   * - R32
+     - With g60 low at enable, a 60 dB search that ended at a range end raised trim_end although the 40 dB code lay inside its range.
+     - moderate
+     - The range-end flag clears at the restart, so trim_end describes the code that is kept.
+     - Logic bench (row logic_bench), a 60 dB search at a range end followed by a 40 dB search inside it.
+   * - R33
+     - trim_dc took the path gain with 2 pF across stage 2's outputs, and the model's transistor run used track high and two-clk windows, and a stage-2 load of 1.015 pF a side.
+     - moderate
+     - Each bench holds the circuit as built. The model's path run uses the logic's windows and the window resistors, and the model takes stage 2's load from its netlist.
+     - Rows trim_step_mismatch, trim_span_mismatch, model_gain and model_gain_predicted on the corrected benches.
+   * - R34
+     - The buffer pair's margin over the 10 samples at ss_cold had a 3-sigma end of 99 mV against the row's 100.
+     - moderate
+     - The buffer runs at 20.8 uA with 5 uA tails, and the trim DAC note takes its spread from the samples (mean 133.0 mV, sigma 7.3 mV, 3-sigma end 111.3 mV at ss_cold).
+     - Row trim_pair_margin over 10 samples at ss_cold and ff_hot, and the 3-sigma figure in doc/trim_dac.md.
+   * - R35
+     - A floor of 22 nV/rtHz times a ratio of 1.3 is 28.6, not 26, and the 20 kHz flicker adds to it.
+     - serious
+     - One budget a corner, sqrt((Fw r)^2 + w Ff^2), from which the floor follows. The weight w comes from the window's RC kernel (1.39 to 1.53), not the plain window's 1.23.
+     - Row delivered_noise and the model's printed terms; the device budget in doc/noise_budget.md.
+   * - R36
+     - A ratio of 1.3 and an 8-period step answer could not both hold at every corner.
+     - serious
+     - The ratio is held at 1.4 and the step answer on the window's beta at 8 periods.
+     - Row held_noise_ratio and ``make demod_window`` at the three corners.
+   * - R37
+     - 26 nV/rtHz did not fit in a 120 uA slice.
+     - serious
+     - Stage 1 at 57.9 uA, stage 2 at 26.4 uA and the buffer at 20.8 uA, so a slice draws 118 uA and habchop about 131 uA at tt.
+     - Project row supply_current_done at tt; ``make block_currents``.
+   * - R38
+     - The CMFB sinks were left out of the noise budget.
+     - serious
+     - The budget names them, and the CMFB takes instance parameters as the OTA does. Stage 1's CMFB sinks are 4.9/20 at the folding sinks' density.
+     - Row noise at every corner, doc/noise_budget.md, and stage1_loops at the corners and crossings (``make crossings``).
+   * - R39
+     - A window that opens one clk period after the chopper edge does not see settled output, and the model took its gain at the window's end.
+     - serious
+     - The windows widen toward the end of the half period (R41), and the model weights its gain over the window.
+     - Rows model_gain and model_gain_predicted; ``make demod_window`` at ss_cold.
+   * - R40
+     - The averaging windows cost a detector of 493 kOhm 0.68 dB of gain at ss_cold (59.24 dB and 9.85 uV after trim).
+     - serious
+     - Windows at counts 2 to 7 and 10 to 15, each closing at the clk edge at which the chopper phase flips, with phasegen holding the chopper's switches back by 71 to 113 ns, so they open 6.25 us after the edge. A first cut with the chopper on the falling clk edge opened them at 4.7 us and read 58.81 dB at ss_cold.
+     - Project rows gain_detector_500k and offset_detector_500k at tt; ``make detector_corners`` at ss_cold and ff_hot. At ss_cold the record reads 59.10 dB, short of 59.24 dB, and is listed in ``signoff/pending``.
+   * - R41
+     - Windows widened toward the chopper edge (counts 1 to 6) would lose about 1.4 dB at 493 kOhm and ss_cold.
+     - serious
+     - The windows widen toward the end of the half period instead.
+     - As R40.
+   * - R42
+     - A positive-feedback capacitor crossed like Cf1 would be a Miller capacitor, and the detector would supply about 21 pF per edge.
+     - serious
+     - Not built. The loop for detectors up to 2 MOhm comes after the second channel and the drawings.
+     - None yet.
+   * - R43
+     - The offset grows with the detector's resistance, from the chopper's DC input current with det_on high, and the loop does not remove it.
+     - serious
+     - Not built, as R42.
+     - None yet.
+   * - R44
+     - The loop rings into the windows, with an overshoot of 10 % at 9.4 us at 2 MOhm.
+     - serious
+     - Not built, as R42.
+     - None yet.
+   * - R45
+     - A 1 pF input capacitance is neither reachable with one unit nor what an .ac run measures.
+     - serious
+     - Not built, as R42.
+     - None yet.
