@@ -32,23 +32,23 @@ A supply crossing is a locked corner at the other end of the supply range, so a 
 
 ## Block benches
 
-Each figure is from `signoff sim records/crossings.toml BENCH --corner CORNER --samples 0` through records/records.mk (`make crossings`) on 2026-12-22 on commit 57b270b, which holds the seven-bit DAC, the averaging demodulator and the buffer of the tables of the README. Three benches were rerun on later commits, whose decks changed after 57b270b: buffer_loop and startup on commit 10f43bb (the buffer loop bench at 57b270b did not yet place phasegen and sh_demod with their new ports, so it stopped with a netlist error at every crossing, and the start-up bench loaded itrim with the old DAC's diode), and stage2_loops on commit 04d1855 (stage 2's 1 pF across its outputs, and the demodulator's real input as its load).
+Each figure is from `signoff sim records/crossings.toml BENCH --corner CORNER --samples 0` through records/records.mk (`make crossings_blocks`) on 2026-12-23 on commit d544a68, which holds the quiet first stage (extracted), stage 2 and the buffer at their cut currents and the window resistors of 4.0 MOhm. The later commits up to the one of the README's CI run moved the chopper phase and added phasegen's delay, which no block bench here holds, and changed no block in them.
 
 | row | figure | limit | ss_cold_rc_low | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_high_vdd |
 |---|---|---|---|---|---|---|
 | supply_ok (project) | startup.ok_vdd_v (V), schematic | 1.45 to 1.62 | 1.481 | 1.478 | 1.501 | 1.514 |
 | bias_startup | startup.settle_us (us), schematic | at most 100 | 0 | 0 | 0 | 0 |
 | bandgap_startup (project) | startup.bg_settle_us (us), schematic | at most 100 | 7.7 | 5.0 | 7.3 | 10.2 |
-| trim_step (project) | trim.trim_step_max_uv (uV) | at most 5.0 | 3.009 | 2.963 | 2.992 | 3.037 |
-| trim_span (project) | trim.trim_span_uv (uV) | at least 150 | 189.81 | 187.86 | 188.44 | 190.81 |
-| noise | noise.vn_nv (nV/rtHz), estimate from .noise | at most 30 | 22.75 | 28.02 | **30.63, miss** | 24.78 |
-| pm_stage1_diff | stage1_loops.pm_diff_deg (deg) | at least 50 | 102.1 | 102.0 | 101.3 | 101.4 |
-| pm_stage1_cmfb | stage1_loops.pm_cmfb_deg (deg) | at least 50 | 65.9 | 67.9 | 72.4 | 70.8 |
-| pm_stage2_diff | stage2_loops.pm_diff_deg (deg), schematic | at least 50 | 57.5 | 63.9 | 65.3 | 62.8 |
-| pm_stage2_cmfb | stage2_loops.pm_cmfb_deg (deg), schematic | at least 50 | 64.0 | 65.8 | 71.6 | 70.4 |
-| pm_buffer | buffer_loop.pm_deg (deg), schematic | at least 50 | 63.6 | 67.4 | 72.8 | 74.7 |
+| trim_step (project) | trim.trim_step_max_uv (uV) | at most 5.0 | 3.095 | 3.065 | 3.106 | 3.145 |
+| trim_span (project) | trim.trim_span_uv (uV) | at least 150 | 195.82 | 194.10 | 195.23 | 196.96 |
+| noise | noise.vn_nv (nV/rtHz), estimate from .noise | at most 30 | 15.64 | 19.02 | 20.52 | 16.91 |
+| pm_stage1_diff | stage1_loops.pm_diff_deg (deg) | at least 50 | 101.8 | 101.3 | 100.7 | 101.1 |
+| pm_stage1_cmfb | stage1_loops.pm_cmfb_deg (deg) | at least 50 | 64.7 | 65.5 | 69.0 | 69.8 |
+| pm_stage2_diff | stage2_loops.pm_diff_deg (deg), schematic | at least 50 | 70.0 | 73.8 | 75.9 | 74.0 |
+| pm_stage2_cmfb | stage2_loops.pm_cmfb_deg (deg), schematic | at least 50 | **57.4** | 61.3 | 69.8 | 66.5 |
+| pm_buffer | buffer_loop.pm_deg (deg), schematic | at least 50 | 62.7 | 65.7 | 73.7 | 76.2 |
 
-The trim bench's buffer input pair keeps 119 mV of margin at code 0 at ss_cold_rc_low, its least. The channel runs took 861 to 941 s of CPU time for the three runs of a crossing, the block benches far less.
+Every row of the specification holds at the four crossings. The noise at the passives crossing, 30.63 nV/rtHz on the earlier first stage, is now 20.52. The design target of 60 degrees for every loop is missed by stage 2's CMFB loop at ss_cold_rc_low (57.4 degrees, against the specification's 50), where the slow process at the cold end leaves the CMFB's cmc pole lowest and the passives low give its feed-forward capacitors the least effect. Stage 2's cut to 26.4 uA moved its CMFB margin down by 6.6 degrees there, and its CMFB keeps the cell's default sizes.
 
 ## Channel
 
