@@ -27,16 +27,17 @@ The gain (59 to 61 dB) and the offset after trim (at most 20 uV) both hold up to
 
 The datasheet gives the rows up to a detector of 0.5 MOhm, so signoff/habchop.toml holds the gain and offset rows there at tt (gain_detector_500k and offset_detector_500k), on the bench detector_channel with its gate 0.454 V above inn. `make detector_corners` runs the same bench at ss_cold and ff_hot as a record, each at the gate level that gives 0.5 MOhm at its own corner. We found those levels from a DC sweep of the replica alone (0.32 mV across its channel, its source at inn), which puts 0.5 MOhm at 0.4536 V at tt, 0.5362 V at ss_cold and 0.3818 V at ff_hot. Each run prints r_det_kohm from the replica.
 
-The windows now open 4.7 us after each chopper edge and close half a clk period before the next one, where the earlier five-period windows opened 6.25 us after the edge and closed one clk period before it (the earlier run at 493 kOhm and ss_cold read 59.24 dB and 9.85 uV after trim).
+The windows open two clk periods (6.25 us) after each chopper edge and close at the next one, which phasegen holds back by about 90 ns, where the earlier five-period windows opened 6.25 us after the edge and closed one clk period before it (the earlier run at 493 kOhm and ss_cold read 59.24 dB and 9.85 uV after trim).
 
-The record ran on commit ae87a45 (`make detector_corners`, extracted first stage, schematics of the other blocks). The row at tt has not been run on this design yet.
+The row at tt ran on commit 2bd2ba6 (`signoff sim signoff/habchop.toml detector_channel --corner tt`), the record at ss_cold on the same design (commit 79a50a9, `make detector_500k.ss_cold`), and the record at ff_hot on commit ae87a45, whose chopper phase still flipped on the falling clk edge, all with the first stage extracted and schematics of the other blocks.
 
-| corner | vgate above inn (V) | Rdet (kOhm) | readout (mV) | gain (dB) | offset after trim (uV) |
-|---|---|---|---|---|---|
-| ss_cold | 0.536 | 502 | 289.68 | **58.81, miss** | 12.29 |
-| ff_hot | 0.382 | 499 | 322.09 | 59.75 | 11.50 |
+| corner | vgate above inn (V) | Rdet (kOhm) | readout (mV) | gain (dB) | offset after trim (uV) | run |
+|---|---|---|---|---|---|---|
+| tt | 0.454 | 496 | 312.75 | 59.55 | 9.42 | row, commit 2bd2ba6 |
+| ss_cold | 0.536 | 502 | 297.76 | 59.10 | 10.35 | record, commit 79a50a9 |
+| ff_hot | 0.382 | 499 | 322.09 | 59.75 | 11.50 | record, commit ae87a45 |
 
-At ss_cold the gain misses 59 dB and reads lower than the 59.24 dB of the earlier windows at 493 kOhm. The new windows open 1.5 clk periods (4.7 us) after the chopper edge, because the chopper phase flips half a clk period after a window closes, so they see more of the detector charging Cin1 than the earlier windows did. The miss is listed in signoff/pending.
+Every figure meets the specification's gain and offset rows, but at ss_cold the gain reads 0.14 dB below the 59.24 dB of the earlier windows at 493 kOhm, which the six-period windows were meant to keep. A first cut that flipped the chopper phase half a clk period after each window closed opened the windows 4.7 us after the edge and read 58.81 dB there. The shortfall is listed in signoff/pending.
 
 ## What limits it
 
