@@ -29,11 +29,11 @@ The datasheet gives the rows up to a detector of 0.5 MOhm, so signoff/habchop.to
 
 The windows open two clk periods (6.25 us) after each chopper edge and close at the next one, which phasegen holds back by about 90 ns, where the earlier five-period windows opened 6.25 us after the edge and closed one clk period before it (the earlier run at 493 kOhm and ss_cold read 59.24 dB and 9.85 uV after trim).
 
-The row at tt ran on commit 2bd2ba6 (`signoff sim signoff/habchop.toml detector_channel --corner tt`), the record at ss_cold on the same design (commit 79a50a9, `make detector_500k.ss_cold`), and the record at ff_hot on commit ae87a45, whose chopper phase still flipped on the falling clk edge, all with the first stage extracted and schematics of the other blocks.
+The row at tt (`signoff sim signoff/habchop.toml detector_channel --corner tt`) and the record at ss_cold (`make detector_500k.ss_cold`) ran on commit 79a50a9, and the record at ff_hot on commit ae87a45, whose chopper phase still flipped on the falling clk edge, all with the first stage extracted and schematics of the other blocks.
 
 | corner | vgate above inn (V) | Rdet (kOhm) | readout (mV) | gain (dB) | offset after trim (uV) | run |
 |---|---|---|---|---|---|---|
-| tt | 0.454 | 496 | 312.75 | 59.55 | 9.42 | row, commit 2bd2ba6 |
+| tt | 0.454 | 496 | 312.75 | 59.55 | 9.42 | row, commit 79a50a9 |
 | ss_cold | 0.536 | 502 | 297.76 | 59.10 | 10.35 | record, commit 79a50a9 |
 | ff_hot | 0.382 | 499 | 322.09 | 59.75 | 11.50 | record, commit ae87a45 |
 
