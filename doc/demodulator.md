@@ -24,15 +24,15 @@ A transmission gate across each resistor is closed while the logic's track is hi
 
 benches/demod_window.sp drives stage 2 at 20 dB with a chopped stand-in for stage 1 (settling in 0.8 us), releases stage 2 two clk periods into period 2 with track high through period 3, and steps the held output from 0.16 to 0.32 V at the chopper edge of period 8. The phases come from sources through 1 kOhm with the logic's timing. Each period's held value is averaged from count 4 to count 6. `make demod_window` runs it at the three corners. beta is the first error after the step, the RC is the window over ln(1 / beta), and the noise ratio is that of the RC alone on white noise, sqrt((1 + beta) / (1 - beta) / (4 RC fs)), an upper bound, because both stages' band limits come first. The model (held_noise_ratio) includes them. The overlap is the highest level at which a sampling gate and its own bank's hold gate are up at once, so the banks break before they make.
 
-The figures below are from `make demod_window` on commit 7b5866c (schematics).
+The figures below are from `make demod_window` on commit 17a2b43 (schematics), whose chopper phase flips at the clk edge at which the window closes, with phasegen's delay. The stand-in for stage 1 takes its sign from phasegen's chopper phases, so it flips where the real chopper does.
 
 | corner | RC (us) | beta | 0.1 % from beta | measured within 0.1 % | noise ratio, RC alone | tracked windows from settled | overlap |
 |---|---|---|---|---|---|---|---|
-| tt | 8.90 | 0.122 | 6.6 periods | 9.0 periods | 1.34 | 0.04 % | 4 mV |
-| ss_cold | 10.75 | 0.175 | 7.9 periods | 7.0 periods | 1.29 | 0.32 % | 3 mV |
-| ff_hot | 7.30 | 0.077 | 5.4 periods | 9.0 periods | 1.41 | 0.05 % | 2 mV |
+| tt | 8.92 | 0.122 | 6.6 periods | 9.1 periods | 1.34 | 0.08 % | 4 mV |
+| ss_cold | 10.78 | 0.176 | 7.9 periods | 7.1 periods | 1.29 | 0.02 % | 3 mV |
+| ff_hot | 7.32 | 0.077 | 5.4 periods | 9.1 periods | 1.41 | 0.10 % | 2 mV |
 
-The step answer from beta holds 8 periods at every corner. The measured answer at tt and ff_hot is longer, because of a tail that the window does not make. At ff_hot the errors four to eight periods after the step are -0.24, -0.22, -0.12 and +0.13 % of the step, where beta alone leaves less than 0.01 %. The stages' high-pass through the pseudo-resistors is fastest at ff_hot, and the old demodulator showed the same tail of 0.1 to 0.2 % in this deck. At tt one bank's value in period 16 sits 0.18 % above its neighbours and alone sets the measured 9.0 periods. The tracked windows at ss_cold are 0.32 % off the settled value, against 0.10 % with the earlier stage 2. The search starts two periods after track falls, so it does not see them.
+The step answer from beta holds 8 periods at every corner. The measured answer at tt and ff_hot is longer, because of a tail that the window does not make. At ff_hot the errors four to eight periods after the step are -0.26, -0.24, -0.13 and +0.12 % of the step, where beta alone leaves less than 0.01 %. The stages' high-pass through the pseudo-resistors is fastest at ff_hot, and the old demodulator showed the same tail of 0.1 to 0.2 % in this deck. At tt one bank's value in period 16 sits 0.18 % above its neighbours and alone sets the measured 9.1 periods. The tracked windows are at most 0.10 % off the settled value (ff_hot). With the chopper phase on the falling clk edge (commit 7b5866c) they were 0.32 % off at ss_cold, because the windows then opened 4.7 us after the edge. The search starts two periods after track falls, so it does not see them.
 
 ## Channel-level figures
 
