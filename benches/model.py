@@ -499,8 +499,9 @@ def chain_sweep(prefix, data):
 def opaque_sized_cells(subckts, source):
     """The subcircuits with parameters (the OTA and CMFB take their sizes so) as empty stubs.
 
-    Flattening cannot carry parameters, and the counts here need neither cell's
-    inside, because the OTA's gate capacitance is measured in the block deck.
+    The counts here need neither cell's inside, because the OTA's gate
+    capacitance is measured in the block deck. Each stub keeps its cell's
+    parameters, so an instance that sizes it still flattens.
     A stub is allowed only where the cell has no capacitor and no drain or
     source on a port that a stage ties to a summing node or a midpoint.
     """
@@ -518,7 +519,7 @@ def opaque_sized_cells(subckts, source):
             elif is_mos(item):
                 ports.update((item.nodes[0], item.nodes[2]))
         touched[name] = ports & set(cell.ports)
-        stubbed[name] = Subckt(name, cell.ports, {}, [], cell.text)
+        stubbed[name] = Subckt(name, cell.ports, cell.params, [], cell.text)
     for stage in STAGE_NETS:
         if stage not in subckts:
             continue

@@ -470,6 +470,13 @@ def test_sized_cells_flatten_as_stubs():
     assert sump["ground_f"] == 0
 
 
+def test_sized_instance_flattens_through_its_stub():
+    text = (CASES / "model_sized_cells.spice").read_text().replace("cmc ib ota_fc", "cmc ib ota_fc w=40")
+    subckts = bench.parse_netlist(text, "case")
+    sump, sumn = bench.stage_caps(bench.opaque_sized_cells(subckts, "case"), "stage1", 2e-15, 0.15, "case")
+    assert sump["cin_units"] == 1 and sumn["cf_units"] == 1
+
+
 def test_sized_cell_with_a_switch_on_a_summing_node_fails():
     text = (CASES / "model_sized_cells.spice").read_text().replace("foldn inp tail", "inp foldn tail")
     subckts = bench.parse_netlist(text, "case")

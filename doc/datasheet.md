@@ -35,20 +35,20 @@ The plot is the gain-change record at tt (`make gain_switch`, commit 477b049, ex
 
 ## Calibration
 
-The logic divides clk by 16 into the chopper phases, the two sample windows of the demodulator (counts 2 to 6 and 10 to 14), the bank swap and the comparator strobe (count 9). Its reset is asynchronous and lasts while en or bias_ok is low, and bias_ok waits for the bias current, the bandgap and a supply above about 1.5 V. In reset the detector is off, the input is shorted, both stages are held in reset, the code is 1000000, and track keeps each window's resistor bypassed. After the reset is released on clk:
+The logic divides clk by 16 into the chopper phases, the two sample windows of the demodulator (counts 2 to 7 and 10 to 15, each closing at the clk edge at which the chopper phase flips, whose switches phasegen holds back by about 90 ns), the bank swap (count 1) and the comparator strobe (count 9). Its reset is asynchronous and lasts while en or bias_ok is low, and bias_ok waits for the bias current, the bandgap and a supply above about 1.5 V. In reset the detector is off, the input is shorted, both stages are held in reset, the code is 1000000, and track keeps each window's resistor bypassed. After the reset is released on clk:
 
 | chopper period (50 us) | what happens |
 |---|---|
 | 0 to 1 | detector off, input shorted, both stages in reset, gain forced to 60 dB |
 | 2 | stage 1 leaves reset, stage 2 two clk periods later; each bank's first window after the release tracks fully (through period 3) |
 | 4 to 17 | seven bits, MSB first, two periods a bit, with the half-step cell on; a bit is kept while the comparator finds out at or below ref |
-| 18 | done rises, the detector is connected, the half-step cell goes off and the gain follows g60 |
+| 18 | done rises, the detector is connected and the half-step cell goes off |
 
 done rises 0.906 ms after en (16 periods from the release and the synchroniser). The code is held until the next reset, so the integrator re-enables the channel to calibrate again, for example after a large change of temperature.
 
-The first search after a reset always runs at 60 dB. With g60 low at enable the 40 dB search follows at once, and done and det_on rise exactly once, 1.706 ms after en. Once done is high, a g60 that differs from the gain of the last search starts a new search at the end of the chopper period: done falls, the detector is disconnected and the input shorted, stage 2 is reset for two clk periods, the code returns to 1000000, and done rises again 0.8 ms later.
+The first search after a reset always runs at 60 dB. With g60 low at enable the 40 dB search follows at once, and done and det_on rise exactly once, 1.706 ms after en. Once done is high, done falls at the clk edge at which the logic sees a g60 that differs from the gain of the last search, before the gain moves, so done is never high at a gain other than that of its code. The detector is disconnected and the input shorted, the new search starts at the end of the chopper period (stage 2 is reset for two clk periods, the code returns to 1000000), and done rises again 0.8 ms later.
 
-A search whose decisions all went the same way may have run off a range end, so trim_end rises with done and stays high until the next reset. A die whose offset falls within the end code's own step raises it too, and its residual is then inside the offset row. Note that with g60 low at enable a range end in the 60 dB search raises trim_end even if the 40 dB search lands inside its range.
+A search whose decisions all went the same way may have run off a range end, so trim_end rises with done and stays high until the next reset. A die whose offset falls within the end code's own step raises it too, and its residual is then inside the offset row. trim_end describes the code that is kept: with g60 low at enable a range end in the 60 dB search, whose code is thrown away, does not raise it.
 
 The held output settles geometrically after a change at the input: each sample keeps a share beta of the old one (0.10 at tt, 0.16 at ss_cold, model bench), so readings of out are within 0.1 % of a step at the input 8 periods (0.4 ms) after it at ss_cold (demodulator block deck, doc/demodulator.md). The channel bench reads the offset from the fifth period after done and the output from the eleventh period after the source's step. The same memory sets the output bandwidth. With the transfer (1 - beta) / (1 - beta exp(-j 4 pi f T)) of the bank memory, the window's average and the hold over a period, the held output is 3 dB down at about 6.0 kHz at tt, 4.1 kHz at ss_cold and 8.0 kHz at ff_hot (calculated from the model bench's beta in the CI run below). A sensor that must follow faster changes needs a higher chopper frequency.
 
