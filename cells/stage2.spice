@@ -95,7 +95,9 @@ xcdiff outp outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
 * The main sinks carry only 1.5 uA, because the CMFB sinks take 4.5 uA of each side's 6.
 xota vdd vss sump sumn outp outn cmc ib_ota ota_fc tail_w=80 tail_nf=10 pair_w=50 pair_nf=5
 + sinkref_i_w=8 sinkref_w=46 pcasref_w=46 top_w=8 top_nf=1
-xcmfb vdd vss outp outn vcm cmc ib_cm cmfb
+* 150 kOhm of degeneration lowers the CMFB's loop gain, for 70 degrees at ss, 1.62 V,
+* -40 C with the passives low, where the cut stage left 57 with the default 100 kOhm.
+xcmfb vdd vss outp outn vcm cmc ib_cm cmfb rdeg_l=150
 
 * estimated wire loads
 cwfp sump outn 0.5f

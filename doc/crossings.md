@@ -45,10 +45,10 @@ Each figure is from `signoff sim records/crossings.toml BENCH --corner CORNER --
 | pm_stage1_diff | stage1_loops.pm_diff_deg (deg) | at least 50 | 101.8 | 101.3 | 100.7 | 101.1 |
 | pm_stage1_cmfb | stage1_loops.pm_cmfb_deg (deg) | at least 50 | 64.7 | 65.5 | 69.0 | 69.8 |
 | pm_stage2_diff | stage2_loops.pm_diff_deg (deg), schematic | at least 50 | 70.0 | 73.8 | 75.9 | 74.0 |
-| pm_stage2_cmfb | stage2_loops.pm_cmfb_deg (deg), schematic | at least 50 | **57.4** | 61.3 | 69.8 | 66.5 |
+| pm_stage2_cmfb | stage2_loops.pm_cmfb_deg (deg), schematic | at least 50 | 70.9 | 73.9 | 81.1 | 78.3 |
 | pm_buffer | buffer_loop.pm_deg (deg), schematic | at least 50 | 62.7 | 65.7 | 73.7 | 76.2 |
 
-Every row of the specification holds at the four crossings. The noise at the passives crossing, 30.63 nV/rtHz on the earlier first stage, is now 20.52. The design target of 60 degrees for every loop is missed by stage 2's CMFB loop at ss_cold_rc_low (57.4 degrees, against the specification's 50), where the slow process at the cold end leaves the CMFB's cmc pole lowest and the passives low give its feed-forward capacitors the least effect. Stage 2's cut to 26.4 uA moved its CMFB margin down by 6.6 degrees there, and its CMFB keeps the cell's default sizes.
+Every row of the specification holds at the four crossings, and every loop keeps at least 60 degrees. The noise at the passives crossing, 30.63 nV/rtHz on the earlier first stage, is now 20.52. The stage-2 rows are from a rerun on commit 3e8c3bb, after stage 2's CMFB got 150 kOhm of degeneration: at d544a68 its CMFB loop read 57.4 degrees at ss_cold_rc_low (doc/failures.md).
 
 ## Channel
 

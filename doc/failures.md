@@ -281,3 +281,7 @@ With `chop <= ~count_next[3]` the chopper phase first rises at the first clk edg
 ## A bank-swap check in the logic bench that never ran
 
 A bare `always @(bank)` in the logic bench, which recorded the time of each bank swap, is built by Verilator as combinational logic, so it never ran at a swap and its check could never fail. A copy of the logic with the swap moved to count 0 exposed it. The bench now names both edges, `always @(posedge bank or negedge bank)`.
+
+## Stage 2's CMFB lost its margin at the passives crossing
+
+Once stage 2 was cut to 26.4 uA, its CMFB loop read 57.4 degrees at ss, 1.62 V, -40 C with res and cap low (`make crossings_blocks`, commit d544a68), within the specification's 50 but short of the 60 degrees that every loop is designed to keep, and 60.5 degrees at ff_hot at 20 dB. The lower tail current slowed the stage's own output pole while the CMFB kept its full loop gain. Its CMFB now has 150 kOhm of degeneration in place of 100 kOhm, as stage 1's has, which reads 70.9 to 81.1 degrees at the four crossings and 73.3 to 78.9 degrees at the three corners (stage2_loops, schematic), with stage 2's output common mode within 8 mV of vcm (noise bench).
