@@ -48,7 +48,7 @@ Each figure is from `signoff sim records/crossings.toml BENCH --corner CORNER --
 | pm_stage2_cmfb | stage2_loops.pm_cmfb_deg (deg), schematic | at least 50 | 70.9 | 73.9 | 81.1 | 78.3 |
 | pm_buffer | buffer_loop.pm_deg (deg), schematic | at least 50 | 62.7 | 65.7 | 73.7 | 76.2 |
 
-Every row of the specification holds at the four crossings, and every loop keeps at least 60 degrees. The noise at the passives crossing, 30.63 nV/rtHz on the earlier first stage, is now 20.52. The stage-2 rows are from a rerun on commit 3e8c3bb, after stage 2's CMFB got 150 kOhm of degeneration: at d544a68 its CMFB loop read 57.4 degrees at ss_cold_rc_low (doc/failures.md).
+Every row of the specification holds at the four crossings, and every loop keeps at least 60 degrees. The noise at the passives crossing, 30.63 nV/rtHz on the earlier first stage, is now 20.52. The stage-2 rows are from a rerun on the design of commit 1df3c6d, after stage 2's CMFB got 150 kOhm of degeneration: at d544a68 its CMFB loop read 57.4 degrees at ss_cold_rc_low (doc/failures.md).
 
 ## Channel
 
