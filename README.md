@@ -14,28 +14,30 @@ habchop is a self-calibrating chopper readout channel for a CMOS terahertz imagi
 
 ## Results
 
-The full table of rows, with each figure's corner and source, is in the datasheet, [doc/datasheet.md](doc/datasheet.md). Every figure there was printed by the clean-clone CI run of commit 8390265 on 2026-12-22, on this 8-core machine, which ended in SIGNOFF PASS on signoff/habchop.toml (36 of 36 spec items, 5 of 5 planted faults) and on signoff/stage1.toml (DRC, LVS, extraction, both phase margins and the planted layout fault). In short, with the first stage extracted and the other blocks as schematics: readout 323.3 / 323.7 / 321.1 mV, gain 60.09 / 60.09 / 60.07 dB, offset after trim 0.02 / 0.47 / 1.54 uV at tt / ss_cold / ff_hot and at most 3.37 uV over the 10 mismatch seeds, calibration 0.906 ms at 60 dB and 1.706 ms with g60 low (done rising once), noise at most 27.4 nV/rtHz, every phase margin at least 60 degrees, the model within 0.082 dB of its transistor run, the held output's white noise at most 1.52 times the first stage's floor and each decision's noise at most 3.73 uV rms (model), the trim step at most 3.72 uV and the smaller range end at least 173.7 uV over 10 mismatch samples at ss_cold and ff_hot, no logic bench failure, no unknown output after reset, no routing violation, setup and hold slack of 22.1 and 0.141 ns, and drift 0.011 uV/C. The supply current is 156.4 uA of analog supply at tt, and the flow's estimate of the logic at 320 kHz (0.98 uW, about 0.54 uA) brings it to about 157.0 uA. The ripple, a stretch row, reads 0.75 to 0.83 mV.
+The full table of rows, with each figure's corner and source, is in the datasheet, [doc/datasheet.md](doc/datasheet.md). Its figures were printed by the clean-clone CI run of commit 062e133 on 2026-12-23, on this 8-core machine ({verdict}). In short, with the first stage extracted and the other blocks as schematics: readout 322.5 / 322.3 / 319.7 mV, gain 60.08 / 60.06 / 60.05 dB (within 0.04 dB of the earlier design), offset after trim 0.36 / 0.22 / 2.08 uV at tt / ss_cold / ff_hot and at most 2.99 uV over the 10 mismatch seeds, calibration 0.906 ms, the first stage's noise 18.3 / 17.5 / 18.5 nV/rtHz, and what out delivers, referred to the input, 22.8 / 20.8 / 24.6 nV/rtHz (model, from the floor, the held-output ratio of 1.26 / 1.20 / 1.35 and the flicker at 20 kHz). The supply current with done high is 132.9 uA of analog supply at tt, and the flow's estimate of the logic at 320 kHz (0.95 uW, about 0.53 uA) brings it to about 133.4 uA. Every phase margin is at least 63 degrees, the model is within 0.04 dB of its transistor run, the logic bench has no failure and the reset test no unknown output, and the flow has no routing violation with setup and hold slack of 22.39 and 0.158 ns. The ripple, a stretch row, reads 0.77 to 0.90 mV.
 
 ## Records outside CI
 
-The runs too long for CI are make targets, each written down with the run that made it, misses included. All of them ran on 2026-12-22, on the extracted first stage unless a line says otherwise.
+The runs too long for CI are make targets, each written down with the run that made it, misses included, on the extracted first stage unless a line says otherwise. The lines marked 2026-12-23 ran on this design; the others ran on earlier designs and were not rerun, which their lines say.
 
 | record | run | result |
 |---|---|---|
-| crossings and slow ramp | `make crossings`, `make slow_ramp`, commit 57b270b, three block benches rerun on later decks (doc/crossings.md) | every binding row holds at the four crossings and on the slow ramp, except the noise estimate at ff, 1.98 V, 85 C with res and cap high (30.63 nV/rtHz, listed); the slow ramp reads 0.86 uV (tt) and 2.29 uV (ss_cold) after done, the first bit decided near 1.55 V. These ran before stage 2 gained its 1 pF across the outputs (commit 04d1855) |
-| burst recovery at ss_cold and ff_hot | `make burst_corners`, commit 6a65a59 (doc/demodulator.md) | 0.034 dB at ss_cold, 0.104 dB at ff_hot, a miss against 0.1 dB that is listed; before stage 2's 1 pF |
-| held-output noise on transistors | `make noise_fold`, commit 6a65a59 (doc/demodulator.md) | 1.49 times a seeded 100 nV/rtHz input source at tt (standard error 0.13), against the model's 1.42; 2.93 with the same deck on the earlier design |
-| demodulator block deck | `make demod_window`, commit 582c1a3 (doc/demodulator.md) | window RC 7.05 / 8.54 / 5.80 us, within 0.1 % of a step in 6.9 / 6.9 / 8.9 periods at tt / ss_cold / ff_hot |
-| drift on five mismatch samples | `make drift_samples`, commit 5fad768 | 0.011 to 0.019 uV/C, codes 65 to 68 |
-| model spectra and calibration over 1,000 draws | `make model-spectra`, `make model-mc`, commit 7dc0fc9 (doc/model.md) | held output 1.42 times the white floor; after trim 100 % of draws within 20 uV with the decision noise counted, worst 9.4 uV |
-| block currents and the phases' non-overlap | `make block_currents` (commit 0d86980), `make phasegen_overlap` (commit 27c5a19, schematic) | see Blocks |
-| gain change and detector resistance at tt | `make gain_switch`, `make detector_sweep`, commit 477b049, on the earlier six-bit design (doc/detector.md) | not rerun on this design; their decks now follow the seven-bit sequence |
+| crossings, block benches | `make crossings_blocks`, commit d544a68 on 2026-12-23, stage2_loops rerun on the design of commit 1df3c6d (doc/crossings.md) | every binding row holds at the four crossings and every loop keeps at least 60 degrees; noise 15.6 to 20.5 nV/rtHz, 20.52 at the passives crossing ff, 1.98 V, 85 C with res and cap high |
+| crossings, channel, and slow ramp | `make crossings_channel`, `make slow_ramp`, commit 57b270b (doc/crossings.md) | not rerun on this design; on the earlier design every binding row held |
+| burst recovery at ss_cold and ff_hot | `make burst_corners` (doc/demodulator.md) | {burst} |
+| detector of 0.5 MOhm at ss_cold and ff_hot | `make detector_corners` (doc/detector.md) | 59.10 dB and 10.35 uV at ss_cold (commit 79a50a9, 2026-12-23), short of the 59.24 dB of the earlier windows and listed; {detff} |
+| held-output noise on transistors | `make noise_fold` at tt and ff_hot (doc/demodulator.md) | {noisefold} |
+| demodulator block deck | `make demod_window`, commit 17a2b43 on 2026-12-23 (doc/demodulator.md) | window RC 8.92 / 10.78 / 7.32 us, beta 0.122 / 0.176 / 0.077, 0.1 % of a step in 6.6 / 7.9 / 5.4 periods from beta at tt / ss_cold / ff_hot |
+| model calibration over 1,000 draws and spectra | `make model-mc`, `make model-spectra`, commit 2bd2ba6 on 2026-12-23 (doc/model.md) | after trim 100 % of draws within 20 uV with the decision noise counted, sigma 2.4 uV, worst 8.6 uV |
+| block currents and the phases' non-overlap | `make block_currents` (commit d544a68), `make phasegen_overlap` (commit 2bd2ba6, schematic), 2026-12-23 | see Blocks |
+| drift on five mismatch samples | `make drift_samples`, commit 5fad768 | 0.011 to 0.019 uV/C on the earlier design; not rerun |
+| gain change and detector resistance at tt | `make gain_switch`, `make detector_sweep`, commit 477b049, on the earlier six-bit design (doc/detector.md) | not rerun on this design |
 
 ## CI run time
 
-The clean-clone CI run of commit 8390265 took 1443 s of wall time and 8104 s (135 minutes) of CPU on this 8-core machine, within the budget of 30 minutes (1800 s); its spec rows took 1207 s and the planted faults 190 s. It printed the same figures as the run before it, value for value. The run before it, of commit 8fab452 on the same machine, took 2734 s and 10088 s of CPU, because the planted DAC fault was then aimed at the mismatch row of the DC bench, and signoff reran its 20 samples one after the other (about 22 minutes of the faults' 1340 s). The fault is now aimed at the whole-path trim bench's row, three runs. The channel runs are longer than before for three reasons: the default solver in place of KLU (215 against 152 s of CPU for one channel run at tt in a run of three at once on commit c02aa91, doc/failures.md), 0.4 ms more transient to let the averaging windows settle before each reading, and the new benches at tt (40 dB, burst). On a 2-core machine the run would take about 70 minutes.
+{citime}
 
-What is still open is listed in `signoff/pending`: the noise at the passives crossing with res and cap high, and the burst recovery at ff_hot, a record outside CI.
+What is still open is listed in `signoff/pending`: the detector record at 0.5 MOhm and ss_cold, which meets the gain row but reads 0.14 dB below the earlier windows' figure.
 
 ## Using it
 

@@ -1,6 +1,6 @@
 # habchop datasheet
 
-habchop reads out an antenna-coupled NMOS plasma-wave detector on SKY130. The detector's DC response, a few hundred microvolts, is chopped at 20 kHz, amplified by two capacitive-feedback stages (40 dB, then 20 or 0 dB), demodulated by a two-bank sample-and-hold and driven onto 10 pF by a Miller buffer, so out sits at ref plus 1000 (or 100) times the input. At every enable the channel disconnects the detector, shorts its own input and runs a 7-bit successive-approximation search on a trim current in the buffer's input pair, until out sits on ref. On a noiseless die this leaves the offset within half a trim step (1.5 uV at the input at 60 dB) plus the comparator's offset over the gain. Each decision also sees the held output's noise, 3.3 uV rms at the input at tt in the model, so over 1,000 model draws the offset after trim has a sigma of 3.1 uV and a worst of 9.4 uV (see Offset over mismatch and noise).
+habchop reads out an antenna-coupled NMOS plasma-wave detector on SKY130. The detector's DC response, a few hundred microvolts, is chopped at 20 kHz, amplified by two capacitive-feedback stages (40 dB, then 20 or 0 dB), demodulated by a two-bank sample-and-hold and driven onto 10 pF by a Miller buffer, so out sits at ref plus 1000 (or 100) times the input. At every enable the channel disconnects the detector, shorts its own input and runs a 7-bit successive-approximation search on a trim current in the buffer's input pair, until out sits on ref. On a noiseless die this leaves the offset within half a trim step (1.5 uV at the input at 60 dB) plus the comparator's offset over the gain. Each decision also sees the held output's noise, 2.0 uV rms at the input at tt in the model, so over 1,000 model draws the offset after trim has a sigma of 2.4 uV and a worst of 8.6 uV (see Offset over mismatch and noise). What out delivers is at most 24.6 nV/rtHz at 20 kHz referred to the input at every corner (model, see Noise), against the specification's 30.
 
 ![output during calibration and after a gain change](channel_transient.png)
 
@@ -50,7 +50,7 @@ The first search after a reset always runs at 60 dB. With g60 low at enable the 
 
 A search whose decisions all went the same way may have run off a range end, so trim_end rises with done and stays high until the next reset. A die whose offset falls within the end code's own step raises it too, and its residual is then inside the offset row. trim_end describes the code that is kept: with g60 low at enable a range end in the 60 dB search, whose code is thrown away, does not raise it.
 
-The held output settles geometrically after a change at the input: each sample keeps a share beta of the old one (0.10 at tt, 0.16 at ss_cold, model bench), so readings of out are within 0.1 % of a step at the input 8 periods (0.4 ms) after it at ss_cold (demodulator block deck, doc/demodulator.md). The channel bench reads the offset from the fifth period after done and the output from the eleventh period after the source's step. The same memory sets the output bandwidth. With the transfer (1 - beta) / (1 - beta exp(-j 4 pi f T)) of the bank memory, the window's average and the hold over a period, the held output is 3 dB down at about 6.0 kHz at tt, 4.1 kHz at ss_cold and 8.0 kHz at ff_hot (calculated from the model bench's beta in the CI run below). A sensor that must follow faster changes needs a higher chopper frequency.
+The held output settles geometrically after a change at the input: each sample keeps a share beta of the old one (0.10 at tt, 0.15 at ss_cold, model bench in the CI run below), so readings of out are within 0.1 % of a step at the input 8 periods (0.4 ms) after it at every corner by beta alone (demodulator block deck, doc/demodulator.md, which also gives the stages' own high-pass tail of up to 0.26 % at ff_hot). The channel bench reads the offset from the fifth period after done and the output from the eleventh period after the source's step. The same memory sets the output bandwidth. With the transfer (1 - beta) / (1 - beta exp(-j 4 pi f T)) of the bank memory, the window's average and the hold over a period, the held output is 3 dB down at about 5.6 kHz at tt, 4.0 kHz at ss_cold and 7.7 kHz at ff_hot (calculated from the model bench's beta in the CI run below and the 18.75 us window). A sensor that must follow faster changes needs a higher chopper frequency.
 
 ## Results
 
@@ -109,32 +109,42 @@ The gain-change record (`make gain_switch`) and the detector-resistance sweep (`
 
 ## Offset over mismatch and noise
 
-The transient rows hold the offset after trim over the 10 fixed mismatch seeds (see Results), but ngspice devices are silent in transient, so those runs cannot show the noise that each comparator decision sees. The model (doc/model.md, `make model-mc`, parameters from the model bench at tt on commit 7dc0fc9, extracted first stage) repeats the calibration over 1,000 mismatch draws, with the DAC units, the buffer, the preamplifier and the latch drawn from the kit's matching data:
+The transient rows hold the offset after trim over the 10 fixed mismatch seeds (see Results), but ngspice devices are silent in transient, so those runs cannot show the noise that each comparator decision sees. The model (doc/model.md, `make model-mc`, parameters from the model bench at tt on commit 2bd2ba6, extracted first stage, one commit before stage 2's CMFB got its 150 kOhm of degeneration; not rerun after it) repeats the calibration over 1,000 mismatch draws, with the DAC units, the buffer, the preamplifier and the latch drawn from the kit's matching data:
 
 ![offset after trim over 1,000 model draws](model_offset_after_trim.png)
 
 | figure (input-referred, model at tt) | with decision noise | without |
 |---|---|---|
-| offset before trim, sigma and worst | 9.5 and 29.8 uV | 9.5 and 29.8 uV |
-| offset after trim, sigma | 3.1 uV | 1.5 uV |
-| offset after trim, worst | 9.4 uV | 5.2 uV |
+| offset before trim, sigma and worst | 8.7 and 27.2 uV | 8.7 and 27.2 uV |
+| offset after trim, sigma | 2.4 uV | 1.5 uV |
+| offset after trim, worst | 8.6 uV | 5.5 uV |
 | draws within 20 uV | 100 % | 100 % |
 
-Each bit is decided from one strobe, and each decision sees 3.3 uV rms of the held output's noise at tt (model). Every draw ends within 20 uV.
+Each bit is decided from one strobe, and each decision sees 2.0 uV rms of the held output's noise at tt (model). Every draw ends within 20 uV.
 
 The drift row runs on the nominal die, whose residual offset is near zero by symmetry, so it says little about a real die. `make drift_samples` runs the drift bench on five mismatch samples at tt (commit 5fad768, extracted first stage): the codes found are 65 to 68, the offsets at -40, 27 and 85 C lie between -2.45 and +3.00 uV, and the drift is 0.011 to 0.019 uV/C, against 0.3 uV/C.
 
 ## Noise
 
-Devices are silent in an ngspice transient, so the noise figures are estimates. The noise row is from .noise of the extracted first stage in one static chopper phase, with stage 2 as its load, referred to the input (figures in Results). `make noise_spectrum` writes the spectrum at tt, which doc/plots.py draws (run of commit ecf2ab0, on the same first stage but before stage 2 gained its 1 pF across the outputs; not rerun):
+Devices are silent in an ngspice transient, so the noise figures are estimates. The noise row is from .noise of the extracted first stage in one static chopper phase, with stage 2 as its load, referred to the input: 18.3, 17.5 and 18.5 nV/rtHz at tt, ss_cold and ff_hot (figures in Results). The first stage gets most of the slice's current (a 40 uA tail), and its folding and CMFB sinks run at about 0.35 V of Vdsat, which cuts their gm and so their share of the noise. doc/noise_budget.md splits the floor device by device. `make noise_spectrum` draws the spectrum of the first stage at tt (the plot below is of commit ecf2ab0, on the earlier first stage, and was not redrawn):
 
 ![input-referred noise of the first stage](noise_spectrum.png)
 
-The flicker corner of the stage, where the spectrum crosses the specification's 30 nV/rtHz, lies near 10 kHz, and the chopper moves the signal to 20 kHz, above it. The model puts the white floor at 23.8 nV/rtHz and the OTA's own 1/f corner at 3.2 kHz.
+What out delivers is more than that floor, because the demodulator samples stage 2's output, which holds the stages' whole noise bandwidth. Each hold capacitor averages its half period through two window resistors of 4.0 MOhm over a window of 18.75 us, so the held output's white density is r times the first stage's white floor Fw, and the first stage's flicker at 20 kHz, Ff, passes through the window's fundamental with a weight w. The model prints every term from its block runs at the corner (CI run of the Results):
 
-The held output carries more than the floor, because the demodulator samples stage 2's output, which holds the stages' whole noise bandwidth. Each hold capacitor averages its half period through 6.6 MOhm (two window resistors) over a window of 15.6 us, so the held output's white density is 1.42 times the floor at tt (34 nV/rtHz at the input, model), against 3.6 for the earlier point-sampling demodulator. A transient record with a seeded 100 nV/rtHz source in series with the detector (`make noise_fold`, commit 6a65a59, 183 held values) read 1.49 times the source's density, with a standard error of 0.13, against 2.93 on the earlier design with the same deck. The model row held_noise_ratio holds the ratio at every corner (figures in Results).
+| term (referred to the input) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| white floor Fw, chopper's switches included (nV/rtHz) | 16.37 | 15.47 | 16.66 |
+| flicker at 20 kHz Ff (nV/rtHz) | 8.12 | 8.09 | 8.09 |
+| held-output ratio r at 60 dB | 1.26 | 1.20 | 1.35 |
+| flicker weight w of the window with its RC | 1.39 | 1.35 | 1.45 |
+| delivered density sqrt((Fw r)^2 + w Ff^2) (nV/rtHz) | 22.76 | 20.77 | 24.57 |
 
-At the passives crossing with ff, 1.98 V, 85 C and res and cap high the noise estimate reads 30.63 nV/rtHz (doc/crossings.md, extracted first stage), just over the limit, and no row of the specification holds that crossing.
+The delivered density is held at most 30 nV/rtHz at every corner by the project row delivered_noise, and the design aims at 26. At 40 dB stage 2 no longer limits the bandwidth, and the ratio is 1.29, 1.23 and 1.38. The model's floor agrees with the noise bench within 0.5 % at the three corners. On the earlier design the delivered density was 33.8 nV/rtHz at tt and 36.7 at ff_hot.
+
+A transient record with a seeded 100 nV/rtHz source in series with the detector checks the ratio on transistors ({noise_fold}). ngspice devices are silent there, so the source stands for the stage's own noise.
+
+At the passives crossing with ff, 1.98 V, 85 C and res and cap high the noise estimate reads 20.52 nV/rtHz (doc/crossings.md, extracted first stage), against 30.63 on the earlier first stage.
 
 ## The ref pin
 
