@@ -24,9 +24,9 @@ The runs too long for CI are make targets, each written down with the run that m
 |---|---|---|
 | crossings, block benches | `make crossings_blocks`, commit d544a68 on 2026-12-23, stage2_loops rerun on the design of commit 1df3c6d (doc/crossings.md) | every binding row holds at the four crossings and every loop keeps at least 60 degrees; noise 15.6 to 20.5 nV/rtHz, 20.52 at the passives crossing ff, 1.98 V, 85 C with res and cap high |
 | crossings, channel, and slow ramp | `make crossings_channel`, `make slow_ramp`, commit 57b270b (doc/crossings.md) | not rerun on this design; on the earlier design every binding row held |
-| burst recovery at ss_cold and ff_hot | `make burst_corners` (doc/demodulator.md) | {burst} |
-| detector of 0.5 MOhm at ss_cold and ff_hot | `make detector_corners` (doc/detector.md) | 59.10 dB and 10.35 uV at ss_cold (commit 79a50a9, 2026-12-23), short of the 59.24 dB of the earlier windows and listed; {detff} |
-| held-output noise on transistors | `make noise_fold` at tt and ff_hot (doc/demodulator.md) | {noisefold} |
+| burst recovery at ss_cold and ff_hot | `make burst_corners` (doc/demodulator.md) | a rerun on commit 062e133 on 2026-12-23 did not finish: both runs reached signoff's 30-minute limit while the CI run and other records shared the machine. The last figures, 0.055 dB at ss_cold and 0.060 dB at ff_hot against 0.1 dB, are of commit ae87a45, before stage 2's CMFB got 150 kOhm of degeneration |
+| detector of 0.5 MOhm at ss_cold and ff_hot | `make detector_corners` (doc/detector.md) | 59.10 dB and 10.35 uV at ss_cold (commit 79a50a9, 2026-12-23), short of the 59.24 dB of the earlier windows and listed; 59.75 dB and 11.50 uV at ff_hot on commit ae87a45, whose chopper phase still flipped on the falling clk edge; its rerun on commit 062e133 reached the 30-minute limit under the same load |
+| held-output noise on transistors | `make noise_fold` at tt and ff_hot (doc/demodulator.md) | a rerun at tt and ff_hot on commit 2bd2ba6 was stopped before its end, to leave the machine to the CI run, so it gave no figure. The last figure, 1.49 times a seeded 100 nV/rtHz source at tt against the model's 1.42, is of the five-clk windows (commit 6a65a59); the model now gives 1.26 at tt and 1.35 at ff_hot |
 | demodulator block deck | `make demod_window`, commit 17a2b43 on 2026-12-23 (doc/demodulator.md) | window RC 8.92 / 10.78 / 7.32 us, beta 0.122 / 0.176 / 0.077, 0.1 % of a step in 6.6 / 7.9 / 5.4 periods from beta at tt / ss_cold / ff_hot |
 | model calibration over 1,000 draws and spectra | `make model-mc`, `make model-spectra`, commit 2bd2ba6 on 2026-12-23 (doc/model.md) | after trim 100 % of draws within 20 uV with the decision noise counted, sigma 2.4 uV, worst 8.6 uV |
 | block currents and the phases' non-overlap | `make block_currents` (commit d544a68), `make phasegen_overlap` (commit 2bd2ba6, schematic), 2026-12-23 | see Blocks |

@@ -142,7 +142,7 @@ What out delivers is more than that floor, because the demodulator samples stage
 
 The delivered density is held at most 30 nV/rtHz at every corner by the project row delivered_noise, and the design aims at 26. At 40 dB stage 2 no longer limits the bandwidth, and the ratio is 1.29, 1.23 and 1.38. The model's floor agrees with the noise bench within 0.5 % at the three corners. On the earlier design the delivered density was 33.8 nV/rtHz at tt and 36.7 at ff_hot.
 
-A transient record with a seeded 100 nV/rtHz source in series with the detector checks the ratio on transistors ({noise_fold}). ngspice devices are silent there, so the source stands for the stage's own noise.
+A transient record with a seeded 100 nV/rtHz source in series with the detector checks the ratio on transistors (`make noise_fold`, doc/demodulator.md). ngspice devices are silent there, so the source stands for the stage's own noise. On the five-clk windows (commit 6a65a59) it read 1.49 times the source at tt, with a standard error of 0.13, against the model's 1.42 then. Its rerun at tt and ff_hot on this design (commit 2bd2ba6) was stopped before its end to leave the machine to the CI run, so it has no figure yet.
 
 At the passives crossing with ff, 1.98 V, 85 C and res and cap high the noise estimate reads 20.52 nV/rtHz (doc/crossings.md, extracted first stage), against 30.63 on the earlier first stage.
 
