@@ -54,46 +54,51 @@ The held output settles geometrically after a change at the input: each sample k
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit 8390265 on 2026-12-22 (`bash .ci/run` with an empty HOME, `signoff run` on both configurations, SIGNOFF PASS on both). Source: E is the whole channel on transistors with the first stage's extracted netlist and the other blocks' schematics, the logic in d_cosim; X is the extracted first stage alone or with stage 2 as its load; P is the signal path or output stage on transistors with the first stage extracted, without the logic; S is a schematic block; M is the model with parameters from block runs at the corner (first stage extracted); L is the RTL; F is the routed netlist of the stock OpenROAD flow.
+Every figure below was printed by the clean-clone CI run of commit 062e133 on 2026-12-23 (`bash .ci/run` with an empty HOME, `signoff run` on both configurations, its spec rows; its planted faults and the first stage's configuration had not finished when this table was written, so its verdict is not given here). Source: E is the whole channel on transistors with the first stage's extracted netlist and the other blocks' schematics, the logic in d_cosim; X is the extracted first stage alone or with stage 2 as its load; P is the signal path or output stage on transistors with the first stage extracted, without the logic; S is a schematic block; M is the model with parameters from block runs at the corner (first stage extracted); L is the RTL; F is the routed netlist of the stock OpenROAD flow.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| readout (mV) | 285.2 to 359.0 | 323.34 | 323.75 | 321.06 | E |
-| gain at 60 dB (dB) | 59 to 61 | 60.09 | 60.09 | 60.07 | E |
-| offset after trim (uV) | at most 20 | 0.02 | 0.47 | 1.54 | E |
-| offset before trim (uV) | | -1.61 | -1.09 | -3.26 | E |
-| offset after trim, 10 mismatch seeds at tt (uV) | at most 20 | 0.26 to 3.37 | | | E |
+| readout (mV) | 285.2 to 359.0 | 322.47 | 322.30 | 319.68 | E |
+| gain at 60 dB (dB) | 59 to 61 | 60.08 | 60.06 | 60.05 | E |
+| offset after trim (uV) | at most 20 | 0.36 | 0.22 | 2.08 | E |
+| offset before trim (uV) | | -2.11 | -1.52 | -3.97 | E |
+| offset after trim, 10 mismatch seeds at tt (uV) | at most 20 | 0.08 to 2.99 | | | E |
 | calibration time (ms) | at most 2 | 0.906 | 0.906 | 0.906 | E |
-| supply current, analog (uA) | at most 300 at tt | 156.4 | 111.8 | 218.5 | E |
-| noise at 20 kHz (nV/rtHz), .noise estimate | at most 30 | 27.05 | 25.57 | 27.37 | X |
-| stage 1 phase margin, differential / CMFB (deg) | at least 50 | 103.6 / 69.4 | 103.3 / 71.4 | 103.9 / 67.1 | X |
-| stage 2 phase margin, differential / CMFB (deg) | at least 50 | 63.7 / 68.1 | 60.3 / 71.0 | 64.4 / 64.8 | S |
-| buffer phase margin, 10 pF (deg) | at least 50 | 70.8 | 70.0 | 67.8 | S |
+| supply current, analog, done high (uA) | at most 300 at tt; project row at most 140 at tt | 132.9 | 94.8 | 186.0 | E |
+| noise at 20 kHz (nV/rtHz), .noise estimate of the first stage | at most 30 | 18.27 | 17.53 | 18.49 | X |
+| delivered noise density at out, referred to the input (nV/rtHz), project row | at most 30 | 22.76 | 20.77 | 24.57 | M |
+| stage 1 phase margin, differential / CMFB (deg) | at least 50 | 101.1 / 67.0 | 100.9 / 70.0 | 101.4 / 63.4 | X |
+| stage 2 phase margin, differential / CMFB (deg) | at least 50 | 74.3 / 76.4 | 72.8 / 78.9 | 73.9 / 73.3 | S |
+| buffer phase margin, 10 pF (deg) | at least 50 | 70.4 | 71.2 | 66.4 | S |
 | bias and bandgap settling after the ramp (us) | at most 100 | 0 / 7.0 | 0 / 11.1 | 0 / 4.0 | S |
-| supply at which bias_ok rises (V), project row | 1.45 to 1.62 | 1.478 to 1.514 over the three corners and both ramps | | | S |
-| model gain against the transistors (dB) | at most 0.3 | 0.014 | 0.019 | 0.082 | M |
-| model's own gain (dB), project row | 59 to 61 | 60.09 | 60.09 | 60.06 | M |
-| held-output noise over the first stage's floor, project row | at most 1.6 | 1.42 | 1.36 | 1.52 | M |
-| noise that one decision sees (uV rms at the input), project row | at most 4 | 3.33 | 2.86 | 3.73 | M |
-| window RC of the demodulator (us), and beta | | 6.67, 0.096 | 8.01, 0.142 | 5.37, 0.055 | M |
-| largest trim step / smaller range end (uV), project rows | at most 5.0 / at least 150 | 3.02 / 190.8 | 3.07 / 194.2 | 2.96 / 186.7 | P |
-| largest trim step over 10 mismatch samples (uV), project row | at most 5.0 | | 3.05 to 3.72 | 2.95 to 3.37 | P |
-| smaller range end over 10 mismatch samples (uV), project row | at least 150 | | 174.9 to 201.6 | 173.7 to 191.1 | P |
-| buffer's least margin over the code range, 10 samples (mV), project row | at least 100 | | 121.5 to 141.8 | 364.0 to 383.7 | P |
-| calibration with g60 low at enable (ms), project row | at most 2 | 1.706 | | | E |
-| time done spends low after its first rise with g60 low (us), project row | at most 1 | 0.0003 | | | E |
-| gain at 40 dB (dB), project row | 39 to 41 | 40.21 | | | E |
-| readout shift 8 periods after a 5 mV, 200 us burst (dB), project row | at most 0.1 | 0.003 | | | E |
+| supply at which bias_ok rises (V), project row | 1.45 to 1.62 | 1.478 to 1.514 over the three corners | | | S |
+| model gain against the transistors (dB) | at most 0.3 | 0.014 | 0.038 | 0.016 | M |
+| model's own gain (dB), project row | 59 to 61 | 60.09 | 60.11 | 60.05 | M |
+| held-output noise over the first stage's floor at 60 dB, project row | at most 1.6 | 1.26 | 1.20 | 1.35 | M |
+| held-output noise over the floor at 40 dB | | 1.29 | 1.23 | 1.38 | M |
+| noise that one decision sees (uV rms at the input), project row | at most 4 | 2.04 | 1.76 | 2.30 | M |
+| window RC of the demodulator (us), and beta | | 8.13, 0.100 | 9.75, 0.146 | 6.56, 0.057 | M |
+| largest trim step / smaller range end (uV), project rows | at most 5.0 / at least 150 | 3.11 / 195.9 | 3.16 / 200.0 | 3.04 / 191.5 | P |
+| largest trim step over 10 mismatch samples (uV), project row | at most 5.0 | | 3.12 to 4.43 | 3.02 to 3.86 | P |
+| smaller range end over 10 mismatch samples (uV), project row | at least 150 | | 181.5 to 207.6 | 179.8 to 196.1 | P |
+| buffer's least margin over the code range, 10 samples (mV), project row | at least 100 | | 118.8 to 147.4 | 361.8 to 392.7 | P |
+| calibration with g60 low at enable (ms), project row | at most 2 | 1.706 (commit 8072e8f) | | | E |
+| time done spends low after its first rise with g60 low (us), project row | at most 1 | 0 (commit 8072e8f) | | | E |
+| gain at 40 dB (dB), project row | 39 to 41 | 40.21 (commit 8072e8f) | | | E |
+| readout shift 8 periods after a 5 mV, 200 us burst (dB), project row | at most 0.1 | 0.013 (commit ae87a45) | | | E |
+| gain / offset after trim with a 0.5 MOhm detector (dB / uV), project rows | 59 to 61 / at most 20 | 59.55 / 9.42 (commit 79a50a9) | | | E |
 | logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | L |
-| routing violations, setup / hold slack (ns), slow and fast corners, 5 % derate | 0, at least 0 | 0, 22.08 / 0.141 | | | F |
-| drift (uV/C, stretch) | at most 0.3 | 0.011 | | | E, see below |
-| ripple (mV, stretch) | below 1 | 0.80 | 0.75 | 0.83 | E |
-| readout with inn at 0.3 V (mV), project row | 285.2 to 359.0 | | 323.72 | | E |
-| gain at 1.62 V (dB), project row | 59 to 61 | | | 60.05 | E |
+| routing violations, setup / hold slack (ns), slow and fast corners, 5 % derate | 0, at least 0 | 0, 22.39 / 0.158 | | | F |
+| drift (uV/C, stretch) | at most 0.3 | not read, see below | | | E, see below |
+| ripple (mV, stretch) | below 1 | 0.88 | 0.77 | 0.90 | E |
+| readout with inn at 0.3 V (mV), project row | 285.2 to 359.0 | | not measured, see below | | E |
+| gain at 1.62 V (dB), project row | 59 to 61 | | | not measured, see below | E |
 
 The trim rows' figures come from the trim bench (the whole path at 60 dB with every code forced by .op) and from the DC bench of the output stage, both with the first stage extracted and no logic, so they are labelled P. The drift row's offsets are read with the code found at 27 C through the logic and then applied by bench sources in place of the logic's outputs, at -40, 27 and 85 C, so only its search run has the logic in d_cosim. It runs on the nominal die, whose residual offset is near zero by symmetry, and five mismatch samples read 0.011 to 0.019 uV/C (see Offset over mismatch and noise).
 
-The logic draws 0.98 uW at 320 kHz (OpenSTA on the routed netlist with its own activity, typical corner, the flow bench of the same CI run), about 0.54 uA at 1.8 V, so the channel's estimated total at tt is 157.0 uA. The channel bench's analog figure leaves the logic out, because the d_cosim bridges draw nothing from the supply. The channel bench at 40 dB found code 64 and read an offset of 0.04 uV at tt.
+The logic draws 0.95 uW at 320 kHz (OpenSTA on the routed netlist with its own activity, typical corner, the flow bench of the same CI run), about 0.53 uA at 1.8 V, so the channel's estimated total at tt with done high is 133.4 uA. The channel bench's analog figure leaves the logic out, because the d_cosim bridges draw nothing from the supply.
+
+Two channel runs of that CI run, with inn at 0.3 V at ss_cold and at 1.62 V at ff_hot, reached signoff's time limit while records ran beside it on the same machine, so they have no figure here; on the earlier design they read 323.72 mV and 60.05 dB. The rows marked at tt beyond the specification (40 dB, burst, detector) were still running when this table was written, and their cells give the last run of each on this session's commits instead: the 40 dB rows from a channel run at tt on commit 8072e8f (the logic as now, the earlier first stage and slice), the burst from commit ae87a45 (the cut slice with the earlier first stage) and the detector rows from commit 79a50a9 (this design). The drift bench of the same CI run had not printed its figure either. The plot below is of the earlier design (commit 8390265) and was not redrawn.
 
 ![gain at the 60 dB setting over the corners](gain_corners.png)
 
