@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Loop gains of the second stage at both gains, with and without its outputs held apart."""
 
-import ast
-import operator
-import re
 import sys
 from pathlib import Path
 
@@ -117,75 +114,6 @@ echo "figure {name}_split_v $&split"
 {sweeps}"""
 
 
-# instance parameters: the OTA and CMFB cells take their sizes from them
-
-BRACED = re.compile(r"\{([^}]*)\}")
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
-             ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
-
-
-def evaluate(expression, values, source):
-    """Value of an arithmetic expression over the cell's parameters."""
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return node.value
-        if isinstance(node, ast.Name) and node.id in values:
-            return values[node.id]
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.operand))
-        raise BenchError(f"{source}: cannot evaluate {{{expression}}}")
-    try:
-        tree = ast.parse(expression, mode="eval")
-    except SyntaxError:
-        raise BenchError(f"{source}: cannot evaluate {{{expression}}}") from None
-    return walk(tree)
-
-
-def parameter_values(words, source):
-    values = {}
-    for word in words:
-        name, _, value = word.partition("=")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise BenchError(f"{source}: parameter {word} is not a number") from None
-    return values
-
-
-def specialised(subckts, name, source="netlist"):
-    """Subcircuits in which every instance in the named cell of a cell with parameters
-    names a copy of that cell with its parameters written out as numbers."""
-    cell = subckts[name]
-    out = dict(subckts)
-    body = []
-    for number, words in cell.body:
-        item = loops.element(words, source, number) if not words[0].startswith(".") else None
-        if item is None or item.kind != "x" or item.model not in subckts or not subckts[item.model].params:
-            body.append((number, words))
-            continue
-        child = subckts[item.model]
-        values = parameter_values(child.params, source)
-        given = parameter_values(item.rest[1:], source)
-        unknown = sorted(set(given) - set(values))
-        if unknown:
-            raise BenchError(f"{source}:{number}: {item.name} sets {' '.join(unknown)}, "
-                             f"which {child.name} does not take")
-        values.update(given)
-        copy = f"{child.name}_{item.name}"
-        if copy in out:
-            raise BenchError(f"{source}: {copy} is defined twice")
-        text = lambda word: BRACED.sub(lambda found: f"{evaluate(found.group(1), values, source):.6g}", word)
-        out[copy] = Subckt(copy, child.ports, [],
-                           [(line, [text(word) for word in inner]) for line, inner in child.body], [])
-        body.append((number, [item.name] + item.nodes + [copy]))
-    out[name] = Subckt(cell.name, cell.ports, cell.params, body, cell.text)
-    return out
-
-
 def touches_feedback(item, outputs):
     """True for an element that joins an output to anything but the supplies and the other output."""
     nodes = set(item.nodes)
@@ -244,7 +172,7 @@ def probed_cell(subckts, source="netlist"):
     """The stage2 subcircuit, taps brought out, flat, with its probed nets brought out as ports."""
     if CELL not in subckts:
         raise BenchError(f"{source}: no subcircuit {CELL}")
-    return loops.probed_cell(tapped_cell(specialised(subckts, CELL, source), source), CELL, PORT_NETS, source)
+    return loops.probed_cell(tapped_cell(subckts, source), CELL, PORT_NETS, source)
 
 
 def case_runs():
