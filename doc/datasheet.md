@@ -82,11 +82,11 @@ Every figure below was printed by the clean-clone CI run of commit 062e133 on 20
 | largest trim step over 10 mismatch samples (uV), project row | at most 5.0 | | 3.12 to 4.43 | 3.02 to 3.86 | P |
 | smaller range end over 10 mismatch samples (uV), project row | at least 150 | | 181.5 to 207.6 | 179.8 to 196.1 | P |
 | buffer's least margin over the code range, 10 samples (mV), project row | at least 100 | | 118.8 to 147.4 | 361.8 to 392.7 | P |
-| calibration with g60 low at enable (ms), project row | at most 2 | 1.706 (commit 8072e8f) | | | E |
-| time done spends low after its first rise with g60 low (us), project row | at most 1 | 0 (commit 8072e8f) | | | E |
-| gain at 40 dB (dB), project row | 39 to 41 | 40.21 (commit 8072e8f) | | | E |
-| readout shift 8 periods after a 5 mV, 200 us burst (dB), project row | at most 0.1 | 0.013 (commit ae87a45) | | | E |
-| gain / offset after trim with a 0.5 MOhm detector (dB / uV), project rows | 59 to 61 / at most 20 | 59.55 / 9.42 (commit 79a50a9) | | | E |
+| calibration with g60 low at enable (ms), project row | at most 2 | 1.706 | | | E |
+| time done spends low after its first rise with g60 low (us), project row | at most 1 | 0.0003 | | | E |
+| gain at 40 dB (dB), project row | 39 to 41 | 40.19 | | | E |
+| readout shift 8 periods after a 5 mV, 200 us burst (dB), project row | at most 0.1 | 0.011 | | | E |
+| gain / offset after trim with a 0.5 MOhm detector (dB / uV), project rows | 59 to 61 / at most 20 | 59.55 / 9.33 | | | E |
 | logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | L |
 | routing violations, setup / hold slack (ns), slow and fast corners, 5 % derate | 0, at least 0 | 0, 22.39 / 0.158 | | | F |
 | drift (uV/C, stretch) | at most 0.3 | not read, see below | | | E, see below |
@@ -98,7 +98,7 @@ The trim rows' figures come from the trim bench (the whole path at 60 dB with ev
 
 The logic draws 0.95 uW at 320 kHz (OpenSTA on the routed netlist with its own activity, typical corner, the flow bench of the same CI run), about 0.53 uA at 1.8 V, so the channel's estimated total at tt with done high is 133.4 uA. The channel bench's analog figure leaves the logic out, because the d_cosim bridges draw nothing from the supply.
 
-Two channel runs of that CI run, with inn at 0.3 V at ss_cold and at 1.62 V at ff_hot, reached signoff's time limit while records ran beside it on the same machine, so they have no figure here; on the earlier design they read 323.72 mV and 60.05 dB. The rows marked at tt beyond the specification (40 dB, burst, detector) were still running when this table was written, and their cells give the last run of each on this session's commits instead: the 40 dB rows from a channel run at tt on commit 8072e8f (the logic as now, the earlier first stage and slice), the burst from commit ae87a45 (the cut slice with the earlier first stage) and the detector rows from commit 79a50a9 (this design). The drift bench of the same CI run had not printed its figure either. The plot below is of the earlier design (commit 8390265) and was not redrawn.
+Two channel runs of that CI run, with inn at 0.3 V at ss_cold and at 1.62 V at ff_hot, reached signoff's time limit while records ran beside it on the same machine, so they have no figure here; on the earlier design they read 323.72 mV and 60.05 dB. The drift bench of that CI run had not printed its figure when this table was written. The plot below is of the earlier design (commit 8390265) and was not redrawn.
 
 ![gain at the 60 dB setting over the corners](gain_corners.png)
 
