@@ -88,6 +88,15 @@ detector_corners: cosim
 $(DETECTOR_CORNER_RUNS): detector_500k.%:
 	$(call corner_record,$(CHANNEL_RECORDS_CONFIG),detector_channel,$*,$@,--at vgate=$(DETECTOR_VGATE_$*))
 
+# the same bench at the fast, hot, low-supply crossing with res and cap high
+# (records/crossings.toml), whose rows hold it to the gain and offset rows
+DETECTOR_CROSSING := ff_hot_low_vdd_rc_high
+
+.PHONY: detector_crossing
+
+detector_crossing: cosim
+	$(call corner_record,$(RECORDS_CONFIG),detector_channel,$(DETECTOR_CROSSING),detector_500k.$(DETECTOR_CROSSING),--at vgate=$(DETECTOR_VGATE_ff_hot))
+
 # The spectrum is the noise bench swept from 100 Hz to 10 MHz and written out by
 # ngspice. Its deck is made from benches/noise.sp, so its circuit is always the
 # noise bench's. The greps stop the target once that deck loses a line replaced here.
