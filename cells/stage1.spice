@@ -240,16 +240,13 @@ xprsn sumn rst_b outp outp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.2
 xprmp midp rst_b outn outn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprmn midn rst_b outp outp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 1 pF on each output brings the band limit, and so the gain at 20 kHz, back to
-* that of the earlier, slower OTA. Tied to vss rather than across the outputs, so
-* they also slow the CMFB loop, whose sinks now make a lower pole at cmc.
-xccmp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xccmn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
 xota vdd vss sump sumn outp outn cmc ib_ota ota_fc
 + tail_w=320 tail_nf=40 pair_w=320 pair_l=2 pair_nf=32
 + sink_w=39 sink_l=20 sink_nf=6 sinkref_w=6.5 sinkref_i_w=26.5 pcasref_w=1.95
 + cmsink_w=4.9 cmsink_l=20 ncasref_w=0.42 ncasref_l=9.5
-xcmfb vdd vss outp outn vcm cmc ib_cm cmfb tail_w=10 load_w=4.9 load_l=20 rdeg_l=150
+* No load capacitors on the outputs: a detector of 0.5 MOhm charges Cin1 through
+* the summing nodes, so the stage must settle fast. 300 kOhm of degeneration slows
+* the CMFB loop instead, whose sinks make a low pole at cmc.
+xcmfb vdd vss outp outn vcm cmc ib_cm cmfb tail_w=10 load_w=4.9 load_l=20 rdeg_l=300
 
 .ends stage1

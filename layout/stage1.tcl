@@ -46,11 +46,10 @@ array set dev {
     cm_ndump {nfet_01v8 4.9 20 1}
 }
 # cmfb degeneration resistors: width, total length, segments
-set rdeg {0.35 150 4}
-# MIM sides: Cin1 and Cf1 unit, ota_fc decoupling, output band limit, cmfb feedforward
+set rdeg {0.35 300 8}
+# MIM sides: Cin1 and Cf1 unit, ota_fc decoupling, cmfb feedforward
 set cunit 6.92
 set cdec 20
-set cout 22.2
 set cff 9.8
 
 set magdir build/layout/mag
@@ -901,11 +900,8 @@ set y [row 0 $ybias [list \
     [list xnbpc $dev(xnbpc) vbpc vbn vss vss] \
     [list xnbnc $dev(xnbnc) vbnc vbnc vss vss]]]
 
-# vbn decoupling and the output capacitors on the right of the bias mirrors, the CMFB feedforward pair on the left
-lassign [mim xcbn $cdec [expr {$rowx2 + 6.0}] [expr {$ybias - 2.0}] vbn vss] xcb ylow
-lassign [mim xccmp $cout [expr {$xcb + 6.0}] [expr {$ybias - 2.0}] outp vss] xcb ylowp
-lassign [mim xccmn $cout [expr {$xcb + 6.0}] [expr {$ybias - 2.0}] outn vss] - ylown
-set ylow [expr {min($ylow, $ylowp, $ylown)}]
+# vbn decoupling on the right of the bias mirrors, the CMFB feedforward pair on the left
+lassign [mim xcbn $cdec [expr {$rowx2 + 6.0}] [expr {$ybias - 2.0}] vbn vss] - ylow
 set ffcell [gen cap_mim_m3_1 w $cff l $cff]
 lassign [lindex [mimgeom $ffcell] 0] f1 - f2
 set xff [expr {$rowx1 - 6.0 - 2.0 * ($f2 - $f1) - 4.0}]

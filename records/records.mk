@@ -8,7 +8,7 @@ RECORDS_JOBS   ?= 3
 # takes the schematics instead.
 RECORDS_NETLIST ?=
 
-CROSSINGS      := ss_cold_rc_low ff_hot_low_vdd ff_hot_rc_high ss_cold_high_vdd
+CROSSINGS      := ss_cold_rc_low ff_hot_low_vdd ff_hot_rc_high ss_cold_high_vdd ff_hot_low_vdd_rc_high
 BLOCK_BENCHES  := startup trim noise stage1_loops stage2_loops buffer_loop
 RAMP_CORNERS   := tt ss_cold
 
