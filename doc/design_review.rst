@@ -231,7 +231,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - The averaging windows cost a detector of 493 kOhm 0.68 dB of gain at ss_cold (59.24 dB and 9.85 uV after trim).
      - serious
      - Windows at counts 2 to 7 and 10 to 15, each closing at the clk edge at which the chopper phase flips, with phasegen holding the chopper's switches back by 71 to 113 ns, so they open 6.25 us after the edge. A first cut with the chopper on the falling clk edge opened them at 4.7 us and read 58.81 dB at ss_cold.
-     - Project rows gain_detector_500k and offset_detector_500k at tt; ``make detector_corners`` at ss_cold and ff_hot. At ss_cold the record reads 59.10 dB, short of 59.24 dB, and is listed in ``signoff/pending``.
+     - Project rows gain_detector_500k and offset_detector_500k at tt; ``make detector_corners`` at ss_cold and ff_hot. At ss_cold the record reads 59.33 dB.
    * - R41
      - Windows widened toward the chopper edge (counts 1 to 6) would lose about 1.4 dB at 493 kOhm and ss_cold.
      - serious
@@ -257,3 +257,8 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - serious
      - Not built, as R42.
      - None yet.
+   * - R46
+     - A detector of 0.5 MOhm read 58.99 dB at ff, 85 C, 1.62 V with res and cap high.
+     - moderate
+     - Stage 1 settles faster without output capacitors, its CMFB on 300 kOhm.
+     - ``make detector_crossing`` and its rows in records/crossings.toml.

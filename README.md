@@ -22,10 +22,10 @@ The runs too long for CI are make targets, each written down with the run that m
 
 | record | run | result |
 |---|---|---|
-| crossings, block benches | `make crossings_blocks`, commit d544a68 on 2026-12-23, stage2_loops rerun on the design of commit 1df3c6d (doc/crossings.md) | every binding row holds at the four crossings and every loop keeps at least 60 degrees; noise 15.6 to 20.5 nV/rtHz, 20.52 at the passives crossing ff, 1.98 V, 85 C with res and cap high |
+| crossings, block benches | `make crossings_blocks`, the tree of commit 7914b25 on 2026-12-23 (doc/crossings.md) | every binding row holds at the five crossings and every margin of the two stages and the buffer is at least 62 degrees; noise 15.6 to 21.1 nV/rtHz |
 | crossings, channel, and slow ramp | `make crossings_channel`, `make slow_ramp`, commit 57b270b (doc/crossings.md) | not rerun on this design; on the earlier design every binding row held |
 | burst recovery at ss_cold and ff_hot | `make burst_corners` (doc/demodulator.md) | a rerun on commit 062e133 on 2026-12-23 did not finish: both runs reached signoff's 30-minute limit while the CI run and other records shared the machine. The last figures, 0.055 dB at ss_cold and 0.060 dB at ff_hot against 0.1 dB, are of commit ae87a45, before stage 2's CMFB got 150 kOhm of degeneration |
-| detector of 0.5 MOhm at ss_cold and ff_hot | `make detector_corners` (doc/detector.md) | 59.10 dB and 10.35 uV at ss_cold (commit 79a50a9, 2026-12-23), short of the 59.24 dB of the earlier windows and listed; 59.75 dB and 11.50 uV at ff_hot on commit ae87a45, whose chopper phase still flipped on the falling clk edge; its rerun on commit 062e133 reached the 30-minute limit under the same load |
+| detector of 0.5 MOhm at ss_cold, ff_hot and ff, 85 C, 1.62 V with res and cap high | `make detector_corners`, `make detector_crossing`, the tree of commit 7914b25 on 2026-12-23 (doc/detector.md) | 59.33 dB and 9.32 uV at ss_cold, 59.87 dB and 9.83 uV at ff_hot, 59.26 dB and 13.74 uV at the crossing, which the crossing's rows hold to the gain and offset rows |
 | held-output noise on transistors | `make noise_fold` at tt and ff_hot (doc/demodulator.md) | a rerun at tt and ff_hot on commit 2bd2ba6 was stopped before its end, to leave the machine to the CI run, so it gave no figure. The last figure, 1.49 times a seeded 100 nV/rtHz source at tt against the model's 1.42, is of the five-clk windows (commit 6a65a59); the model now gives 1.26 at tt and 1.35 at ff_hot |
 | demodulator block deck | `make demod_window`, commit 17a2b43 on 2026-12-23 (doc/demodulator.md) | window RC 8.92 / 10.78 / 7.32 us, beta 0.122 / 0.176 / 0.077, 0.1 % of a step in 6.6 / 7.9 / 5.4 periods from beta at tt / ss_cold / ff_hot |
 | model calibration over 1,000 draws and spectra | `make model-mc`, `make model-spectra`, commit 2bd2ba6 on 2026-12-23 (doc/model.md) | after trim 100 % of draws within 20 uV with the decision noise counted, sigma 2.4 uV, worst 8.6 uV |
@@ -37,7 +37,7 @@ The runs too long for CI are make targets, each written down with the run that m
 
 The clean-clone CI run of commit 062e133 (2026-12-23, this 8-core machine) started at 02:01 and had not finished at 03:25, because records ran beside it for most of that time (up to seven extra simulations), so its time says nothing of the budget of 30 minutes and is not recorded. The last run alone on the machine, of commit 8390265, took 1443 s of wall time and 8104 s of CPU. This design adds one channel run at tt (the detector row) and runs the model bench about twice as long (two OTA block runs and the chopper's noise), and its channel runs are of a slice with a third less current in its stages.
 
-What is still open is listed in `signoff/pending`: the detector record at 0.5 MOhm and ss_cold, which meets the gain row but reads 0.14 dB below the earlier windows' figure.
+`signoff/pending` lists nothing open.
 
 ## Using it
 
@@ -53,6 +53,7 @@ The project needs ngspice 45 with Verilator for d_cosim, Icarus Verilog, Yosys a
 | `make layout` | draws the first stage in Magic into build/layout/stage1.gds; `make layout-png` redraws doc/stage1_layout.png |
 | `make gain_switch`, `make detector_sweep` | the records of the channel at tt after a change of g60, and over the detector's gate bias (doc/detector.md) |
 | `make noise_spectrum`, `make plots` | the noise spectrum of the first stage at tt, and the datasheet's plots from the runs that made them |
+| `make detector_corners`, `make detector_crossing` | the channel with a detector of 0.5 MOhm at ss_cold and ff_hot, and at ff, 85 C, 1.62 V with res and cap high (doc/detector.md) |
 | `make crossings`, `make slow_ramp` | the records at the crossings of the supply, temperature and passives ranges, and on a slow supply ramp with en tied to vdd (doc/crossings.md) |
 | `make burst_corners`, `make noise_fold`, `make demod_window` | the burst recovery at ss_cold and ff_hot, the held-output noise with a seeded input source at tt, and the demodulator's block deck at the three corners (doc/demodulator.md) |
 | `make drift_samples`, `make block_currents`, `make phasegen_overlap` | the drift bench on five mismatch samples, each block's supply current at tt, and the chopper phases' non-overlap |
@@ -85,7 +86,7 @@ Every block is a SPICE subcircuit on the PDK's devices, with its junction areas 
 | chopper_in | series switch on inp (det_on), matched always-on switch on inn, short_in from chip-side inp to inn, four transmission gates | in stage1 |
 | ota_fc | folded cascode with a pfet_01v8_lvt pair, NMOS folding sinks, a separate CMFB sink pair and cascodes; every size is an instance parameter, and the defaults are stage 2's (pair W/L 200/2, wide folding sinks of W/L 70/18 for headroom on its swing, top sources of 160 um2) | in the stages |
 | cmfb | two degenerated pfet_01v8_lvt pairs against vcm, mirrored 1:1 into the OTA's CMFB sink pair, with 0.2 pF from each output to cmc that feeds forward past the sinks' gate pole; sizes are instance parameters as in ota_fc | in the stages |
-| stage1 | chopper_in, 104 units of 100 fF a side for Cin1, one for Cf1 (top plates on the summing nodes), PMOS pseudo-resistors, lvt reset switches, 1 pF from each output to vss; its OTA has a 40 uA tail, a pair of W/L 320/2 and quiet folding sinks of W/L 39/20 at about 0.35 V of Vdsat, and its CMFB sinks of W/L 4.9/20 run at the sinks' density (doc/noise_budget.md); drawn in layout/stage1.tcl | 57.9 uA |
+| stage1 | chopper_in, 104 units of 100 fF a side for Cin1, one for Cf1 (top plates on the summing nodes), PMOS pseudo-resistors, lvt reset switches and no load capacitors on its outputs, so a high-resistance detector settles fast through the summing nodes; its OTA has a 40 uA tail, a pair of W/L 320/2 and quiet folding sinks of W/L 39/20 at about 0.35 V of Vdsat, and its CMFB sinks of W/L 4.9/20 run at the sinks' density, behind 300 kOhm of degeneration (doc/noise_budget.md); drawn in layout/stage1.tcl | 57.9 uA |
 | stage2 | Cin2 of 10 units, Cf2 of one unit plus nine switched at their output plates (top plates on the summing nodes), 0.6 pF on each output for the CMFB loop and 1 pF across them; its OTA keeps the wide sinks with a 10 uA tail and a pair of W/L 50/2 | 26.4 uA |
 | phasegen | non-overlapping chopper phases (22.4, 29.5 and 17.4 ns at tt, ss_cold and ff_hot), held back 90, 113 and 71 ns behind the sampling switch that closes at the same clk edge, break-before-make bank controls, and the buffered track signal | dynamic |
 | sh_demod | two banks of two 1 pF capacitors, lvt transmission gates; each stage-2 output line reaches its four sampling switches through 4.0 MOhm of res_high_po (20 legs), bypassed while track is high (doc/demodulator.md) | 0 |

@@ -1,6 +1,6 @@
 # Crossings and slow power-up
 
-The three locked corners pair the slow process with the cold end, the low supply and high passives, and the fast process with the hot end, the high supply and low passives. The specification's ranges allow other pairings too, and a block can fail at one of those while the locked corners pass. We run each block's shortest bench once at four such crossings, and the channel at each of them. A second record powers the channel up on a slow supply ramp with en tied to vdd, so that the search starts as soon as bias_ok lets it, below 1.62 V. Both are too long for CI and are kept here with their figures, misses included.
+The three locked corners pair the slow process with the cold end, the low supply and high passives, and the fast process with the hot end, the high supply and low passives. The specification's ranges allow other pairings too, and a block can fail at one of those while the locked corners pass. We run each block's shortest bench once at five such crossings, the channel at four of them, and the channel with a detector of 0.5 MOhm at the one where that detector costs the most gain. A second record powers the channel up on a slow supply ramp with en tied to vdd, so that the search starts as soon as bias_ok lets it, below 1.62 V. Both are too long for CI and are kept here with their figures, misses included.
 
 Every figure in the tables is from the extracted first stage, with the other blocks as schematics with junction areas and estimated wire loads, simulated by ngspice 45 on the PDK's corner models, unless a line says otherwise.
 
@@ -8,14 +8,15 @@ Every figure in the tables is from the extracted first stage, with the other blo
 
 | command | what it runs |
 |---|---|
-| `make crossings` | the block benches and the channel at the four crossings |
-| `make crossings_blocks` | startup, trim, noise, stage1_loops, stage2_loops and buffer_loop at the four crossings |
-| `make crossings_channel` | the channel at the four crossings |
+| `make crossings` | the block benches and the channel at the five crossings |
+| `make crossings_blocks` | startup, trim, noise, stage1_loops, stage2_loops and buffer_loop at the five crossings |
+| `make crossings_channel` | the channel at the five crossings |
+| `make detector_crossing` | detector_channel with 0.5 MOhm at ff_hot_low_vdd_rc_high, held to the gain and offset rows |
 | `make slow_ramp` | the channel_ramp bench at tt and ss_cold |
 
 Each run is its own `signoff sim records/crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/records/...`, three at a time, and leaves its log and CPU time beside its folder. `RECORDS_OUT` moves the folders and `RECORDS_JOBS` sets the number of runs at once.
 
-records/crossings.toml includes signoff/habchop.toml, which brings the locked limits, the cells and the benches, so the records simulate exactly the netlists and decks that sign-off does. It adds the four corners and two benches, channel_ramp and noise_parts (the noise contributors of stage 1, which names devices inside the stage and so runs on the schematic alone), and nothing else. It is only used with `signoff sim`. A `signoff run` on it would judge every row at seven corners, and the crossings are records, not sign-off.
+records/crossings.toml includes signoff/habchop.toml, which brings the locked limits, the cells and the benches, so the records simulate exactly the netlists and decks that sign-off does. It adds the five corners, two benches, channel_ramp and noise_parts (the noise contributors of stage 1, which names devices inside the stage and so runs on the schematic alone), and two rows that hold the detector run at ff_hot_low_vdd_rc_high to the gain and offset rows. It is only used with `signoff sim`. A `signoff run` on it would judge every row at seven corners, and the crossings are records, not sign-off.
 
 Note that `--corner` also moves the project's rows that hold one corner. The channel at a crossing therefore runs with inn at 0.3 V (row readout_inn_high) and at 1.62 V (row gain_ff_low_vdd) as well as plainly, and each such run is listed.
 
@@ -27,32 +28,39 @@ Note that `--corner` also moves the project's rows that hold one corner. The cha
 | ff_hot_low_vdd | ff | 1.62 | 85 | low | supply |
 | ff_hot_rc_high | ff | 1.98 | 85 | high | passives |
 | ss_cold_high_vdd | ss | 1.98 | -40 | high | supply |
+| ff_hot_low_vdd_rc_high | ff | 1.62 | 85 | high | supply and passives |
 
 A supply crossing is a locked corner at the other end of the supply range, so a row can hold it with `at = {vdd = ...}`. A row's `at` cannot change res or cap, so a passives crossing that fails is listed here with its figure.
 
 ## Block benches
 
-Each figure is from `signoff sim records/crossings.toml BENCH --corner CORNER --samples 0` through records/records.mk (`make crossings_blocks`) on 2026-12-23 on commit d544a68, which holds the quiet first stage (extracted), stage 2 and the buffer at their cut currents and the window resistors of 4.0 MOhm. The later commits up to the one of the README's CI run moved the chopper phase and added phasegen's delay, which no block bench here holds, and changed no block in them.
+Each figure is from `signoff sim records/crossings.toml BENCH --corner CORNER --samples 0` through records/records.mk (`make crossings_blocks`) on 2026-12-23 on the tree of commit 7914b25, whose first stage (extracted) has no output capacitors and 300 kOhm of CMFB degeneration.
 
-| row | figure | limit | ss_cold_rc_low | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_high_vdd |
-|---|---|---|---|---|---|---|
-| supply_ok (project) | startup.ok_vdd_v (V), schematic | 1.45 to 1.62 | 1.481 | 1.478 | 1.501 | 1.514 |
-| bias_startup | startup.settle_us (us), schematic | at most 100 | 0 | 0 | 0 | 0 |
-| bandgap_startup (project) | startup.bg_settle_us (us), schematic | at most 100 | 7.7 | 5.0 | 7.3 | 10.2 |
-| trim_step (project) | trim.trim_step_max_uv (uV) | at most 5.0 | 3.095 | 3.065 | 3.106 | 3.145 |
-| trim_span (project) | trim.trim_span_uv (uV) | at least 150 | 195.82 | 194.10 | 195.23 | 196.96 |
-| noise | noise.vn_nv (nV/rtHz), estimate from .noise | at most 30 | 15.64 | 19.02 | 20.52 | 16.91 |
-| pm_stage1_diff | stage1_loops.pm_diff_deg (deg) | at least 50 | 101.8 | 101.3 | 100.7 | 101.1 |
-| pm_stage1_cmfb | stage1_loops.pm_cmfb_deg (deg) | at least 50 | 64.7 | 65.5 | 69.0 | 69.8 |
-| pm_stage2_diff | stage2_loops.pm_diff_deg (deg), schematic | at least 50 | 70.0 | 73.8 | 75.9 | 74.0 |
-| pm_stage2_cmfb | stage2_loops.pm_cmfb_deg (deg), schematic | at least 50 | 70.9 | 73.9 | 81.1 | 78.3 |
-| pm_buffer | buffer_loop.pm_deg (deg), schematic | at least 50 | 62.7 | 65.7 | 73.7 | 76.2 |
+| row | figure | limit | ss_cold_rc_low | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_high_vdd | ff_hot_low_vdd_rc_high |
+|---|---|---|---|---|---|---|---|
+| supply_ok (project) | startup.ok_vdd_v (V), schematic | 1.45 to 1.62 | 1.481 | 1.478 | 1.501 | 1.514 | 1.501 |
+| bias_startup | startup.settle_us (us), schematic | at most 100 | 0 | 0 | 0 | 0 | 0 |
+| bandgap_startup (project) | startup.bg_settle_us (us), schematic | at most 100 | 7.7 | 5.0 | 7.3 | 10.2 | 7.9 |
+| trim_step (project) | trim.trim_step_max_uv (uV) | at most 5.0 | 3.087 | 3.049 | 3.078 | 3.120 | 3.097 |
+| trim_span (project) | trim.trim_span_uv (uV) | at least 150 | 195.27 | 193.06 | 193.48 | 195.43 | 195.60 |
+| noise | noise.vn_nv (nV/rtHz), estimate from .noise | at most 30 | 15.62 | 19.09 | 20.58 | 16.90 | 21.14 |
+| pm_stage1_diff | stage1_loops.pm_diff_deg (deg) | at least 50 | 109.1 | 107.7 | 106.7 | 107.7 | 106.5 |
+| pm_stage1_cmfb | stage1_loops.pm_cmfb_deg (deg) | at least 50 | 70.9 | 71.0 | 75.9 | 76.7 | 76.3 |
+| pm_stage2_diff | stage2_loops.pm_diff_deg (deg), schematic | at least 50 | 70.0 | 73.8 | 75.9 | 74.0 | 75.8 |
+| pm_stage2_cmfb | stage2_loops.pm_cmfb_deg (deg), schematic | at least 50 | 70.9 | 73.9 | 81.1 | 78.3 | 81.3 |
+| pm_buffer | buffer_loop.pm_deg (deg), schematic | at least 50 | 62.7 | 65.7 | 73.7 | 76.2 | 72.9 |
 
-Every row of the specification holds at the four crossings, and every loop keeps at least 60 degrees. The noise at the passives crossing, 30.63 nV/rtHz on the earlier first stage, is now 20.52. The stage-2 rows are from a rerun on the design of commit 1df3c6d, after stage 2's CMFB got 150 kOhm of degeneration: at d544a68 its CMFB loop read 57.4 degrees at ss_cold_rc_low (doc/failures.md).
+Every row of the specification holds at the five crossings, and every margin of the two stages and the buffer is at least 62 degrees. Stage 1's output common mode sits 0.09 V above vcm at ff_hot_rc_high (noise bench), because its CMFB's degeneration leaves an error against the current mismatch between corners.
+
+## Detector of 0.5 MOhm
+
+`make detector_crossing` runs detector_channel at ff_hot_low_vdd_rc_high with the detector's gate 0.382 V above inn (498 kOhm). On the tree of commit 7914b25 it reads 306.34 mV, 59.26 dB of gain and 13.74 uV after trim (code 65, calibration 0.906 ms), so both rows hold. The same bench with the 3 kOhm detector reads 60.06 dB. doc/detector.md has the detector records at the other corners.
 
 ## Channel
 
 Each corner is one `signoff sim records/crossings.toml channel --corner CORNER --samples 0` through records/records.mk on commit 57b270b, with the calibration in the transient through d_cosim. Note that `--corner` also moves the project's rows that hold one corner, so each crossing also runs with inn at 0.3 V and at 1.62 V. The readout window of this commit held the seventh and eighth periods after the source's step, so the ripple there counts the two banks' settling (doc/failures.md, The ripple counted the banks' settling). The channel bench now reads later.
+
+The fifth crossing, ff_hot_low_vdd_rc_high, came later, and the channel has not run there with its own bench. detector_channel at its gate of 0.9 V (about 3 kOhm) stands in for it (see Detector of 0.5 MOhm).
 
 | corner | readout (mV) | gain (dB) | offset after trim (uV) | offset before (uV) | code | cal (ms) | Idd (uA) | ripple (mV, stretch) |
 |---|---|---|---|---|---|---|---|---|
@@ -87,10 +95,6 @@ The search starts at 1.50 V (tt) and 1.51 V (ss_cold) and decides its first bit 
 
 ## Misses
 
-**noise at ff_hot_rc_high (passives crossing), 30.63 nV/rtHz against at most 30.** The figure is an estimate from .noise of the extracted first stage. The wide folding sinks (W/L 70/18, for stage 2's headroom) carry most of it, and res and cap high lower the constant-gm bias and with it the input pair's gm. The contributor bench noise_parts put the sinks at 25.0 nV/rtHz and the input pair at 15.5 nV/rtHz there on the schematic (run of commit f163bed, whose first stage is the one here). A row's `at` cannot set res or cap, so this miss stays listed here and on the pending list.
-
 **ripple (stretch row) at ff_hot_rc_high, ss_cold_high_vdd and on the slow ramp at ss_cold.** These runs read the output while the two banks had not yet settled to within a few tenths of a millivolt of each other (beta is largest with res and cap high), so the figures hold that settling as well as the swaps' own steps. The channel bench now reads four periods later. The records were not rerun with the later window, and a stretch row gates nothing.
 
-Every other figure of both records meets its row.
-
-Stage 2's 1 pF across its outputs (commit 04d1855) came after the channel crossings and the slow ramp, which were not rerun with it.
+Every other figure of both records meets its row. The channel at the crossings and the slow ramp ran before stage 2's 1 pF across its outputs (commit 04d1855) and before the first stage's redesigns, and were not rerun.

@@ -25,23 +25,21 @@ The gain (59 to 61 dB) and the offset after trim (at most 20 uV) both hold up to
 
 ## Rows at 0.5 MOhm
 
-The datasheet gives the rows up to a detector of 0.5 MOhm, so signoff/habchop.toml holds the gain and offset rows there at tt (gain_detector_500k and offset_detector_500k), on the bench detector_channel with its gate 0.454 V above inn. `make detector_corners` runs the same bench at ss_cold and ff_hot as a record, each at the gate level that gives 0.5 MOhm at its own corner. We found those levels from a DC sweep of the replica alone (0.32 mV across its channel, its source at inn), which puts 0.5 MOhm at 0.4536 V at tt, 0.5362 V at ss_cold and 0.3818 V at ff_hot. Each run prints r_det_kohm from the replica.
+The datasheet gives the rows up to a detector of 0.5 MOhm, so signoff/habchop.toml holds the gain and offset rows there at tt (gain_detector_500k and offset_detector_500k), on the bench detector_channel with its gate 0.454 V above inn. `make detector_corners` runs the same bench at ss_cold and ff_hot as a record, each at the gate level that gives 0.5 MOhm at its own corner, and `make detector_crossing` runs it at ff, 85 C and 1.62 V with res and cap high (the corner ff_hot_low_vdd_rc_high of records/crossings.toml), where its rows hold it to the gain and offset rows. We found the gate levels from a DC sweep of the replica alone (0.32 mV across its channel, its source at inn), which puts 0.5 MOhm at 0.4536 V at tt, 0.5362 V at ss_cold and 0.3818 V at ff and 85 C. Each run prints r_det_kohm from the replica.
 
-The windows open two clk periods (6.25 us) after each chopper edge and close at the next one, which phasegen holds back by about 90 ns, where the earlier five-period windows opened 6.25 us after the edge and closed one clk period before it (the earlier run at 493 kOhm and ss_cold read 59.24 dB and 9.85 uV after trim).
+The windows open two clk periods (6.25 us) after each chopper edge and close at the next one, which phasegen holds back by about 90 ns. The records below ran on the tree of commit 7914b25, with the first stage extracted and schematics of the other blocks. The row at tt is from the CI run that the datasheet names.
 
-The row at tt (`signoff sim signoff/habchop.toml detector_channel --corner tt`) and the record at ss_cold (`make detector_500k.ss_cold`) ran on commit 79a50a9, and the record at ff_hot on commit ae87a45, whose chopper phase still flipped on the falling clk edge, all with the first stage extracted and schematics of the other blocks.
+| corner | vgate above inn (V) | Rdet (kOhm) | readout (mV) | gain (dB) | offset after trim (uV) |
+|---|---|---|---|---|---|
+| ss_cold | 0.536 | 502 | 304.81 | 59.33 | 9.32 |
+| ff_hot | 0.382 | 499 | 324.76 | 59.87 | 9.83 |
+| ff, 85 C, 1.62 V, res and cap high | 0.382 | 498 | 306.34 | 59.26 | 13.74 |
 
-| corner | vgate above inn (V) | Rdet (kOhm) | readout (mV) | gain (dB) | offset after trim (uV) | run |
-|---|---|---|---|---|---|---|
-| tt | 0.454 | 496 | 312.75 | 59.55 | 9.42 | row, commit 79a50a9 |
-| ss_cold | 0.536 | 502 | 297.76 | 59.10 | 10.35 | record, commit 79a50a9 |
-| ff_hot | 0.382 | 499 | 322.09 | 59.75 | 11.50 | record, commit ae87a45 |
-
-Every figure meets the specification's gain and offset rows, but at ss_cold the gain reads 0.14 dB below the 59.24 dB of the earlier windows at 493 kOhm, which the six-period windows were meant to keep. A first cut that flipped the chopper phase half a clk period after each window closed opened the windows 4.7 us after the edge and read 58.81 dB there. The shortfall is listed in signoff/pending.
+The crossing is the worst case we know of, and with the bench's 3 kOhm detector it reads 60.06 dB (the same bench at vgate 0.9 V). High passives make Cin1 larger and the window RC longer, and the constant-gm bias runs the stages slower there. Before stage 1 lost its output capacitors (commit ce81a89) it read 58.99 dB and 15.27 uV, a miss of the gain row, and ss_cold read 59.10 dB (doc/failures.md).
 
 ## What limits it
 
-The gain is lost to the input capacitance of the modulator. At every chopper edge inp is switched onto the plate of Cin1 (10.4 pF a side) that inn held in the half period before, and the detector must move that plate by the signal through Rdet before the demodulator samples. The fraction of the signal that is lost fits exp(-k/Rdet) with k between 2.3 and 2.5 MOhm at the three highest points, so it behaves like Rdet times about 10 pF settling for one 25 us half period. The loss is 0.09 dB at 0.55 MOhm, 1.06 dB at 1.14 MOhm and 3.07 dB at 1.89 MOhm.
+The gain is lost to the input capacitance of the modulator. At every chopper edge inp is switched onto the plate of Cin1 (10.4 pF a side) that inn held in the half period before, and the detector must move that plate by the signal through Rdet before the demodulator samples. The stages settle in series with it, so a slower first stage lengthens the tail that the window sees. This is why stage 1 carries no load capacitors on its outputs. The fraction of the signal that is lost fits exp(-k/Rdet) with k between 2.3 and 2.5 MOhm at the three highest points, so it behaves like Rdet times about 10 pF settling for one 25 us half period. The loss is 0.09 dB at 0.55 MOhm, 1.06 dB at 1.14 MOhm and 3.07 dB at 1.89 MOhm.
 
 The offset comes from the charge that the chopper switches and the plate swaps draw from the input at each edge. During the search the detector is disconnected and inp is shorted to inn on the chip side, so the trim never sees this charge flow through Rdet. The offset grows faster than Rdet, from about 10 uV per MOhm at 0.17 MOhm to about 21 uV per MOhm at 1.89 MOhm (taken from the 3 kOhm point), and reaches 18 uV at 1.14 MOhm.
 

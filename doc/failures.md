@@ -285,3 +285,11 @@ A bare `always @(bank)` in the logic bench, which recorded the time of each bank
 ## Stage 2's CMFB lost its margin at the passives crossing
 
 Once stage 2 was cut to 26.4 uA, its CMFB loop read 57.4 degrees at ss, 1.62 V, -40 C with res and cap low (`make crossings_blocks`, commit d544a68), within the specification's 50 but short of the 60 degrees that every loop is designed to keep, and 60.5 degrees at ff_hot at 20 dB. The lower tail current slowed the stage's own output pole while the CMFB kept its full loop gain. Its CMFB now has 150 kOhm of degeneration in place of 100 kOhm, as stage 1's has, which reads 70.9 to 81.1 degrees at the four crossings and 73.3 to 78.9 degrees at the three corners (stage2_loops, schematic), with stage 2's output common mode within 8 mV of vcm (noise bench).
+
+## A detector of 0.5 MOhm missed the gain row at the fast, hot, low-supply crossing with res and cap high
+
+At ff, 85 C and 1.62 V with res and cap high, the channel with a detector of 498 kOhm read 58.99 dB and 15.3 uV after trim (`make detector_crossing`, commit ce81a89, extracted first stage), against 60.01 dB with the bench's 3 kOhm detector at the same corner. The detector charges a plate of Cin1 through its own channel after every chopper edge, and the windows, which open 6.25 us after the edge, take in the tail of that settling. High passives make it worse three ways: Cin1 is larger, the window RC is longer, so the window weights its early part more, and the constant-gm bias runs the stages slower.
+
+We split the loss with one change at a time on copies of that run's netlist (same corner and detector): the window resistors at 0.6 times their length read 59.31 dB, every bias current 32 % higher 59.25 dB, stage 1's bias alone 32 % higher 59.12 dB, stage 2's alone 59.06 dB, the windows at counts 3 to 7 and 11 to 15 59.35 dB, and stage 1 without its 1 pF output capacitors 59.24 dB (60.05 dB with 3 kOhm). The stages settle in series with the detector, so stage 1's own settling time adds to the tail that reaches the window. Shorter windows or a shorter RC raise the held-output noise and, with the RC kept, the step answer at ss_cold (beta 0.24 for five-clk windows), and more current breaks the supply budget, so stage 1 lost its output capacitors. Without them its CMFB loop read 49.8 degrees at ff_hot (schematic), because they had slowed that loop too, so its degeneration went from 150 to 300 kOhm, which gives 69.3 degrees at ff_hot on the extracted stage.
+
+The crossing now reads 59.26 dB and 13.7 uV, ss_cold 59.33 dB and ff_hot 59.87 dB (commit 7914b25). The first stage's gain at 20 kHz rises by up to 0.07 dB at ss_cold (noise bench), and the model's held-output ratio at ff_hot from 1.354 to 1.376.

@@ -30,10 +30,9 @@ Stage 1's output swings a tenth of stage 2's, so its sinks no longer need the wi
 | NMOS cascode bias (xnbnc) | W/L 1.4/16 | W/L 0.42/9.5, which sets the folding nodes just above the sinks' Vdsat |
 | CMFB sinks and loads | W/L 12.7/8 | W/L 4.9/20 |
 | CMFB tails | 2.25 uA each | 1.25 uA each |
-| CMFB degeneration | 100 kOhm | 150 kOhm |
-| output capacitors | none | 1 pF from each output to vss |
+| CMFB degeneration | 100 kOhm | 300 kOhm |
 
-The sink reference is one sink finger, as in the cell's own sizes, so the mirror ratio is the finger count. The output capacitors bring the first stage's band limit, and with it the gain at 20 kHz, back to that of the slower OTA before, and because they are tied to vss they also slow the CMFB loop, whose sinks now make a lower pole at cmc. The longer degeneration trims that loop's crossover further.
+The sink reference is one sink finger, as in the cell's own sizes, so the mirror ratio is the finger count. The CMFB sinks now make a lower pole at cmc, and the longer degeneration keeps that loop's crossover below it. The stage carries no load capacitors on its outputs, because a detector of 0.5 MOhm settles through the summing nodes and a slower stage costs it gain (doc/detector.md).
 
 ## Budget by corner
 
@@ -76,11 +75,11 @@ With the white and flicker parts above and r = 1.4, the delivered density comes 
 
 ## Gain, margins, headroom and current
 
-The stage's gain at 20 kHz stays within 0.04 dB of the earlier stage at every corner on the extracted layout, with the 104 units of Cin1 unchanged. A faster OTA would have raised it by up to 0.08 dB at ss_cold, which the output capacitors take back.
+The faster OTA raises the stage's gain at 20 kHz, with the 104 units of Cin1 unchanged, to 40.144, 40.114 and 40.154 dB at tt, ss_cold and ff_hot (noise bench on the extracted layout of commit 7914b25), up to 0.07 dB above the same stage with 1 pF on each output.
 
-stage1_loops on the extracted stage gives differential margins of 99.6, 99.4 and 99.7 degrees and CMFB margins of 67.9, 70.7 and 64.3 degrees at tt, ss_cold and ff_hot (`signoff run signoff/stage1.toml` on commit 01cecd7, SIGNOFF PASS). At the crossings of the same commit (`signoff sim records/crossings.toml stage1_loops`) the CMFB margins are 66.4 (ff_hot_low_vdd), 69.7 (ff_hot_rc_high), 65.6 (ss_cold_rc_low) and 70.5 degrees (ss_cold_high_vdd), and the differential ones 99.1 to 100.2. With 0.5 pF across the outputs in place of these capacitors, CMFB tails of 1.75 uA and 100 kOhm of degeneration, the CMFB margin read 43.7 degrees at ff_hot (commit 582501a).
+stage1_loops on the extracted stage gives differential margins of 107.6, 107.2 and 108.1 degrees and CMFB margins of 73.5, 77.0 and 69.3 degrees at tt, ss_cold and ff_hot (`signoff run signoff/stage1.toml` on the tree of commit 7914b25, SIGNOFF PASS). At the five crossings (`make crossings_blocks`, same tree, doc/crossings.md) the CMFB margins are 70.9 to 76.7 degrees and the differential ones 106.5 to 109.1. With 0.5 pF across the outputs in place of the later output capacitors, CMFB tails of 1.75 uA and 100 kOhm of degeneration, the CMFB margin read 43.7 degrees at ff_hot (commit 582501a). With the output capacitors removed and 150 kOhm of degeneration it read 49.8 degrees at ff_hot (schematic).
 
-At ff, 1.62 V and 85 C the folding sinks run at 0.353 V of Vdsat with 0.429 V across them, and the NMOS cascodes keep 0.271 V against a Vdsat of 0.117 V, so 154 mV of margin before stage 1's swing of about 16 mV a side (operating point of benches/noise_path.inc at ff_hot_low_vdd, schematic, commit f7636e8). The output common mode sits 52 mV above vcm there, because the CMFB's degeneration leaves it a small error against the current mismatch between corners (+22, -14 and +52 mV at tt, ss_cold and ff_hot on the extracted stage).
+At ff, 1.62 V and 85 C the folding sinks run at 0.353 V of Vdsat with 0.429 V across them, and the NMOS cascodes keep 0.271 V against a Vdsat of 0.117 V, so 154 mV of margin before stage 1's swing of about 16 mV a side (operating point of benches/noise_path.inc at ff_hot_low_vdd, schematic, commit f7636e8). The output common mode sits 87 mV above vcm there, because the CMFB's degeneration leaves it a small error against the current mismatch between corners (+35, -20 and +84 mV at tt, ss_cold and ff_hot, noise bench on the extracted stage of commit 7914b25, where 150 kOhm left +22, -14 and +52 mV). A higher output only adds to the NMOS cascodes' room.
 
 Stage 1 draws 57.9 uA at tt (`make block_currents`, commit f7636e8, extracted), against 46.2 uA before.
 
