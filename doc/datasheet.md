@@ -157,6 +157,6 @@ ref is the midpoint of the reference ladder (ten 90 kOhm units of res_high_po fr
 
 ## Layout
 
-The first stage is drawn (layout/stage1.tcl) and every bench that holds it simulates its extracted netlist. It covers 84,222 um2, with the MIM array of Cin1 and Cf1 in the middle, the OTA and CMFB below it and the input chopper above it.
+The first stage is drawn (layout/stage1.tcl) and every bench that holds it simulates its extracted netlist. It covers 83,479 um2 (`signoff run signoff/stage1.toml` on the tree of commit 7914b25), with the MIM array of Cin1 and Cf1 in the middle, the OTA and CMFB below it and the input chopper above it.
 
 ![first stage layout](stage1_layout.png)
