@@ -14,7 +14,7 @@ habchop is a self-calibrating chopper readout channel for a CMOS terahertz imagi
 
 ## Results
 
-The full table of rows, with each figure's corner and source, is in the datasheet, [doc/datasheet.md](doc/datasheet.md). Its figures were printed by the clean-clone CI run of commit 062e133 on 2026-12-23, on this 8-core machine, from its spec runs. That run shared the machine with records, two of its channel runs (inn at 0.3 V at ss_cold, 1.62 V at ff_hot) reached signoff's time limit under that load, and its planted faults and the first stage's configuration had not finished when this was written, so its verdict is not recorded here. In short, with the first stage extracted and the other blocks as schematics: readout 322.5 / 322.3 / 319.7 mV, gain 60.08 / 60.06 / 60.05 dB (within 0.04 dB of the earlier design), offset after trim 0.36 / 0.22 / 2.08 uV at tt / ss_cold / ff_hot and at most 2.99 uV over the 10 mismatch seeds, calibration 0.906 ms, the first stage's noise 18.3 / 17.5 / 18.5 nV/rtHz, and what out delivers, referred to the input, 22.8 / 20.8 / 24.6 nV/rtHz (model, from the floor, the held-output ratio of 1.26 / 1.20 / 1.35 and the flicker at 20 kHz). The supply current with done high is 132.9 uA of analog supply at tt, and the flow's estimate of the logic at 320 kHz (0.95 uW, about 0.53 uA) brings it to about 133.4 uA. Every phase margin is at least 63 degrees, the model is within 0.04 dB of its transistor run, the logic bench has no failure and the reset test no unknown output, and the flow has no routing violation with setup and hold slack of 22.39 and 0.158 ns. The ripple, a stretch row, reads 0.77 to 0.90 mV.
+The full table of rows, with each figure's corner and source, is in the datasheet, [doc/datasheet.md](doc/datasheet.md). Its figures were printed by the clean-clone CI run of commit 062e133 on 2026-12-23, on this 8-core machine, from its spec runs. That run shared the machine with records, two of its channel runs (inn at 0.3 V at ss_cold, 1.62 V at ff_hot) reached signoff's time limit under that load, and its planted faults and the first stage's configuration had not finished when this was written, so its verdict is not recorded here. In short, with the first stage extracted, the other blocks as schematics and the channel bench's detector of about 3 kOhm (gate 0.9 V) unless a figure names 0.5 MOhm: readout 322.5 / 322.3 / 319.7 mV, gain 60.08 / 60.06 / 60.05 dB (within 0.04 dB of the earlier design), offset after trim 0.36 / 0.22 / 2.08 uV at tt / ss_cold / ff_hot and at most 2.99 uV over the 10 mismatch seeds, calibration 0.906 ms, the first stage's noise 18.3 / 17.5 / 18.5 nV/rtHz, and what out delivers, referred to the input, 22.8 / 20.8 / 24.6 nV/rtHz (model, from the floor, the held-output ratio of 1.26 / 1.20 / 1.35 and the flicker at 20 kHz). The supply current with done high is 132.9 uA of analog supply at tt, and the flow's estimate of the logic at 320 kHz (0.95 uW, about 0.53 uA) brings it to about 133.4 uA. Every phase margin of the two stages and the buffer is at least 63 degrees, the model is within 0.04 dB of its transistor run, the logic bench has no failure and the reset test no unknown output, and the flow has no routing violation with setup and hold slack of 22.39 and 0.158 ns. The ripple, a stretch row, reads 0.77 to 0.90 mV, and with a detector of 0.5 MOhm 0.73 mV at ss_cold, 0.88 mV at ff_hot and 0.83 mV at ff, 85 C, 1.62 V with res and cap high (`make detector_corners` and `make detector_crossing`, the tree of commit 7914b25).
 
 ## Records outside CI
 

@@ -54,7 +54,7 @@ The held output settles geometrically after a change at the input: each sample k
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit 062e133 on 2026-12-23 (`bash .ci/run` with an empty HOME, `signoff run` on both configurations, its spec rows; its planted faults and the first stage's configuration had not finished when this table was written, so its verdict is not given here). Source: E is the whole channel on transistors with the first stage's extracted netlist and the other blocks' schematics, the logic in d_cosim; X is the extracted first stage alone or with stage 2 as its load; P is the signal path or output stage on transistors with the first stage extracted, without the logic; S is a schematic block; M is the model with parameters from block runs at the corner (first stage extracted); L is the RTL; F is the routed netlist of the stock OpenROAD flow.
+Every figure below was printed by the clean-clone CI run of commit 062e133 on 2026-12-23 (`bash .ci/run` with an empty HOME, `signoff run` on both configurations, its spec rows; its planted faults and the first stage's configuration had not finished when this table was written, so its verdict is not given here). The whole-channel rows use the channel bench's detector of about 3 kOhm (gate 0.9 V), unless a row names 0.5 MOhm. Source: E is the whole channel on transistors with the first stage's extracted netlist and the other blocks' schematics, the logic in d_cosim; X is the extracted first stage alone or with stage 2 as its load; P is the signal path or output stage on transistors with the first stage extracted, without the logic; S is a schematic block; M is the model with parameters from block runs at the corner (first stage extracted); L is the RTL; F is the routed netlist of the stock OpenROAD flow.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Every figure below was printed by the clean-clone CI run of commit 062e133 on 20
 | noise at 20 kHz (nV/rtHz), .noise estimate of the first stage | at most 30 | 18.27 | 17.53 | 18.49 | X |
 | delivered noise density at out, referred to the input (nV/rtHz), project row | at most 30 | 22.76 | 20.77 | 24.57 | M |
 | stage 1 phase margin, differential / CMFB (deg) | at least 50 | 101.1 / 67.0 | 100.9 / 70.0 | 101.4 / 63.4 | X |
-| stage 2 phase margin, differential / CMFB (deg) | at least 50 | 74.3 / 76.4 | 72.8 / 78.9 | 73.9 / 73.3 | S |
+| stage 2 phase margin, differential / CMFB (deg), worst of the 0 and 20 dB settings | at least 50 | 74.3 / 76.4 | 72.8 / 78.9 | 73.9 / 73.3 | S |
 | buffer phase margin, 10 pF (deg) | at least 50 | 70.4 | 71.2 | 66.4 | S |
 | bias and bandgap settling after the ramp (us) | at most 100 | 0 / 7.0 | 0 / 11.1 | 0 / 4.0 | S |
 | supply at which bias_ok rises (V), project row | 1.45 to 1.62 | 1.478 to 1.514 over the three corners | | | S |
@@ -91,6 +91,7 @@ Every figure below was printed by the clean-clone CI run of commit 062e133 on 20
 | routing violations, setup / hold slack (ns), slow and fast corners, 5 % derate | 0, at least 0 | 0, 22.39 / 0.158 | | | F |
 | drift (uV/C, stretch) | at most 0.3 | not read, see below | | | E, see below |
 | ripple (mV, stretch) | below 1 | 0.88 | 0.77 | 0.90 | E |
+| ripple with a 0.5 MOhm detector (mV, stretch), records of the tree of commit 7914b25 | below 1 | | 0.73 | 0.88 | E |
 | readout with inn at 0.3 V (mV), project row | 285.2 to 359.0 | | not measured, see below | | E |
 | gain at 1.62 V (dB), project row | 59 to 61 | | | not measured, see below | E |
 
