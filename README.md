@@ -14,7 +14,7 @@ habchop is a self-calibrating chopper readout channel for a CMOS terahertz imagi
 
 ## Results
 
-The full table of rows, with each figure's corner and source, is in the datasheet, [doc/datasheet.md](doc/datasheet.md). Its figures were printed by the clean-clone CI run of commit 062e133 on 2026-12-23, on this 8-core machine, from its spec runs. That run shared the machine with records, two of its channel runs (inn at 0.3 V at ss_cold, 1.62 V at ff_hot) reached signoff's time limit under that load, and its planted faults and the first stage's configuration had not finished when this was written, so its verdict is not recorded here. In short, with the first stage extracted, the other blocks as schematics and the channel bench's detector of about 3 kOhm (gate 0.9 V) unless a figure names 0.5 MOhm: readout 322.5 / 322.3 / 319.7 mV, gain 60.08 / 60.06 / 60.05 dB (within 0.04 dB of the earlier design), offset after trim 0.36 / 0.22 / 2.08 uV at tt / ss_cold / ff_hot and at most 2.99 uV over the 10 mismatch seeds, calibration 0.906 ms, the first stage's noise 18.3 / 17.5 / 18.5 nV/rtHz, and what out delivers, referred to the input, 22.8 / 20.8 / 24.6 nV/rtHz (model, from the floor, the held-output ratio of 1.26 / 1.20 / 1.35 and the flicker at 20 kHz). The supply current with done high is 132.9 uA of analog supply at tt, and the flow's estimate of the logic at 320 kHz (0.95 uW, about 0.53 uA) brings it to about 133.4 uA. Every phase margin of the two stages and the buffer is at least 63 degrees, the model is within 0.04 dB of its transistor run, the logic bench has no failure and the reset test no unknown output, and the flow has no routing violation with setup and hold slack of 22.39 and 0.158 ns. The ripple, a stretch row, reads 0.77 to 0.90 mV, and with a detector of 0.5 MOhm 0.73 mV at ss_cold, 0.88 mV at ff_hot and 0.83 mV at ff, 85 C, 1.62 V with res and cap high (`make detector_corners` and `make detector_crossing`, the tree of commit 7914b25).
+The full table of rows, with each figure's corner and source, is in the datasheet, [doc/datasheet.md](doc/datasheet.md). Its figures were printed by the clean-clone CI run of commit 86b3dff on 2026-12-23 (`bash .ci/run` with an empty HOME, on this 8-core machine, alone on it), whose `signoff run` ended SIGNOFF PASS on both configurations: 40 of 40 spec items and 6 of 6 planted faults on signoff/habchop.toml, DRC, LVS, extraction, both phase margins and the layout fault on signoff/stage1.toml, and 228 pytest cases passed. In short, with the first stage extracted, the other blocks as schematics and the channel bench's detector of about 3 kOhm (gate 0.9 V) unless a figure names 0.5 MOhm: readout 322.8 / 323.4 / 319.8 mV, gain 60.08 / 60.09 / 60.05 dB, offset after trim 0.36 / 0.21 / 2.08 uV at tt / ss_cold / ff_hot and at most 1.83 uV over the 10 mismatch seeds, calibration 0.906 ms, the first stage's noise 18.3 / 17.5 / 18.5 nV/rtHz, and what out delivers, referred to the input, 23.1 / 21.0 / 25.0 nV/rtHz (model, from the floor, the held-output ratio of 1.28 / 1.22 / 1.38 and the flicker at 20 kHz). With a detector of 0.5 MOhm the gain at tt is 59.69 dB and the offset after trim 8.14 uV. The supply current with done high is 132.9 uA of analog supply at tt, and the flow's estimate of the logic at 320 kHz (0.95 uW, about 0.53 uA) brings it to about 133.4 uA. Every phase margin of the two stages and the buffer is at least 66 degrees, the model is within 0.02 dB of its transistor run, the logic bench has no failure and the reset test no unknown output, and the flow has no routing violation with setup and hold slack of 22.39 and 0.158 ns. The ripple, a stretch row, reads 0.77 to 0.91 mV, and with a detector of 0.5 MOhm 0.73 mV at ss_cold, 0.88 mV at ff_hot and 0.83 mV at ff, 85 C, 1.62 V with res and cap high (`make detector_corners` and `make detector_crossing`, the tree of commit 7914b25).
 
 ## Records outside CI
 
@@ -26,7 +26,7 @@ The runs too long for CI are make targets, each written down with the run that m
 | crossings, channel, and slow ramp | `make crossings_channel`, `make slow_ramp`, commit 57b270b (doc/crossings.md) | not rerun on this design; on the earlier design every binding row held |
 | burst recovery at ss_cold and ff_hot | `make burst_corners` (doc/demodulator.md) | a rerun on commit 062e133 on 2026-12-23 did not finish: both runs reached signoff's 30-minute limit while the CI run and other records shared the machine. The last figures, 0.055 dB at ss_cold and 0.060 dB at ff_hot against 0.1 dB, are of commit ae87a45, before stage 2's CMFB got 150 kOhm of degeneration |
 | detector of 0.5 MOhm at ss_cold, ff_hot and ff, 85 C, 1.62 V with res and cap high | `make detector_corners`, `make detector_crossing`, the tree of commit 7914b25 on 2026-12-23 (doc/detector.md) | 59.33 dB and 9.32 uV at ss_cold, 59.87 dB and 9.83 uV at ff_hot, 59.26 dB and 13.74 uV at the crossing, which the crossing's rows hold to the gain and offset rows |
-| held-output noise on transistors | `make noise_fold` at tt and ff_hot (doc/demodulator.md) | a rerun at tt and ff_hot on commit 2bd2ba6 was stopped before its end, to leave the machine to the CI run, so it gave no figure. The last figure, 1.49 times a seeded 100 nV/rtHz source at tt against the model's 1.42, is of the five-clk windows (commit 6a65a59); the model now gives 1.26 at tt and 1.35 at ff_hot |
+| held-output noise on transistors | `make noise_fold` at tt and ff_hot (doc/demodulator.md) | a rerun at tt and ff_hot on commit 2bd2ba6 was stopped before its end, to leave the machine to the CI run, so it gave no figure. The last figure, 1.49 times a seeded 100 nV/rtHz source at tt against the model's 1.42, is of the five-clk windows (commit 6a65a59); the model now gives 1.28 at tt and 1.38 at ff_hot |
 | demodulator block deck | `make demod_window`, commit 17a2b43 on 2026-12-23 (doc/demodulator.md) | window RC 8.92 / 10.78 / 7.32 us, beta 0.122 / 0.176 / 0.077, 0.1 % of a step in 6.6 / 7.9 / 5.4 periods from beta at tt / ss_cold / ff_hot |
 | model calibration over 1,000 draws and spectra | `make model-mc`, `make model-spectra`, commit 2bd2ba6 on 2026-12-23 (doc/model.md) | after trim 100 % of draws within 20 uV with the decision noise counted, sigma 2.4 uV, worst 8.6 uV |
 | block currents and the phases' non-overlap | `make block_currents` (commit d544a68), `make phasegen_overlap` (commit 2bd2ba6, schematic), 2026-12-23 | see Blocks |
@@ -35,7 +35,7 @@ The runs too long for CI are make targets, each written down with the run that m
 
 ## CI run time
 
-The clean-clone CI run of commit 062e133 (2026-12-23, this 8-core machine) started at 02:01 and had not finished at 03:25, because records ran beside it for most of that time (up to seven extra simulations), so its time says nothing of the budget of 30 minutes and is not recorded. The last run alone on the machine, of commit 8390265, took 1443 s of wall time and 8104 s of CPU. This design adds one channel run at tt (the detector row) and runs the model bench about twice as long (two OTA block runs and the chopper's noise), and its channel runs are of a slice with a third less current in its stages.
+The clean-clone CI run of commit 86b3dff (2026-12-23, this 8-core machine, with nothing else running) took 1909 s of wall time and 11725 s of CPU, against the budget of 30 minutes (1800 s), so it is 6 % over. The spec rows, which hold the channel runs, took 1601 s of it and the planted faults 249 s. On a machine with 2 cores the same CPU time spread over both cores comes to at least 98 minutes, within CI's 120 minutes but not the budget.
 
 `signoff/pending` lists nothing open.
 

@@ -1,6 +1,6 @@
 # habchop datasheet
 
-habchop reads out an antenna-coupled NMOS plasma-wave detector on SKY130. The detector's DC response, a few hundred microvolts, is chopped at 20 kHz, amplified by two capacitive-feedback stages (40 dB, then 20 or 0 dB), demodulated by a two-bank sample-and-hold and driven onto 10 pF by a Miller buffer, so out sits at ref plus 1000 (or 100) times the input. At every enable the channel disconnects the detector, shorts its own input and runs a 7-bit successive-approximation search on a trim current in the buffer's input pair, until out sits on ref. On a noiseless die this leaves the offset within half a trim step (1.5 uV at the input at 60 dB) plus the comparator's offset over the gain. Each decision also sees the held output's noise, 2.0 uV rms at the input at tt in the model, so over 1,000 model draws the offset after trim has a sigma of 2.4 uV and a worst of 8.6 uV (see Offset over mismatch and noise). What out delivers is at most 24.6 nV/rtHz at 20 kHz referred to the input at every corner (model, see Noise), against the specification's 30.
+habchop reads out an antenna-coupled NMOS plasma-wave detector on SKY130. The detector's DC response, a few hundred microvolts, is chopped at 20 kHz, amplified by two capacitive-feedback stages (40 dB, then 20 or 0 dB), demodulated by a two-bank sample-and-hold and driven onto 10 pF by a Miller buffer, so out sits at ref plus 1000 (or 100) times the input. At every enable the channel disconnects the detector, shorts its own input and runs a 7-bit successive-approximation search on a trim current in the buffer's input pair, until out sits on ref. On a noiseless die this leaves the offset within half a trim step (1.5 uV at the input at 60 dB) plus the comparator's offset over the gain. Each decision also sees the held output's noise, 2.0 uV rms at the input at tt in the model, so over 1,000 model draws the offset after trim has a sigma of 2.4 uV and a worst of 8.6 uV (see Offset over mismatch and noise). What out delivers is at most 25.0 nV/rtHz at 20 kHz referred to the input at every corner (model, see Noise), against the specification's 30.
 
 ![output during calibration and after a gain change](channel_transient.png)
 
@@ -54,52 +54,52 @@ The held output settles geometrically after a change at the input: each sample k
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit 062e133 on 2026-12-23 (`bash .ci/run` with an empty HOME, `signoff run` on both configurations, its spec rows; its planted faults and the first stage's configuration had not finished when this table was written, so its verdict is not given here). The whole-channel rows use the channel bench's detector of about 3 kOhm (gate 0.9 V), unless a row names 0.5 MOhm. Source: E is the whole channel on transistors with the first stage's extracted netlist and the other blocks' schematics, the logic in d_cosim; X is the extracted first stage alone or with stage 2 as its load; P is the signal path or output stage on transistors with the first stage extracted, without the logic; S is a schematic block; M is the model with parameters from block runs at the corner (first stage extracted); L is the RTL; F is the routed netlist of the stock OpenROAD flow.
+Every figure below was printed by the clean-clone CI run of commit 86b3dff on 2026-12-23 (`bash .ci/run` with an empty HOME, `signoff run` on both configurations, its spec rows; SIGNOFF PASS on both). The whole-channel rows use the channel bench's detector of about 3 kOhm (gate 0.9 V), unless a row names 0.5 MOhm. Source: E is the whole channel on transistors with the first stage's extracted netlist and the other blocks' schematics, the logic in d_cosim; X is the extracted first stage alone or with stage 2 as its load; P is the signal path or output stage on transistors with the first stage extracted, without the logic; S is a schematic block; M is the model with parameters from block runs at the corner (first stage extracted); L is the RTL; F is the routed netlist of the stock OpenROAD flow.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| readout (mV) | 285.2 to 359.0 | 322.47 | 322.30 | 319.68 | E |
-| gain at 60 dB (dB) | 59 to 61 | 60.08 | 60.06 | 60.05 | E |
-| offset after trim (uV) | at most 20 | 0.36 | 0.22 | 2.08 | E |
+| readout (mV) | 285.2 to 359.0 | 322.78 | 323.41 | 319.78 | E |
+| gain at 60 dB (dB) | 59 to 61 | 60.08 | 60.09 | 60.05 | E |
+| offset after trim (uV) | at most 20 | 0.36 | 0.21 | 2.08 | E |
 | offset before trim (uV) | | -2.11 | -1.52 | -3.97 | E |
-| offset after trim, 10 mismatch seeds at tt (uV) | at most 20 | 0.08 to 2.99 | | | E |
+| offset after trim, 10 mismatch seeds at tt (uV) | at most 20 | 0.07 to 1.83 | | | E |
 | calibration time (ms) | at most 2 | 0.906 | 0.906 | 0.906 | E |
 | supply current, analog, done high (uA) | at most 300 at tt; project row at most 140 at tt | 132.9 | 94.8 | 186.0 | E |
 | noise at 20 kHz (nV/rtHz), .noise estimate of the first stage | at most 30 | 18.27 | 17.53 | 18.49 | X |
-| delivered noise density at out, referred to the input (nV/rtHz), project row | at most 30 | 22.76 | 20.77 | 24.57 | M |
-| stage 1 phase margin, differential / CMFB (deg) | at least 50 | 101.1 / 67.0 | 100.9 / 70.0 | 101.4 / 63.4 | X |
+| delivered noise density at out, referred to the input (nV/rtHz), project row | at most 30 | 23.10 | 21.04 | 24.98 | M |
+| stage 1 phase margin, differential / CMFB (deg) | at least 50 | 107.6 / 73.5 | 107.2 / 77.0 | 108.1 / 69.3 | X |
 | stage 2 phase margin, differential / CMFB (deg), worst of the 0 and 20 dB settings | at least 50 | 74.3 / 76.4 | 72.8 / 78.9 | 73.9 / 73.3 | S |
 | buffer phase margin, 10 pF (deg) | at least 50 | 70.4 | 71.2 | 66.4 | S |
 | bias and bandgap settling after the ramp (us) | at most 100 | 0 / 7.0 | 0 / 11.1 | 0 / 4.0 | S |
 | supply at which bias_ok rises (V), project row | 1.45 to 1.62 | 1.478 to 1.514 over the three corners | | | S |
-| model gain against the transistors (dB) | at most 0.3 | 0.014 | 0.038 | 0.016 | M |
+| model gain against the transistors (dB) | at most 0.3 | 0.009 | 0.014 | 0.016 | M |
 | model's own gain (dB), project row | 59 to 61 | 60.09 | 60.11 | 60.05 | M |
-| held-output noise over the first stage's floor at 60 dB, project row | at most 1.6 | 1.26 | 1.20 | 1.35 | M |
-| held-output noise over the floor at 40 dB | | 1.29 | 1.23 | 1.38 | M |
-| noise that one decision sees (uV rms at the input), project row | at most 4 | 2.04 | 1.76 | 2.30 | M |
+| held-output noise over the first stage's floor at 60 dB, project row | at most 1.6 | 1.28 | 1.22 | 1.38 | M |
+| held-output noise over the floor at 40 dB | | 1.32 | 1.26 | 1.42 | M |
+| noise that one decision sees (uV rms at the input), project row | at most 4 | 2.07 | 1.79 | 2.34 | M |
 | window RC of the demodulator (us), and beta | | 8.13, 0.100 | 9.75, 0.146 | 6.56, 0.057 | M |
-| largest trim step / smaller range end (uV), project rows | at most 5.0 / at least 150 | 3.11 / 195.9 | 3.16 / 200.0 | 3.04 / 191.5 | P |
-| largest trim step over 10 mismatch samples (uV), project row | at most 5.0 | | 3.12 to 4.43 | 3.02 to 3.86 | P |
-| smaller range end over 10 mismatch samples (uV), project row | at least 150 | | 181.5 to 207.6 | 179.8 to 196.1 | P |
-| buffer's least margin over the code range, 10 samples (mV), project row | at least 100 | | 118.8 to 147.4 | 361.8 to 392.7 | P |
+| largest trim step / smaller range end (uV), project rows | at most 5.0 / at least 150 | 3.10 / 194.8 | 3.14 / 198.3 | 3.03 / 190.9 | P |
+| largest trim step over 10 mismatch samples (uV), project row | at most 5.0 | | 3.06 to 4.08 | 2.99 to 3.68 | P |
+| smaller range end over 10 mismatch samples (uV), project row | at least 150 | | 177.4 to 203.7 | 177.7 to 193.6 | P |
+| buffer's least margin over the code range, 10 samples (mV), project row | at least 100 | | 117.3 to 151.1 | 362.5 to 393.1 | P |
 | calibration with g60 low at enable (ms), project row | at most 2 | 1.706 | | | E |
 | time done spends low after its first rise with g60 low (us), project row | at most 1 | 0.0003 | | | E |
-| gain at 40 dB (dB), project row | 39 to 41 | 40.19 | | | E |
-| readout shift 8 periods after a 5 mV, 200 us burst (dB), project row | at most 0.1 | 0.011 | | | E |
-| gain / offset after trim with a 0.5 MOhm detector (dB / uV), project rows | 59 to 61 / at most 20 | 59.55 / 9.33 | | | E |
+| gain at 40 dB (dB), project row | 39 to 41 | 40.20 | | | E |
+| readout shift 8 periods after a 5 mV, 200 us burst (dB), project row | at most 0.1 | 0.012 | | | E |
+| gain / offset after trim with a 0.5 MOhm detector (dB / uV), project rows | 59 to 61 / at most 20 | 59.69 / 8.14 | | | E |
 | logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | L |
 | routing violations, setup / hold slack (ns), slow and fast corners, 5 % derate | 0, at least 0 | 0, 22.39 / 0.158 | | | F |
-| drift (uV/C, stretch) | at most 0.3 | not read, see below | | | E, see below |
-| ripple (mV, stretch) | below 1 | 0.88 | 0.77 | 0.90 | E |
+| drift (uV/C, stretch) | at most 0.3 | 0.012 | | | E, see below |
+| ripple (mV, stretch) | below 1 | 0.87 | 0.77 | 0.91 | E |
 | ripple with a 0.5 MOhm detector (mV, stretch), records of the tree of commit 7914b25 | below 1 | | 0.73 | 0.88 | E |
-| readout with inn at 0.3 V (mV), project row | 285.2 to 359.0 | | not measured, see below | | E |
-| gain at 1.62 V (dB), project row | 59 to 61 | | | not measured, see below | E |
+| readout with inn at 0.3 V (mV), project row | 285.2 to 359.0 | | 323.39 | | E |
+| gain at 1.62 V (dB), project row | 59 to 61 | | | 60.02 | E |
 
 The trim rows' figures come from the trim bench (the whole path at 60 dB with every code forced by .op) and from the DC bench of the output stage, both with the first stage extracted and no logic, so they are labelled P. The drift row's offsets are read with the code found at 27 C through the logic and then applied by bench sources in place of the logic's outputs, at -40, 27 and 85 C, so only its search run has the logic in d_cosim. It runs on the nominal die, whose residual offset is near zero by symmetry, and five mismatch samples read 0.011 to 0.019 uV/C (see Offset over mismatch and noise).
 
 The logic draws 0.95 uW at 320 kHz (OpenSTA on the routed netlist with its own activity, typical corner, the flow bench of the same CI run), about 0.53 uA at 1.8 V, so the channel's estimated total at tt with done high is 133.4 uA. The channel bench's analog figure leaves the logic out, because the d_cosim bridges draw nothing from the supply.
 
-Two channel runs of that CI run, with inn at 0.3 V at ss_cold and at 1.62 V at ff_hot, reached signoff's time limit while records ran beside it on the same machine, so they have no figure here; on the earlier design they read 323.72 mV and 60.05 dB. The drift bench of that CI run had not printed its figure when this table was written. The plot below is of the earlier design (commit 8390265) and was not redrawn.
+The plot below is of the earlier design (commit 8390265) and was not redrawn.
 
 ![gain at the 60 dB setting over the corners](gain_corners.png)
 
@@ -140,13 +140,13 @@ What out delivers is more than that floor, because the demodulator samples stage
 
 | term (referred to the input) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| white floor Fw, chopper's switches included (nV/rtHz) | 16.37 | 15.47 | 16.66 |
-| flicker at 20 kHz Ff (nV/rtHz) | 8.12 | 8.09 | 8.09 |
-| held-output ratio r at 60 dB | 1.26 | 1.20 | 1.35 |
+| white floor Fw, chopper's switches included (nV/rtHz) | 16.38 | 15.44 | 16.71 |
+| flicker at 20 kHz Ff (nV/rtHz) | 8.12 | 8.08 | 8.11 |
+| held-output ratio r at 60 dB | 1.28 | 1.22 | 1.38 |
 | flicker weight w of the window with its RC | 1.39 | 1.35 | 1.45 |
-| delivered density sqrt((Fw r)^2 + w Ff^2) (nV/rtHz) | 22.76 | 20.77 | 24.57 |
+| delivered density sqrt((Fw r)^2 + w Ff^2) (nV/rtHz) | 23.10 | 21.04 | 24.98 |
 
-The delivered density is held at most 30 nV/rtHz at every corner by the project row delivered_noise, and the design aims at 26. At 40 dB stage 2 no longer limits the bandwidth, and the ratio is 1.29, 1.23 and 1.38. The model's floor agrees with the noise bench within 0.5 % at the three corners. On the earlier design the delivered density was 33.8 nV/rtHz at tt and 36.7 at ff_hot.
+The delivered density is held at most 30 nV/rtHz at every corner by the project row delivered_noise, and the design aims at 26. At 40 dB stage 2 no longer limits the bandwidth, and the ratio is 1.32, 1.26 and 1.42. Stage 1 carries no load capacitors on its outputs, so its own band limit is wider than before and the ratio at 60 dB rose from 1.35 to 1.38 at ff_hot. The model's floor agrees with the noise bench within 0.5 % at the three corners. On the earlier design the delivered density was 33.8 nV/rtHz at tt and 36.7 at ff_hot.
 
 A transient record with a seeded 100 nV/rtHz source in series with the detector checks the ratio on transistors (`make noise_fold`, doc/demodulator.md). ngspice devices are silent there, so the source stands for the stage's own noise. On the five-clk windows (commit 6a65a59) it read 1.49 times the source at tt, with a standard error of 0.13, against the model's 1.42 then. Its rerun at tt and ff_hot on this design (commit 2bd2ba6) was stopped before its end to leave the machine to the CI run, so it has no figure yet.
 

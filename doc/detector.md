@@ -27,10 +27,11 @@ The gain (59 to 61 dB) and the offset after trim (at most 20 uV) both hold up to
 
 The datasheet gives the rows up to a detector of 0.5 MOhm, so signoff/habchop.toml holds the gain and offset rows there at tt (gain_detector_500k and offset_detector_500k), on the bench detector_channel with its gate 0.454 V above inn. `make detector_corners` runs the same bench at ss_cold and ff_hot as a record, each at the gate level that gives 0.5 MOhm at its own corner, and `make detector_crossing` runs it at ff, 85 C and 1.62 V with res and cap high (the corner ff_hot_low_vdd_rc_high of records/crossings.toml), where its rows hold it to the gain and offset rows. We found the gate levels from a DC sweep of the replica alone (0.32 mV across its channel, its source at inn), which puts 0.5 MOhm at 0.4536 V at tt, 0.5362 V at ss_cold and 0.3818 V at ff and 85 C. Each run prints r_det_kohm from the replica.
 
-The windows open two clk periods (6.25 us) after each chopper edge and close at the next one, which phasegen holds back by about 90 ns. The records below ran on the tree of commit 7914b25, with the first stage extracted and schematics of the other blocks. The row at tt is from the CI run that the datasheet names.
+The windows open two clk periods (6.25 us) after each chopper edge and close at the next one, which phasegen holds back by about 90 ns. The row at tt is from the clean-clone CI run of commit 86b3dff and the records from the tree of commit 7914b25, whose circuits are the same, all with the first stage extracted and schematics of the other blocks.
 
 | corner | vgate above inn (V) | Rdet (kOhm) | readout (mV) | gain (dB) | offset after trim (uV) |
 |---|---|---|---|---|---|
+| tt | 0.454 | 495 | 316.67 | 59.69 | 8.14 |
 | ss_cold | 0.536 | 502 | 304.81 | 59.33 | 9.32 |
 | ff_hot | 0.382 | 499 | 324.76 | 59.87 | 9.83 |
 | ff, 85 C, 1.62 V, res and cap high | 0.382 | 498 | 306.34 | 59.26 | 13.74 |
